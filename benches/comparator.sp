@@ -1,0 +1,153 @@
+timarc comparator threshold, decision time and static current
+
+* feed each comparator from its own supply so its current is taken alone
+Vdda_pos vdda_pos 0 {vdd}
+Vdda_neg vdda_neg 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* strobe through kit buffers, high in the second half of each 100 ns period
+Vstrobe strobe 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)
+Xclkbuf_pos strobe 0 0 vddd vddd clk_pos sky130_fd_sc_hd__buf_2
+Xclkbuf_neg strobe 0 0 vddd vddd clk_neg sky130_fd_sc_hd__buf_2
+
+* apply the references, exchanged for the second comparator
+Vrefp refp_src 0 1.3
+Vrefn refn_src 0 0.5
+Rrefp_pos refp_src refp_pos 1k
+Rrefn_pos refn_src refn_pos 1k
+Rrefp_neg refn_src refp_neg 1k
+Rrefn_neg refp_src refn_neg 1k
+
+* drive the inputs at 0.9 V common mode, preset until 110 ns, then the test value
+Vwindow window 0 pulse(1 0 110n 1n 1n 1 2)
+Vtest_pos test_pos 0 0.2
+Vtest_neg test_neg 0 -0.2
+Vpreset preset 0 -0.4
+Binp_pos inp_src_pos 0 V = 0.9 + 0.5*(v(test_pos) + v(preset)*v(window))
+Binn_pos inn_src_pos 0 V = 0.9 - 0.5*(v(test_pos) + v(preset)*v(window))
+Binp_neg inp_src_neg 0 V = 0.9 + 0.5*(v(test_neg) + v(preset)*v(window))
+Binn_neg inn_src_neg 0 V = 0.9 - 0.5*(v(test_neg) + v(preset)*v(window))
+Rinp_pos inp_src_pos inp_pos 1k
+Rinn_pos inn_src_pos inn_pos 1k
+Rinp_neg inp_src_neg inp_neg 1k
+Rinn_neg inn_src_neg inn_neg 1k
+
+* place the two comparators
+Xpos vdda_pos 0 clk_pos inp_pos inn_pos refp_pos refn_pos q_pos qb_pos timarc_comparator
+Xneg vdda_neg 0 clk_neg inp_neg inn_neg refp_neg refn_neg q_neg qb_neg timarc_comparator
+
+* load each output with one buf_2 input
+Xload_q_pos q_pos 0 0 vddd vddd load_q_pos sky130_fd_sc_hd__buf_2
+Xload_qb_pos qb_pos 0 0 vddd vddd load_qb_pos sky130_fd_sc_hd__buf_2
+Xload_q_neg q_neg 0 0 vddd vddd load_q_neg sky130_fd_sc_hd__buf_2
+Xload_qb_neg qb_neg 0 0 vddd vddd load_qb_neg sky130_fd_sc_hd__buf_2
+
+* The operating point leaves the set-reset latch metastable, so q starts low.
+.ic v(q_pos)=0 v(q_neg)=0
+
+.control
+set num_threads=1
+save v(clk_pos) v(clk_neg) v(q_pos) v(qb_pos) v(q_neg) v(qb_neg) v(vdda_pos) i(vdda_pos) i(vdda_neg) v(inp_pos) v(inn_pos) v(inp_src_pos) v(inn_src_pos)
+
+* bisect both thresholds from a low preset
+set low_pos = 0.1
+set high_pos = 0.3
+set low_neg = -0.3
+set high_neg = -0.1
+let step = 0
+while step < 15
+  let mid_pos = ($low_pos + $high_pos)/2
+  let mid_neg = ($low_neg + $high_neg)/2
+  alter vtest_pos $&mid_pos
+  alter vtest_neg $&mid_neg
+  tran 20p 200n
+  meas tran vsupply find v(vdda_pos) at=1n
+  meas tran qend_pos find v(q_pos) at=198n
+  meas tran qend_neg find v(q_neg) at=198n
+  if qend_pos > vsupply/2
+    set high_pos = "$&mid_pos"
+  else
+    set low_pos = "$&mid_pos"
+  end
+  if qend_neg > vsupply/2
+    set high_neg = "$&mid_neg"
+  else
+    set low_neg = "$&mid_neg"
+  end
+  echo "step $&step: pos $low_pos to $high_pos, neg $low_neg to $high_neg"
+  destroy all
+  let step = step + 1
+end
+let threshold_pos = ($low_pos + $high_pos)/2
+let threshold_neg = ($low_neg + $high_neg)/2
+
+* decide 1 mV beyond each threshold, q rising after a low preset
+let over_pos = threshold_pos + 1m
+let over_neg = threshold_neg + 1m
+alter vtest_pos $&over_pos
+alter vtest_neg $&over_neg
+alter vpreset -0.4
+tran 20p 200n
+meas tran vsupply find v(vdda_pos) at=1n
+let half = vsupply/2
+let tq_pos = 1
+let tq_neg = 1
+meas tran tclk_pos when v(clk_pos)=$&half rise=2
+meas tran tclk_neg when v(clk_neg)=$&half rise=2
+meas tran tq_pos when v(q_pos)=$&half rise=1 td=120n
+meas tran tq_neg when v(q_neg)=$&half rise=1 td=120n
+meas tran idle_low_pos avg i(vdda_pos) from=135n to=148n
+meas tran idle_low_neg avg i(vdda_neg) from=135n to=148n
+meas tran idle_high_pos avg i(vdda_pos) from=185n to=198n
+meas tran idle_high_neg avg i(vdda_neg) from=185n to=198n
+let kick = v(inp_pos) - v(inn_pos) - v(inp_src_pos) + v(inn_src_pos)
+meas tran kick_max max kick from=149n to=170n
+meas tran kick_min min kick from=149n to=170n
+let rise_pos = tq_pos - tclk_pos
+let rise_neg = tq_neg - tclk_neg
+let idle_a = max(max(abs(idle_low_pos), abs(idle_low_neg)), max(abs(idle_high_pos), abs(idle_high_neg)))
+let kickback = max(abs(kick_max), abs(kick_min))
+echo "rise: pos $&rise_pos neg $&rise_neg, idle $&idle_a"
+set rise_pos = "$&rise_pos"
+set rise_neg = "$&rise_neg"
+set idle_a = "$&idle_a"
+set kickback = "$&kickback"
+set half = "$&half"
+destroy all
+
+* decide 1 mV short of each threshold, qb rising after a high preset
+let under_pos = threshold_pos - 1m
+let under_neg = threshold_neg - 1m
+alter vtest_pos $&under_pos
+alter vtest_neg $&under_neg
+alter vpreset 0.4
+tran 20p 200n
+let tqb_pos = 1
+let tqb_neg = 1
+meas tran tclk_pos when v(clk_pos)=$half rise=2
+meas tran tclk_neg when v(clk_neg)=$half rise=2
+meas tran tqb_pos when v(qb_pos)=$half rise=1 td=120n
+meas tran tqb_neg when v(qb_neg)=$half rise=1 td=120n
+meas tran idle_low_pos avg i(vdda_pos) from=135n to=148n
+meas tran idle_low_neg avg i(vdda_neg) from=135n to=148n
+meas tran idle_high_pos avg i(vdda_pos) from=185n to=198n
+meas tran idle_high_neg avg i(vdda_neg) from=185n to=198n
+let fall_pos = tqb_pos - tclk_pos
+let fall_neg = tqb_neg - tclk_neg
+let idle_b = max(max(abs(idle_low_pos), abs(idle_low_neg)), max(abs(idle_high_pos), abs(idle_high_neg)))
+echo "fall: pos $&fall_pos neg $&fall_neg, idle $&idle_b"
+
+echo "figures from the schematic netlist of timarc_comparator"
+let threshold_mv = threshold_pos*1000
+let threshold_neg_mv = threshold_neg*1000
+let decision_ns = max(max($rise_pos, $rise_neg), max(fall_pos, fall_neg))*1e9
+let static_ua = max($idle_a, idle_b)*1e6
+let kickback_mv = $kickback*1000
+echo "threshold_mv = $&threshold_mv"
+echo "threshold_neg_mv = $&threshold_neg_mv"
+echo "decision_ns = $&decision_ns"
+echo "static_ua = $&static_ua"
+echo "kickback_mv = $&kickback_mv"
+.endc
+
+.end

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Convert bench figures from the tester's code log."""
+
+import sys
+from pathlib import Path
+
+# Conversion plan of the tester: (input selection, ideal code or None)
+ZERO, LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM = range(5)
+IDEAL = {LOW_END: 15, HIGH_END: 1008, ABOVE_TOP: 641, BELOW_BOTTOM: 382}
+PLAN = [HIGH_END, HIGH_END] + [ZERO] * 5 + [LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM, ZERO]
+FIRST, SETTLED = 0, 1
+DC_INPUTS = range(7, 11)
+FORCED_ZERO = 11
+
+
+class LogError(Exception):
+    pass
+
+
+def read_log(text):
+    """Return the (code, trim, selection) of each conversion, in order."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            index, code, trim, selection = (int(field) for field in fields)
+        except ValueError:
+            raise LogError(f"line {number} is not four integers: {line!r}")
+        if len(fields) != 4:
+            raise LogError(f"line {number} has {len(fields)} fields")
+        if index != len(rows):
+            raise LogError(f"line {number} logs conversion {index}, expected {len(rows)}")
+        if not 0 <= code <= 1023 or not 0 <= trim <= 31:
+            raise LogError(f"line {number} is out of range: {line!r}")
+        rows.append((code, trim, selection))
+    if len(rows) != len(PLAN):
+        raise LogError(f"{len(rows)} conversions logged, expected {len(PLAN)}")
+    for index, (row, selection) in enumerate(zip(rows, PLAN)):
+        if row[2] != selection:
+            raise LogError(f"conversion {index} had input {row[2]}, expected {selection}")
+    return rows
+
+
+def figures(rows):
+    """Worst DC error, first-code error and the trim result, in LSB."""
+    errors = [abs(rows[index][0] - IDEAL[PLAN[index]]) for index in DC_INPUTS]
+    return {
+        "error_lsb": max(errors),
+        "first_code_error_lsb": abs(rows[FIRST][0] - rows[SETTLED][0]),
+        "first_code": rows[FIRST][0],
+        "settled_code": rows[SETTLED][0],
+        "trim_code": rows[FORCED_ZERO][1],
+        "zero_code": rows[FORCED_ZERO][0],
+        **{f"code_{IDEAL[PLAN[index]]}": rows[index][0] for index in DC_INPUTS},
+    }
+
+
+def main(argv):
+    path = Path(argv[1] if len(argv) > 1 else "codes.txt")
+    print(f"reading {path}")
+    try:
+        rows = read_log(path.read_text())
+    except (OSError, LogError) as error:
+        print(f"convert_codes: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(rows).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,51 @@
+"""Tests of the convert bench's code log reader."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import convert_codes  # noqa: E402
+
+
+def figures_of(name):
+    return convert_codes.figures(convert_codes.read_log((CASES / name).read_text()))
+
+
+def test_known_answer():
+    result = figures_of("convert_known.txt")
+    # worst DC error: code 1005 against 1008
+    assert result["error_lsb"] == 3
+    # first code 1006 against the settled 1008, sign dropped
+    assert result["first_code_error_lsb"] == 2
+    assert result["trim_code"] == 14
+    assert result["zero_code"] == 512
+
+
+def test_worst_taken_in_either_order():
+    # worst error on the low end now (11 against 15) ahead of the high end (1007 against 1008)
+    result = figures_of("convert_worst_first.txt")
+    assert result["error_lsb"] == 4
+
+
+def test_garbled_log_fails():
+    with pytest.raises(convert_codes.LogError):
+        figures_of("convert_garbled.txt")
+
+
+def test_short_log_fails():
+    with pytest.raises(convert_codes.LogError):
+        figures_of("convert_short.txt")
+
+
+def test_missing_log_exits_nonzero(tmp_path):
+    script = ROOT / "scripts" / "convert_codes.py"
+    run = subprocess.run([sys.executable, str(script), str(tmp_path / "none.txt")],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "error_lsb" not in run.stdout
