@@ -7,10 +7,11 @@ CORNER ?= tt
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+BENCH_PHASES := build/benches/mdac_phases.spice build/benches/offset_phases.spice build/benches/static_phases.spice
 
-.PHONY: all netlists clean
+.PHONY: all netlists clean test sim signoff
 
-all: netlists build/rtl/timarc_sequencer.vvp build/rtl/timarc_harness.vvp
+all: netlists build/rtl/timarc_sequencer.vvp build/rtl/timarc_harness.vvp $(BENCH_PHASES) build/synth/timarc_sequencer.spice
 
 netlists: $(NETLISTS)
 
@@ -20,6 +21,20 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Write the switch-gate stimulus of the MDAC block benches
+
+build/benches/mdac_phases.spice: scripts/phase_pwl.py
+	@mkdir -p build/benches
+	python3 scripts/phase_pwl.py mdac > $@
+
+build/benches/static_phases.spice: scripts/phase_pwl.py
+	@mkdir -p build/benches
+	python3 scripts/phase_pwl.py static > $@
+
+build/benches/offset_phases.spice: scripts/phase_pwl.py
+	@mkdir -p build/benches
+	python3 scripts/phase_pwl.py offset --cycles 5 --trim-param > $@
 
 clean:
 	rm -rf build
@@ -33,3 +48,25 @@ build/rtl/timarc_sequencer.vvp: rtl/timarc_sequencer.sv
 build/rtl/timarc_harness.vvp: rtl/timarc_sequencer.sv benches/timarc_tester.sv benches/timarc_harness.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s timarc_harness -o $@ $^
+
+# Synthesize the sequencer for the transistor-level power benches
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+build/synth/timarc_sequencer.spice: rtl/timarc_sequencer.sv synth/timarc_sequencer.ys synth/netlist_spice.py
+	@mkdir -p build/synth
+	sed 's#@LIBERTY@#$(LIBERTY)#g' synth/timarc_sequencer.ys > build/synth/timarc_sequencer.ys
+	yosys -q -l build/synth/yosys.log build/synth/timarc_sequencer.ys
+	python3 synth/netlist_spice.py build/synth/timarc_sequencer.json $(KIT_CELLS) $@
+
+# Run the tests of the scripts and the sequencer
+test: all
+	python3 -m pytest -q tests
+
+# Run one bench at one corner, for example make sim BENCH=convert CORNER=tt
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the whole sign-off
+signoff: all
+	signoff run $(CONFIG)

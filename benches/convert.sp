@@ -14,7 +14,7 @@ xgate clk_free clk_run 0 0 vddd vddd clk sky130_fd_sc_hd__and2_2
 * Tester: starts the converter, searches the trim code and logs every code
 atin [clk_free valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
 + [dclk dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] tester_in
-.model tester_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1p fall_delay=1p
+.model tester_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
 atout [den drun dt4 dt3 dt2 dt1 dt0 ds2 ds1 ds0 ddone]
 + [en clk_run trim4 trim3 trim2 trim1 trim0 sel2 sel1 sel0 done] tester_out
 .model tester_out dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
@@ -41,18 +41,23 @@ rinn inn_src vinn 1k
 * Converter, loaded by its sequencer cells
 .include benches/timarc_sequencer_cosim.spice
 .include cells/timarc_mdac_core.spice
+.include cells/timarc_analog.spice
 .include cells/timarc.spice
 xdut vinp vinn vrefp vrefn vdda 0 vddd 0 clk rst_n en
 + trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid timarc
 
 * Common-mode loop and offset-storage capacitors start discharged
-.ic v(xdut.xcore.xota.cmfb)=0 v(xdut.xcore.xota.hp)=0 v(xdut.xcore.xota.hn)=0
-.ic v(xdut.xcore.xota.crpa)=0 v(xdut.xcore.xota.crpb)=0 v(xdut.xcore.xota.crna)=0 v(xdut.xcore.xota.crnb)=0
+.ic v(xdut.xana.xcore.xota.cmfb)=0 v(xdut.xana.xcore.xota.hp)=0 v(xdut.xana.xcore.xota.hn)=0
+.ic v(xdut.xana.xcore.xota.crpa)=0 v(xdut.xana.xcore.xota.crpb)=0 v(xdut.xana.xcore.xota.crna)=0 v(xdut.xana.xcore.xota.crnb)=0
+
+* XSPICE devices cut the truncation-error tolerance to 1 unless xtrtol says otherwise.
+* The default of 7 of the analog devices is kept, which runs three times faster.
+.options xtrtol=7
 
 .control
 set num_threads=1
-save v(done) v(en) v(xdut.outp) v(xdut.outn) v(xdut.xp) v(xdut.xn)
+save v(done) v(en) v(valid) v(clk) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.xana.xp) v(xdut.xana.xn)
 tran 1n 51u
 echo "convert: figures from the schematic, trim searched at this corner's supply and temperature"
 .endc

@@ -8,8 +8,8 @@ vhigh high 0 0
 vhighb high_b 0 {vddd}
 vlow low 0 0
 vlowb low_b 0 {vddd}
-vt4 trim4 0 {vddd}
-vt3 trim3 0 0
+vt4 trim4 0 0
+vt3 trim3 0 {vddd}
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
@@ -53,13 +53,12 @@ save v(vddd) v(clk) v(g_c3s_ref) v(g_c3o_in) v(g_c3o_out) v(g_c3s_x) v(g_c1s_ref
 tran 1n 3.2u
 echo "phases: figures from the schematic"
 let h = 0.5*v(vddd)[0]
-* First conversion starts at the 23rd rising edge after en; hold begins three periods later
-meas tran t_edge when v(clk)=h rise=26
-meas tran t_sum_open when v(g_c3s_ref)=h fall=1 from=t_edge
-meas tran t_in_open when v(g_c3o_in)=h fall=1 from=t_edge
-meas tran t_out_close when v(g_c3o_out)=h rise=1 from=t_edge
-meas tran t_x_open when v(g_x_tie)=h fall=1 from=t_edge
-meas tran t_dac_step when v(g_dac3)=h rise=1 from=t_edge
+* First switching at the end of the first track phase
+meas tran t_sum_open when v(g_c3s_ref)=h fall=1
+meas tran t_in_open when v(g_c3o_in)=h fall=1
+meas tran t_out_close when v(g_c3o_out)=h rise=1
+meas tran t_x_open when v(g_x_tie)=h fall=1
+meas tran t_dac_step when v(g_dac3)=h rise=1
 let sum_first_ns = (t_in_open - t_sum_open)*1e9
 let overlap_gap_ns = (t_out_close - t_in_open)*1e9
 let dac_after_x_ns = (t_dac_step - t_x_open)*1e9

@@ -14,11 +14,12 @@
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 
 * Pins into the RTL
+* Equal thresholds, so that no unknown state makes one clock edge two posedges in the RTL.
 * The 1 ns input delay stands for the clock tree and clock-to-output delay of the built sequencer.
 ain [clk rst_n en cmp_high cmp_low trim4 trim3 trim2 trim1 trim0]
 + [seq_clk seq_rst_n seq_en seq_cmp_high seq_cmp_low seq_trim4 seq_trim3 seq_trim2 seq_trim1 seq_trim0]
 + timarc_sequencer_in
-.model timarc_sequencer_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n
+.model timarc_sequencer_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n
 
 * Pins out of the RTL
 aout [seq_l0 seq_l1 seq_l2 seq_l3 seq_l4 seq_l5 seq_l6 seq_l7 seq_l8 seq_l9 seq_l10 seq_l11 seq_l12

@@ -69,7 +69,7 @@ module timarc_tester (
     if (valid && !valid_seen && !done) begin
       logic [4:0] next_found;
       next_found = found;
-      $fdisplay(log, "%0d %0d %0d %0d", conversion, code, trim, select);
+      $fdisplay(log, "%0d %0d %0d %0d %0.1f", conversion, code, trim, select, $realtime);
       $fflush(log);
 
       // Keep a trim bit when the forced zero still reads low

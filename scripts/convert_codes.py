@@ -24,12 +24,13 @@ def read_log(text):
         fields = line.split()
         if not fields:
             continue
+        if len(fields) != 5:
+            raise LogError(f"line {number} has {len(fields)} fields, expected 5")
         try:
-            index, code, trim, selection = (int(field) for field in fields)
+            index, code, trim, selection = (int(field) for field in fields[:4])
+            float(fields[4])
         except ValueError:
-            raise LogError(f"line {number} is not four integers: {line!r}")
-        if len(fields) != 4:
-            raise LogError(f"line {number} has {len(fields)} fields")
+            raise LogError(f"line {number} is not four integers and a time: {line!r}")
         if index != len(rows):
             raise LogError(f"line {number} logs conversion {index}, expected {len(rows)}")
         if not 0 <= code <= 1023 or not 0 <= trim <= 31:
