@@ -59,11 +59,14 @@ meas tran t_in_open when v(g_c3o_in)=h fall=1
 meas tran t_out_close when v(g_c3o_out)=h rise=1
 meas tran t_x_open when v(g_x_tie)=h fall=1
 meas tran t_dac_step when v(g_dac3)=h rise=1
+meas tran t_strobe_end when v(strobe)=h fall=1
 let sum_first_ns = (t_in_open - t_sum_open)*1e9
 let overlap_gap_ns = (t_out_close - t_in_open)*1e9
 let dac_after_x_ns = (t_dac_step - t_x_open)*1e9
 echo "sum_first_ns = $&sum_first_ns"
 echo "nonoverlap_ns = $&overlap_gap_ns"
 echo "dac_after_x_ns = $&dac_after_x_ns"
+let strobe_end_after_sum_ns = (t_strobe_end - t_sum_open - 100n)*1e9
+echo "strobe_end_after_sum_ns = $&strobe_end_after_sum_ns"
 .endc
 .end

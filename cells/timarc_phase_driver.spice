@@ -85,8 +85,11 @@ xcm2 vddd vssd cm_clock_b nblank_late cm2 timarc_phase_driver_sum
 xcm1b cm1 vssd vssd vddd vddd cm1b sky130_fd_sc_hd__inv_1
 xcm2b cm2 vssd vssd vddd vddd cm2b sky130_fd_sc_hd__inv_1
 
-* Comparator strobe in the second half of the period
-xstr clk strobe_en vssd vssd vddd vddd strobe_in sky130_fd_sc_hd__and2b_1
+* Comparator strobe from mid-period to the end of the early blank
+* The strobe falls only after the summing-side switches have opened, so the comparators' reset kick
+* on out lands after C3 has taken its sample.
+xstm strobe_mid blank_early strobe_en vssd vssd vddd vddd strobe_mid sky130_fd_sc_hd__a21o_1
+xstr clk_early strobe_mid vssd vssd vddd vddd strobe_in sky130_fd_sc_hd__and2b_1
 xstrb strobe_in vssd vssd vddd vddd strobe sky130_fd_sc_hd__buf_4
 
 * Trim DAC steps once x is released

@@ -83,3 +83,26 @@ Second review
      - High
      - The sequencer toggles the common-mode clocks every period from the synchronizer output on; the convert bench starts with the loop and hold capacitors discharged.
      - convert bench first_code_error_lsb, see the README table.
+
+Found in the first cut
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - H1
+     - In hold only C3 closes the loop and out is nearly unloaded, so the loop crosses at 404 MHz with 43 degrees of margin at tt and 6 degrees at ss.
+     - High
+     - C2's output-side plates go on out in hold, its summing side staying on vrefn; C2 returns to taps 2:2 in A and is reset before B.
+     - ota_stb: hold margin 91 degrees at tt after the change. At ss the A and C phases have 24.5 degrees (signoff/pending).
+   * - H2
+     - The comparator strobe fell at each rising clock edge, so the comparators' reset kick reached out before C3's summing-side switch opened, and C3 sampled a kick that follows the decision: codes 12 and 1010 for 15 and 1008.
+     - High
+     - The strobe stays high until the end of the early blank, after the summing-side switches have opened.
+     - convert at tt: first code 1008 for 1008; phases bench prints the strobe end after the summing-side opening.

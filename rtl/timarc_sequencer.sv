@@ -118,8 +118,8 @@ module timarc_sequencer (
     s[C1A_REFN] = b && down;
     s[C1B_REFP] = b && up;
     s[C1B_REFN] = b && !up;
-    s[C2O_OUT]  = b;
-    s[C2O_TAPS] = !active || track || hold || a || d;
+    s[C2O_OUT]  = hold || b;
+    s[C2O_TAPS] = !active || track || a || d;
     s[C3O_IN]   = track;
     s[C3O_OUT]  = hold || a || c || d;
     return s;

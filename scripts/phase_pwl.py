@@ -34,8 +34,8 @@ def decode(phase, decision=0):
         "c1a_refn": b and decision < 0,
         "c1b_refp": b and decision > 0,
         "c1b_refn": b and decision <= 0,
-        "c2o_out": b,
-        "c2o_taps": idle or track or hold or a or d,
+        "c2o_out": b or hold,
+        "c2o_taps": idle or track or a or d,
         "c3o_in": track,
         "c3o_out": hold or a or c or d,
         "strobe": hold or d,
@@ -74,13 +74,13 @@ def waveform(levels, opens_at, level_high="{vddd}"):
 
 
 def strobe_levels(states):
-    """Strobe high in the second half of hold and D, as half-period steps."""
+    """Strobe high from mid-period of hold and D until the output-side switches open."""
     points = [(0.0, False)]
     for index, closed in enumerate(states):
         if closed["strobe"]:
-            middle = (index + 0.5) * PERIOD
-            points += [(middle, False), (middle + EDGE, True),
-                       ((index + 1) * PERIOD, True), ((index + 1) * PERIOD + EDGE, False)]
+            middle = (index + 0.5) * PERIOD + OUT_OPEN
+            end = (index + 1) * PERIOD + OUT_OPEN
+            points += [(middle, False), (middle + EDGE, True), (end, True), (end + EDGE, False)]
     return " ".join(f"{time * 1e9:.3f}n {'{vddd}' if level else 0}" for time, level in points)
 
 

@@ -35,6 +35,19 @@ RESULTS_TABLE
 
 The first track phase starts 22 periods after en rises (two synchronizer periods and 20 start-up periods), and conversions then follow back to back. Periods 0 to 2 track the input, period 3 holds it and takes the first decision, and periods 4 to 39 are nine cycles of four phases. The code is (sum of Dk·2^(10-k) + 1024) >> 1, and it is ideal when the differential input is -Vref + (code + 0.5)·LSB with LSB = 1.5625 mV. The trim code is sampled at the start of every conversion.
 
+The table gives the switch states of one side; the other side is its mirror with refp and refn exchanged. Each capacitor has an output-side plate (o, the MIM bottom plate) and a summing-side plate (s, the top plate), x is the summing node and out the OTA output. C1 and C2 are each two halves of two 125 fF units, and taps 2:2 put one half on refp and one on refn.
+
+| Phase | C1 | C2 | C3 | x, OTA | Comparators |
+|---|---|---|---|---|---|
+| Track (0 to 2) | o on vs, s on vrefn | s on vrefn, o on taps 2:2 | o on vs, s on vrefn | x on vrefn, OTA stores its offset | |
+| Hold (3) | holds | o on out, s on vrefn (load) | o on out, s on x | x released first, trim DAC steps | strobe at mid-period, D1 |
+| A | o on out, s on vrefn | s on vrefn, o on taps 2:2 | feedback | | |
+| B | s on x, o on taps set by Dk | o on out, s on x | floats | | |
+| C | o on out, s on vrefn | floats | feedback | | |
+| D | o on out, s on x | s on x, o on taps 2:2 | o on out, s on vrefn | | strobe at mid-period, Dk+1 |
+
+The summing-side switches open 1 ns before the output-side switches at every edge, and no switch closes until 2.5 ns after the last one opened (phases bench). In hold, C2 only loads the output so that the loop keeps its phase margin; it is reset in A.
+
 ## Building and testing
 
 The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Yosys and the sky130A PDK under $PDK_ROOT.

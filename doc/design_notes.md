@@ -20,6 +20,8 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 **Instance name clash.** Two instances named xbl (late blank buffer and comparator output load) made ngspice abort with "device already exists". The comparator loads were renamed.
 
+**Comparator reset kick sampled by C3.** The first whole-converter runs read codes 12, 1010, 642 and 381 for 15, 1008, 641 and 382, an error of up to 3 LSB, while the mdac bench showed only 0.06% gain error. The strobe fell at each rising clock edge, so the comparators' reset kicked out 0.7 ns before C3's summing-side switch opened, and C3 sampled the kick, which follows the decision. The strobe now stays high until the end of the early blank, after the summing-side switches have opened, and the first code at +0.97 FS reads 1008 (convert, tt).
+
 ## Analog blocks
 
 **OTA polarity.** outp - outn follows inp - inn in the folded cascode, so the MDAC core puts xp on inn and xn on inp for negative feedback.
@@ -28,7 +30,7 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 **Bias current low.** The first triode resistor (0.42 um by 3 um) gave 4.3 uA at the OTA pin against 10 uA. With L = 1.6 um the output is 10.2 uA at tt, 9.1 uA at ss and 11.2 uA at ff (bias bench).
 
-**Hold-phase margin.** In hold only C3 closes the loop and the output carries little load, so the loop crosses at 404 MHz with 43 degrees of margin (ota_stb at tt). The other phases have 90 degrees or more. This stays open against the 55 degree row.
+**Hold-phase margin.** In hold only C3 closed the loop and the output carried little load, so the loop crossed at 404 MHz with 43 degrees of margin at tt and 6 degrees at ss (ota_stb). C2 now loads out in hold with its summing side on vrefn, the same load that C3 puts on it in D, and goes back to taps 2:2 in A, where it is reset before B. The hold margin is then 91 degrees at tt (ota_stb). At ss the A and C phases still have only 24.5 degrees, which stays open.
 
 ## Benches
 
@@ -41,3 +43,10 @@ Each entry is a failure met while building the first transistor-level cut, with 
 **Bootstrapped switch.** The top plate drained at turn-on until the gate starter was gated by the level-shifted drive. A strong top-plate switch pulled the input down at turn-off (-16 mV of injection) and was made weak. The bottom-plate reset now releases early and grounds late. The gate cascode reached 2.19 V across drain and source at turn-off and is now 1.90 V at tt but 1.91 V (12% over 1.7 V) at ss, which is still open.
 
 **OTA.** Swapped pfet pins in the first netlist put the bias diode's source on ibias. The gain was 64 dB until the pair cascodes and longer mirrors were added. The offset-storage loop had 25 degrees of margin at ss because of an 83 kohm switch at 1.7 V and -20 C, now wider with degeneration (63.5 degrees).
+
+## Attempts at missed rows
+
+**ota_pm (55 degrees in every feedback phase).**
+
+1. C2 loads out in hold (above). Result: 91 degrees in hold at tt, worst 24.5 degrees at ss in A and C (ota_stb).
+2. Output-side transmission gates widened from 6 um and 12 um to 12 um and 24 um, tried on ota_stb alone. Result: worst 43.7 degrees at ss, in hold, A and C. Not kept in this cut, because the wider gates add junction capacitance on out and on the plates and the whole-converter runs were made with 6 um and 12 um. The cause is the resistance of the plain gates near mid-supply at ss, so the next attempt is bootstrapped output-side switches.
