@@ -37,7 +37,7 @@ xloadv valid 0 0 vddd vddd loadv sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) i(vrefp) i(vrefn) v(valid) v(code9)
+save i(vdda) i(vddd) i(vrefp) i(vrefn) v(vdda) v(vddd) v(valid) v(code9)
 tran 1n 7u
 echo "power: figures from the schematic, sequencer synthesized to kit cells"
 * First conversion from 2.75 us to 6.75 us
@@ -45,8 +45,10 @@ meas tran ia avg i(vdda) from=2.75u to=6.75u
 meas tran id avg i(vddd) from=2.75u to=6.75u
 meas tran ip avg i(vrefp) from=2.75u to=6.75u
 meas tran in avg i(vrefn) from=2.75u to=6.75u
-let analog_mw = -ia*{vdd}*1000
-let logic_mw = -id*{vddd}*1000
+meas tran va avg v(vdda) from=2.75u to=6.75u
+meas tran vd avg v(vddd) from=2.75u to=6.75u
+let analog_mw = -ia*va*1000
+let logic_mw = -id*vd*1000
 let reference_mw = -(ip*1.3 + in*0.5)*1000
 let active_mw = analog_mw + logic_mw + reference_mw
 echo "analog_mw = $&analog_mw"

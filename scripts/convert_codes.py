@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Convert bench figures from the tester's code log."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -59,7 +60,8 @@ def figures(rows):
 
 
 def main(argv):
-    path = Path(argv[1] if len(argv) > 1 else "codes.txt")
+    # The bench's post step starts in the project root, with the run folder in SIGNOFF_DIR
+    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.txt"
     print(f"reading {path}")
     try:
         rows = read_log(path.read_text())
