@@ -21,13 +21,13 @@ Figures are the worst over the runs named; "8 seeds" runs are fixed-seed mismatc
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
 | convert_typ | at most 2 LSB at tt | 1 LSB (codes 15, 1007, 641, 382 for 15, 1008, 641, 382) | met | convert, tt |
-| convert_all | at most 4 LSB at every corner | 1 LSB at tt; ss and ff in CI | see CI | convert, tt, ss, ff |
+| convert_all | at most 4 LSB at every corner | 1 LSB at tt, ss and ff (trim searched at the corner, see below) | met | convert, tt, ss, ff |
 | mdac_gain | within 0.15% of two, every corner, 8 seeds | 0.082% tt, 0.073% ss, 0.113% ff | met | mdac, 8 seeds a corner |
 | offset_trimmed | at most 2 LSB, every corner, 8 seeds | 0.22 LSB tt, 0.37 LSB ss, 0.23 LSB ff | met | offset, 8 seeds a corner, before the strobe change |
 | offset_untrimmed | reported | 1.46 LSB tt, 1.25 LSB ss, 0.62 LSB ff | reported | offset, as above |
 | ota_pm | at least 55 degrees in every feedback phase | 90.1 tt, 24.5 ss (A and C), 87.8 ff | pending | ota_stb, tt, ss, ff |
 | ota_cm_pm | at least 55 degrees | 84.7 tt, 97.7 ss, 85.8 ff | met | ota_stb, tt, ss, ff |
-| first_code | at most 2 LSB from the settled code | 0 LSB at tt (1008 and 1008) | met at tt | convert, tt |
+| first_code | at most 2 LSB from the settled code | 0 LSB at tt, ss and ff (1008 and 1008) | met | convert, tt, ss, ff |
 | bias_startup | at most 2 us | 1.00 us tt, ss and ff (the 1 us supply ramp itself) | met | bias, tt, ss, ff |
 | active_power | at most 2 mW at tt | 0.62 mW (0.58 analog, 0.035 logic, 0.004 references) | met | power, tt, before the strobe change |
 | pd_current | at most 1 uA at ff | 0.035 uA | met | pdown, ff |
