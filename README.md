@@ -16,28 +16,28 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads); no layout is drawn yet and there is no model yet. Rows that are not met or not built stand in signoff/pending, which CI prints.
 
-Figures are the worst over the runs named; "8 seeds" runs are fixed-seed mismatch samples. The runs were made with `signoff sim signoff/timarc.toml BENCH --corner C` on the final circuit of this revision, except where the run column says otherwise; CI repeats all of them in `signoff run`.
+Figures are the worst over each corner's runs, taken from one whole `signoff run signoff/timarc.toml` of this circuit (39 minutes of spec runs on 8 cores); "8 seeds" are fixed-seed mismatch samples.
 
-| Row | Limit | Figure | Status | Run |
-|---|---|---|---|---|
-| convert_typ | at most 2 LSB at tt | 1 LSB (codes 15, 1007, 641, 382 for 15, 1008, 641, 382) | met | convert, tt |
-| convert_all | at most 4 LSB at every corner | 1 LSB at tt, ss and ff (trim searched at the corner, see below) | met | convert, tt, ss, ff |
-| mdac_gain | within 0.15% of two, every corner, 8 seeds | 0.082% tt, 0.073% ss, 0.113% ff | met | mdac, 8 seeds a corner |
-| offset_trimmed | at most 2 LSB, every corner, 8 seeds | 0.22 LSB tt, 0.37 LSB ss, 0.23 LSB ff | met | offset, 8 seeds a corner, before the strobe change |
-| offset_untrimmed | reported | 1.46 LSB tt, 1.25 LSB ss, 0.62 LSB ff | reported | offset, as above |
-| ota_pm | at least 55 degrees in every feedback phase | 90.1 tt, 24.5 ss (A and C), 87.8 ff | pending | ota_stb, tt, ss, ff |
-| ota_cm_pm | at least 55 degrees | 84.7 tt, 97.7 ss, 85.8 ff | met | ota_stb, tt, ss, ff |
-| first_code | at most 2 LSB from the settled code | 0 LSB at tt, ss and ff (1008 and 1008) | met | convert, tt, ss, ff |
-| bias_startup | at most 2 us | 1.00 us tt, ss and ff (the 1 us supply ramp itself) | met | bias, tt, ss, ff |
-| active_power | at most 2 mW at tt | 0.62 mW (0.58 analog, 0.035 logic, 0.004 references) | met | power, tt, before the strobe change |
-| pd_current | at most 1 uA at ff | 0.035 uA | met | pdown, ff |
-| pd_logic_leakage | reported at ff | 0.035 uA | reported | pdown, ff |
-| model_match | within 1 LSB | model not built | pending | |
-| model_sndr, model_dnl | 56 dB, 0.9 LSB (stretch) | model not built | pending | |
-| seq_bench, seq_reset | 0 failures, 0 unknown outputs | not built | pending | |
-| seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | flow not run | pending | |
+| Row | Limit | Figure (tt, ss, ff) | Status |
+|---|---|---|---|
+| convert_typ | at most 2 LSB at tt | 1 LSB (codes 15, 1007, 641, 382 for 15, 1008, 641, 382) | met |
+| convert_all | at most 4 LSB at every corner | 1, 1, 1 LSB (at ss and ff the trim is searched at the corner, see below) | met |
+| mdac_gain | within 0.15% of two, 8 seeds | 0.082, 0.073, 0.113 % | met |
+| offset_trimmed | at most 2 LSB, 8 seeds | 0.24, 0.38, 0.23 LSB | met |
+| offset_untrimmed | reported, 8 seeds | 1.36, 1.25, 0.62 LSB | reported |
+| ota_pm | at least 55 degrees in every feedback phase | 90.1, 24.5 (phases A and C), 87.8 degrees | pending |
+| ota_cm_pm | at least 55 degrees | 84.7, 97.7, 85.8 degrees | met |
+| first_code | at most 2 LSB from the settled code | 0, 0, 0 LSB | met |
+| bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
+| active_power | at most 2 mW at tt | 0.63 mW (0.58 analog, 0.037 logic, 0.006 references) | met |
+| pd_current | at most 1 uA at ff | 0.035 uA | met |
+| pd_logic_leakage | reported at ff | 0.035 uA | reported |
+| model_match | within 1 LSB | model not built | pending |
+| model_sndr, model_dnl | 56 dB, 0.9 LSB (stretch) | model not built | pending |
+| seq_bench, seq_reset | 0 failures, 0 unknown outputs | not built | pending |
+| seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | flow not run | pending |
 
-Block figures, from the block benches at tt: the OTA draws 304 uA and has 69.2 dB of DC gain at the swing ends (ota_dc), the comparators switch at +189 mV and -189 mV and decide in 1.05 ns (comparator), the bootstrapped switch settles 1 pF to 7.5e-5% in track (bootswitch), and the phase driver opens the summing side 0.89 ns before the output side with 2.5 ns of non-overlap (phases).
+Block figures, from the block benches run once with `signoff sim` at tt (signoff run does not run benches that no row uses): the OTA draws 304 uA and has 69.2 dB of DC gain at the swing ends (ota_dc), the comparators switch at +189 mV and -189 mV and decide in 1.05 ns (comparator), the bootstrapped switch settles 1 pF to 7.5e-5% in track (bootswitch), and the phase driver opens the summing side 0.89 ns before the output side with 2.5 ns of non-overlap (phases).
 
 ## Using the macro
 
@@ -101,4 +101,4 @@ The convert bench runs the whole converter: every analog block as transistors, t
 
 The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0 and holds it at the corner. The power and pdown benches run the sequencer synthesized to kit cells. The OTA, comparator and bootstrapped-switch benches are block benches; the OTA ones take their bias from a bench current source.
 
-CPU minutes of the long benches, measured once on this machine: convert 26 minutes at tt for 12 conversions, offset about 1 minute a seed, power 34 minutes, mdac about 0.5 minute a seed. A whole `signoff run` takes about 45 minutes on 8 cores.
+CPU minutes of the long benches, measured once on this machine: convert 26 minutes at tt for 12 conversions, offset about 1 minute a seed, power 34 minutes at tt, mdac about 0.5 minute a seed. A whole `signoff run` took 39 minutes of spec runs and 85 s for the fault on 8 cores.
