@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor-level cut. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Results name the bench and corner that produced them, all on the schematic.
+The plan had two reviews, and the first transistor-level cut found two more cases. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Results name the bench and corner that produced them, all on the schematic.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - Summing-side plates sampling the reference taps scale the reference by 1 + Cps/Cu, about 2% at -0.7 FS.
      - High
      - C1's output-side plates take the taps in B; the summing-side plates see only vrefn and x.
-     - mdac bench, reference level from Dk = +1 and -1 at Vk = 0: see the README table. convert bench input at -0.97 FS (code 15).
+     - mdac bench, reference level from Dk = +1 and -1 at Vk = 0, 8 seeds: -0.086% to -0.081% at tt, -0.076% to -0.068% at ss, -0.164% to -0.143% at ff against Vref, outside the plan's 0.05% budget (signoff/pending). convert reads code 15 for code 15 at -0.97 FS at every corner.
    * - R2
      - A floating summing node in track lets the trim DAC move no charge and the railed OTA pull x below ground at hold.
      - High
@@ -72,7 +72,7 @@ Second review
      - The DC test inputs never take the OTA to its full swing.
      - High
      - convert inputs at codes 15 and 1008 (-0.97 FS and +0.97 FS) besides the two threshold inputs; mdac residues at +-0.78 V and +-0.8 V.
-     - convert and mdac benches, see the README table.
+     - convert: worst error 1 LSB over the four inputs at tt, ss and ff; mdac_gain 0.113% worst (ff, 8 seeds).
    * - 3
      - The phase-margin rows leave out the offset-storage loop and any booster loops.
      - High
@@ -82,7 +82,7 @@ Second review
      - The common-mode loop is not clocked during the start-up wait, so leaked capacitors start the first conversion off level.
      - High
      - The sequencer toggles the common-mode clocks every period from the synchronizer output on; the convert bench starts with the loop and hold capacitors discharged.
-     - convert bench first_code_error_lsb, see the README table.
+     - convert: first code equal to the settled code (0 LSB) at tt, ss and ff.
 
 Found in the first cut
 ----------------------
