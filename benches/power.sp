@@ -40,7 +40,7 @@ set num_threads=1
 save i(vdda) i(vddd) i(vrefp) i(vrefn) v(vdda) v(vddd) v(valid) v(code9)
 tran 1n 7u
 echo "power: figures from the schematic, sequencer synthesized to kit cells"
-* First conversion from 2.75 us to 6.75 us
+* One conversion period of back-to-back conversions, 2.75 us to 6.75 us
 meas tran ia avg i(vdda) from=2.75u to=6.75u
 meas tran id avg i(vddd) from=2.75u to=6.75u
 meas tran ip avg i(vrefp) from=2.75u to=6.75u

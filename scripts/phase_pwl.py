@@ -62,15 +62,18 @@ def sequences(bench, cycles):
     raise ValueError(f"unknown bench {bench!r}")
 
 
-def waveform(levels, opens_at, level_high="{vddd}"):
-    """PWL points of one gate, given its level in each period."""
+def waveform(levels, opens_at, level_high="{vddd}", text=None):
+    """PWL points of one gate, given its level in each period.
+
+    A level that is not a plain truth value always changes at CLOSE and is written by text."""
+    text = text or (lambda level: level_high if level else "0")
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] == levels[index - 1]:
             continue
         start = index * PERIOD + (CLOSE if levels[index] else opens_at)
         points += [(start, levels[index - 1]), (start + EDGE, levels[index])]
-    return " ".join(f"{time * 1e9:.3f}n {level_high if level else 0}" for time, level in points)
+    return " ".join(f"{time * 1e9:.3f}n {text(level)}" for time, level in points)
 
 
 def strobe_levels(states):
@@ -90,10 +93,9 @@ def write(bench, cycles, trim, out):
     out.write(f"* Switch gates of the {bench} bench, written by scripts/phase_pwl.py\n")
     for name in SUM_SIDE:
         out.write(f"vg_{name} g_{name} 0 pwl({waveform([s[name] for s in states], SUM_OPEN)})\n")
-    for name in ("az",):
-        levels = [s[name] for s in states]
-        out.write(f"vaz az 0 pwl({waveform(levels, SUM_OPEN)})\n")
-        out.write(f"vazb azb 0 pwl({waveform([not level for level in levels], CLOSE)})\n")
+    levels = [s["az"] for s in states]
+    out.write(f"vaz az 0 pwl({waveform(levels, SUM_OPEN)})\n")
+    out.write(f"vazb azb 0 pwl({waveform([not level for level in levels], CLOSE)})\n")
     for name in INPUT_SIDE:
         out.write(f"vg_{name} g_{name} 0 pwl({waveform([s[name] for s in states], OUT_OPEN)})\n")
     for name in OUT_SIDE:
@@ -115,13 +117,8 @@ def write(bench, cycles, trim, out):
         rest = bool(16 >> bit & 1)
         if trim is None:
             levels = [(s["apply_trim"], rest) for s in states]
-            points = [(0.0, levels[0])]
-            for index in range(1, len(levels)):
-                if levels[index] != levels[index - 1]:
-                    start = index * PERIOD + CLOSE
-                    points += [(start, levels[index - 1]), (start + EDGE, levels[index])]
-            text = " ".join(f"{time * 1e9:.3f}n " + (f"{{vddd*trim_bit{bit}}}" if applied else ("{vddd}" if rest else "0"))
-                            for time, (applied, rest) in points)
+            text = waveform(levels, CLOSE, text=lambda level, bit=bit: (
+                f"{{vddd*trim_bit{bit}}}" if level[0] else ("{vddd}" if level[1] else "0")))
             out.write(f"vg_dac{bit} g_dac{bit} 0 pwl({text})\n")
         else:
             levels = [bool((trim if s["apply_trim"] else 16) >> bit & 1) for s in states]

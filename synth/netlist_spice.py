@@ -38,7 +38,7 @@ def main(argv):
     module = netlist["modules"]["timarc_sequencer"]
 
     # Name each bit: ports by their pin, the rest by number
-    names = {0: "vssd", 1: "vddd"}
+    names = {}
     ports = module["ports"]
     shared = []
     for pin, port, bit in port_names():
