@@ -23,7 +23,7 @@ Xcm2 hi vssa vssa vdig vdig cm2 sky130_fd_sc_hd__buf_2
 Xcm2b lo vssa vssa vdig vdig cm2b sky130_fd_sc_hd__buf_2
 
 * amplifier
-Xdut vdda vssa inp inn outp outn ibias pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn timarc_ota
+Xdut vdda vssa inp inn outp outn ibias pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn outp outn timarc_ota
 
 * phase D load less the feedback capacitor, which would close the loop at AC
 XC3p1 outp vrefn sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1

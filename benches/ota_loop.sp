@@ -30,7 +30,7 @@ Xcm2 c2 vssa vssa vdig vdig cm2 sky130_fd_sc_hd__buf_2
 Xcm2b c2b vssa vssa vdig vdig cm2b sky130_fd_sc_hd__buf_2
 
 * phase D amplifier, loop broken at the output ports
-Xdut vdda vssa xp xn op on ibias pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn timarc_ota
+Xdut vdda vssa xp xn op on ibias pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn op on timarc_ota
 Vbp lp op dc 0 ac 0.5
 Vbn ln on dc 0 ac 0.5 180
 * ngspice ignores an altered AC value on a current source, so each current
@@ -85,7 +85,7 @@ Lcm cm xdut.cmfb 1e9
 Ccm xdut.cmfb 0 1e-18
 
 * track amplifier, inputs tied to vrefn, offset storage closed
-Xtrk vdda vssa ip in tp tn ibiast pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn timarc_ota
+Xtrk vdda vssa ip in tp tn ibiast pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn tp tn timarc_ota
 Rip vrefn ip 1k
 Rin vrefn in 1k
 Cip ip 0 1.575p

@@ -38,7 +38,7 @@ Xcm2 cm2in vssa vssa vdig vdig cm2 sky130_fd_sc_hd__buf_2
 Xcm2b cm2in vssa vssa vdig vdig cm2b sky130_fd_sc_hd__inv_2
 
 * amplifier with 3 mV offset in series with inp
-Xdut vdda vssa inpin xn outp outn ibias pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn timarc_ota
+Xdut vdda vssa inpin xn outp outn ibias pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn outp outn timarc_ota
 Vos inpin xp 3m
 
 * summing node switches to vrefn

@@ -23,14 +23,14 @@ xbias vdda 0 pd pdb ibias timarc_bias
 xota vdda 0 xn xp op on ibias pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn timarc_ota
 xsp vdda 0 vrefp vrefn vrefp vrefn xp lp c1a_op c1b_op c3_op
 + g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie
-+ g_c1o_out gb_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
-+ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out gb_c2o_out
-+ g_c2o_taps gb_c2o_taps g_c3o_out gb_c3o_out timarc_mdac_core_side
++ g_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
++ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
++ g_c2o_taps gb_c2o_taps g_c3o_out timarc_mdac_core_side
 xsn vdda 0 vrefp vrefn vrefn vrefp xn ln c1a_on c1b_on c3_on
 + g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie
-+ g_c1o_out gb_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
-+ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out gb_c2o_out
-+ g_c2o_taps gb_c2o_taps g_c3o_out gb_c3o_out timarc_mdac_core_side
++ g_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
++ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
++ g_c2o_taps gb_c2o_taps g_c3o_out timarc_mdac_core_side
 
 * Input switches off, as loads on the plates
 vin in_src 0 0.9

@@ -22,6 +22,8 @@ C {devices/ipin.sym} -400 -40 0 0 {name=p14 lab=cm2}
 C {devices/ipin.sym} -400 -20 0 0 {name=p15 lab=cm2b}
 C {devices/ipin.sym} -400 0 0 0 {name=p16 lab=vrefp}
 C {devices/ipin.sym} -400 20 0 0 {name=p17 lab=vrefn}
+C {devices/ipin.sym} -400 40 0 0 {name=p18 lab=senp}
+C {devices/ipin.sym} -400 60 0 0 {name=p19 lab=senn}
 T {Bias from the 10 uA at ibias} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 L=1.5 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
@@ -239,25 +241,25 @@ C {devices/lab_pin.sym} 3500 370 0 1 {name=l139 lab=hn}
 C {devices/lab_pin.sym} 3500 430 0 1 {name=l140 lab=vssa}
 T {hold capacitor, one 125 fF unit} 3530 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=SApN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 570 0 1 {name=l141 lab=outp}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l141 lab=senp}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l142 lab=az}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l143 lab=hp}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l144 lab=vssa}
 T {offset storage switch, transmission gate for the 0.9 V level} 2860 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 700 0 0 {name=SApP L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 670 0 1 {name=l145 lab=outp}
+C {devices/lab_pin.sym} 2820 670 0 1 {name=l145 lab=senp}
 C {devices/lab_pin.sym} 2780 700 0 0 {name=l146 lab=azb}
 C {devices/lab_pin.sym} 2820 730 0 1 {name=l147 lab=hp}
 C {devices/lab_pin.sym} 2820 700 0 1 {name=l148 lab=vdda}
 T {pfet half of the same gate} 2860 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=SAnN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3520 570 0 1 {name=l149 lab=outn}
+C {devices/lab_pin.sym} 3520 570 0 1 {name=l149 lab=senn}
 C {devices/lab_pin.sym} 3480 600 0 0 {name=l150 lab=az}
 C {devices/lab_pin.sym} 3520 630 0 1 {name=l151 lab=hn}
 C {devices/lab_pin.sym} 3520 600 0 1 {name=l152 lab=vssa}
 T {matched to SAp} 3560 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 700 0 0 {name=SAnP L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3520 670 0 1 {name=l153 lab=outn}
+C {devices/lab_pin.sym} 3520 670 0 1 {name=l153 lab=senn}
 C {devices/lab_pin.sym} 3480 700 0 0 {name=l154 lab=azb}
 C {devices/lab_pin.sym} 3520 730 0 1 {name=l155 lab=hn}
 C {devices/lab_pin.sym} 3520 700 0 1 {name=l156 lab=vdda}
@@ -265,11 +267,11 @@ T {pfet half of the same gate} 3560 690 0 0 0.2 0.2 {}
 T {Switched-capacitor common-mode loop} 4300 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 0 0 0 {name=CSp model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4300 -30 0 1 {name=l157 lab=cmfb}
-C {devices/lab_pin.sym} 4300 30 0 1 {name=l158 lab=outp}
+C {devices/lab_pin.sym} 4300 30 0 1 {name=l158 lab=senp}
 T {sense capacitor, 50 fF, bottom plate on the output} 4330 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 0 0 0 {name=CSn model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5000 -30 0 1 {name=l159 lab=cmfb}
-C {devices/lab_pin.sym} 5000 30 0 1 {name=l160 lab=outn}
+C {devices/lab_pin.sym} 5000 30 0 1 {name=l160 lab=senn}
 T {sense capacitor, 50 fF, bottom plate on the output} 5030 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 200 0 0 {name=CRpa model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4300 170 0 1 {name=l161 lab=crpt}
@@ -294,13 +296,13 @@ T {pfet half of the same gate} 4360 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 400 0 0 {name=S2paN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5020 370 0 1 {name=l173 lab=crpa}
 C {devices/lab_pin.sym} 4980 400 0 0 {name=l174 lab=cm2}
-C {devices/lab_pin.sym} 5020 430 0 1 {name=l175 lab=outp}
+C {devices/lab_pin.sym} 5020 430 0 1 {name=l175 lab=senp}
 C {devices/lab_pin.sym} 5020 400 0 1 {name=l176 lab=vssa}
 T {transfer switch, passes 0.5 to 1.3 V} 5060 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 500 0 0 {name=S2paP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5020 470 0 1 {name=l177 lab=crpa}
 C {devices/lab_pin.sym} 4980 500 0 0 {name=l178 lab=cm2b}
-C {devices/lab_pin.sym} 5020 530 0 1 {name=l179 lab=outp}
+C {devices/lab_pin.sym} 5020 530 0 1 {name=l179 lab=senp}
 C {devices/lab_pin.sym} 5020 500 0 1 {name=l180 lab=vdda}
 T {pfet half of the same gate} 5060 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 700 0 0 {name=S1pbN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -318,13 +320,13 @@ T {pfet half of the same gate} 4360 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 700 0 0 {name=S2pbN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5020 670 0 1 {name=l189 lab=crpb}
 C {devices/lab_pin.sym} 4980 700 0 0 {name=l190 lab=cm2}
-C {devices/lab_pin.sym} 5020 730 0 1 {name=l191 lab=outp}
+C {devices/lab_pin.sym} 5020 730 0 1 {name=l191 lab=senp}
 C {devices/lab_pin.sym} 5020 700 0 1 {name=l192 lab=vssa}
 T {transfer switch to the output} 5060 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 800 0 0 {name=S2pbP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5020 770 0 1 {name=l193 lab=crpb}
 C {devices/lab_pin.sym} 4980 800 0 0 {name=l194 lab=cm2b}
-C {devices/lab_pin.sym} 5020 830 0 1 {name=l195 lab=outp}
+C {devices/lab_pin.sym} 5020 830 0 1 {name=l195 lab=senp}
 C {devices/lab_pin.sym} 5020 800 0 1 {name=l196 lab=vdda}
 T {pfet half of the same gate} 5060 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 1000 0 0 {name=S1ptN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -374,13 +376,13 @@ T {pfet half of the same gate} 5760 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 400 0 0 {name=S2naN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 370 0 1 {name=l225 lab=crna}
 C {devices/lab_pin.sym} 6380 400 0 0 {name=l226 lab=cm2}
-C {devices/lab_pin.sym} 6420 430 0 1 {name=l227 lab=outn}
+C {devices/lab_pin.sym} 6420 430 0 1 {name=l227 lab=senn}
 C {devices/lab_pin.sym} 6420 400 0 1 {name=l228 lab=vssa}
 T {transfer switch, passes 0.5 to 1.3 V} 6460 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 500 0 0 {name=S2naP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 470 0 1 {name=l229 lab=crna}
 C {devices/lab_pin.sym} 6380 500 0 0 {name=l230 lab=cm2b}
-C {devices/lab_pin.sym} 6420 530 0 1 {name=l231 lab=outn}
+C {devices/lab_pin.sym} 6420 530 0 1 {name=l231 lab=senn}
 C {devices/lab_pin.sym} 6420 500 0 1 {name=l232 lab=vdda}
 T {pfet half of the same gate} 6460 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 700 0 0 {name=S1nbN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -398,13 +400,13 @@ T {pfet half of the same gate} 5760 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 700 0 0 {name=S2nbN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 670 0 1 {name=l241 lab=crnb}
 C {devices/lab_pin.sym} 6380 700 0 0 {name=l242 lab=cm2}
-C {devices/lab_pin.sym} 6420 730 0 1 {name=l243 lab=outn}
+C {devices/lab_pin.sym} 6420 730 0 1 {name=l243 lab=senn}
 C {devices/lab_pin.sym} 6420 700 0 1 {name=l244 lab=vssa}
 T {transfer switch to the output} 6460 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 800 0 0 {name=S2nbP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 770 0 1 {name=l245 lab=crnb}
 C {devices/lab_pin.sym} 6380 800 0 0 {name=l246 lab=cm2b}
-C {devices/lab_pin.sym} 6420 830 0 1 {name=l247 lab=outn}
+C {devices/lab_pin.sym} 6420 830 0 1 {name=l247 lab=senn}
 C {devices/lab_pin.sym} 6420 800 0 1 {name=l248 lab=vdda}
 T {pfet half of the same gate} 6460 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 1000 0 0 {name=S1ntN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

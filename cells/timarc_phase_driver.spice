@@ -21,9 +21,9 @@ xinv gate vssd vssd vddd vddd gate_b sky130_fd_sc_hd__inv_2
 + dac4 dac3 dac2 dac1 dac0
 + g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie az azb
 + g_c1o_in g_c3o_in
-+ g_c1o_out gb_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
-+ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out gb_c2o_out
-+ g_c2o_taps gb_c2o_taps g_c3o_out gb_c3o_out
++ g_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
++ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
++ g_c2o_taps gb_c2o_taps g_c3o_out
 
 * Clock and power-down buffers
 xclk clk_in vssd vssd vddd vddd clk sky130_fd_sc_hd__clkbuf_2
@@ -69,14 +69,14 @@ xstb az vssd vssd vddd vddd azb sky130_fd_sc_hd__inv_2
 * Output-side switches
 xo1v vddd vssd c1o_in blank_early nblank_late g_c1o_in o1v_b timarc_phase_driver_out
 xo3v vddd vssd c3o_in blank_early nblank_late g_c3o_in o3v_b timarc_phase_driver_out
-xo1o vddd vssd c1o_out blank_early nblank_late g_c1o_out gb_c1o_out timarc_phase_driver_out
+xo1o vddd vssd c1o_out blank_early nblank_late g_c1o_out o1o_b timarc_phase_driver_out
 xo1ap vddd vssd c1a_refp blank_early nblank_late g_c1a_refp gb_c1a_refp timarc_phase_driver_out
 xo1an vddd vssd c1a_refn blank_early nblank_late g_c1a_refn gb_c1a_refn timarc_phase_driver_out
 xo1bp vddd vssd c1b_refp blank_early nblank_late g_c1b_refp gb_c1b_refp timarc_phase_driver_out
 xo1bn vddd vssd c1b_refn blank_early nblank_late g_c1b_refn gb_c1b_refn timarc_phase_driver_out
-xo2o vddd vssd c2o_out blank_early nblank_late g_c2o_out gb_c2o_out timarc_phase_driver_out
+xo2o vddd vssd c2o_out blank_early nblank_late g_c2o_out o2o_b timarc_phase_driver_out
 xo2t vddd vssd c2o_taps blank_early nblank_late g_c2o_taps gb_c2o_taps timarc_phase_driver_out
-xo3o vddd vssd c3o_out blank_early nblank_late g_c3o_out gb_c3o_out timarc_phase_driver_out
+xo3o vddd vssd c3o_out blank_early nblank_late g_c3o_out o3o_b timarc_phase_driver_out
 
 * Common-mode loop clocks, break before make
 xcmi cm_clock vssd vssd vddd vddd cm_clock_b sky130_fd_sc_hd__inv_1

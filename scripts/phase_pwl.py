@@ -11,8 +11,8 @@ OUT_OPEN = 1.5e-9
 CLOSE = 3.0e-9
 
 SUM_SIDE = ["c1s_ref", "c1s_x", "c2s_ref", "c2s_x", "c3s_ref", "c3s_x", "x_tie"]
-INPUT_SIDE = ["c1o_in", "c3o_in"]
-OUT_SIDE = ["c1o_out", "c1a_refp", "c1a_refn", "c1b_refp", "c1b_refn", "c2o_out", "c2o_taps", "c3o_out"]
+BOOTSTRAPPED = ["c1o_in", "c3o_in", "c1o_out", "c2o_out", "c3o_out"]
+TAPS = ["c1a_refp", "c1a_refn", "c1b_refp", "c1b_refn", "c2o_taps"]
 
 
 def decode(phase, decision=0):
@@ -96,9 +96,9 @@ def write(bench, cycles, trim, out):
     levels = [s["az"] for s in states]
     out.write(f"vaz az 0 pwl({waveform(levels, SUM_OPEN)})\n")
     out.write(f"vazb azb 0 pwl({waveform([not level for level in levels], CLOSE)})\n")
-    for name in INPUT_SIDE:
+    for name in BOOTSTRAPPED:
         out.write(f"vg_{name} g_{name} 0 pwl({waveform([s[name] for s in states], OUT_OPEN)})\n")
-    for name in OUT_SIDE:
+    for name in TAPS:
         levels = [s[name] for s in states]
         out.write(f"vg_{name} g_{name} 0 pwl({waveform(levels, OUT_OPEN)})\n")
         out.write(f"vgb_{name} gb_{name} 0 pwl({waveform([not level for level in levels], CLOSE)})\n")
@@ -141,10 +141,10 @@ def write_static(out):
             return "0"
         return "{" + " : ".join(f"stb_phase=={index} ? vddd" for index in closed) + " : 0}"
 
-    for name in SUM_SIDE + INPUT_SIDE + OUT_SIDE:
+    for name in SUM_SIDE + BOOTSTRAPPED + TAPS:
         levels = [s[name] for s in states]
         out.write(f"vg_{name} g_{name} 0 {value(levels)}\n")
-        if name in OUT_SIDE:
+        if name in TAPS:
             out.write(f"vgb_{name} gb_{name} 0 {value([not level for level in levels])}\n")
     levels = [s["az"] for s in states]
     out.write(f"vaz az 0 {value(levels)}\n")
