@@ -56,8 +56,8 @@ T {holds the M4 gate on the input so its Vgs is vdda} 70 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l29 lab=gate}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l30 lab=vdda}
-C {devices/lab_pin.sym} 720 400 0 1 {name=l31 lab=drive}
-C {devices/lab_pin.sym} 720 430 0 1 {name=l32 lab=vssa}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l31 lab=vssa}
+C {devices/lab_pin.sym} 720 430 0 1 {name=l32 lab=drive}
 T {gate precharge, body on vssa so that the cell needs no deep n-well} 770 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l33 lab=vdda}
