@@ -11,7 +11,7 @@ BENCH_PHASES := build/benches/mdac_phases.spice build/benches/offset_phases.spic
 
 .PHONY: all netlists clean test sim signoff
 
-all: netlists build/rtl/timarc_sequencer.vvp build/rtl/timarc_harness.vvp $(BENCH_PHASES) build/synth/timarc_sequencer.spice
+all: netlists build/cells/timarc_mdac_core.spice build/rtl/timarc_sequencer.vvp build/rtl/timarc_harness.vvp $(BENCH_PHASES) build/synth/timarc_sequencer.spice
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,11 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Gather the MDAC core with the OTA and output-side switches it holds
+build/cells/timarc_mdac_core.spice: cells/timarc_mdac_core.spice build/xschem/timarc_ota.spice build/xschem/timarc_bootswitch_out.spice
+	@mkdir -p build/cells
+	cat build/xschem/timarc_ota.spice build/xschem/timarc_bootswitch_out.spice cells/timarc_mdac_core.spice > $@
 
 # Write the switch-gate stimulus of the MDAC block benches
 
