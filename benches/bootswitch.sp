@@ -1,4 +1,6 @@
-Bootstrapped input switch tracking, gate drive and injection
+Bootstrapped switches, tracking, gate drive, delay and stress
+* The output-side switch is a block of the MDAC core, which signoff supplies drawn, so its schematic is read here
+.include build/xschem/timarc_bootswitch_out.spice
 
 * supplies
 Vdut vdda 0 {vdd}
@@ -54,21 +56,33 @@ XL4b out4 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
 XL4c out4 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
 XL4d out4 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
 
+* output-side switch onto 0.5 pF, its input held by the OTA output, same levels and test current
+R5 src2 in5 10
+Xb5 ctl_src vssa vssa vbuf vbuf ctl5 sky130_fd_sc_hd__buf_2
+X5 vdda vssa ctl5 in5 out5 timarc_bootswitch_out
+XL5a out5 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+XL5b out5 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+XL5c out5 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+XL5d out5 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+Itest5 out5 vssa PULSE(0 20u 2.15u 5n 5n 120n 700n 6)
+
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
 
 .control
 set num_threads=1
 save v(vdda) v(src1) v(src2) v(in1) v(out1) v(ctl1) v(in2) v(out2) v(in3) v(out3) i(vdut) i(vin4)
-+ v(x1.gate) v(x1.top) v(x1.bottom) v(x1.pass_gate) v(x1.drive) v(x1.reset) v(x1.ctl_n)
++ v(x1.gate) v(x1.top) v(x1.bottom) v(x1.pass_gate) v(x1.drive) v(x1.reset) v(x1.ctl_n) v(x1.reset_mid)
 + v(x3.gate) v(x3.top) v(x3.bottom) v(x3.pass_gate) v(x3.drive) v(x2.gate)
++ v(in5) v(out5) v(ctl5) v(x5.gate) v(x5.top) v(x5.bottom) v(x5.pass_gate) v(x5.drive) v(x5.reset)
++ v(x5.ctl_n) v(x5.reset_mid)
 tran 0.1n 8u 0 2n
-echo "figures from the schematic netlist of timarc_bootswitch"
+echo "figures from the schematic netlists of timarc_bootswitch and timarc_bootswitch_out"
 let supply = v(vdda)[0]
 let late = supply * 0.95
 
-* static current in power-down, four switches
+* static current in power-down, five switches
 meas tran idle_avg avg i(vdut) from=1u to=1.95u
-let off_current_na = -idle_avg / 4 * 1e9
+let off_current_na = -idle_avg / 5 * 1e9
 echo "off_current_na = $&off_current_na"
 
 * tracking error when the switch opens, 1 pF
@@ -152,29 +166,143 @@ meas tran input_charge integ i(vin4) from=4.7u to=5.4u
 let input_charge_fc = -input_charge * 1e15
 echo "input_charge_fc = $&input_charge_fc"
 
-* highest voltage across any two terminals of the boosted devices
-let stress = abs(v(x1.gate) - v(in1))
-let stress = max(stress, abs(v(x1.gate) - v(out1)))
-let stress = max(stress, abs(v(in1) - v(out1)))
-let stress = max(stress, abs(v(x1.gate) - v(x1.bottom)))
-let stress = max(stress, abs(v(in1) - v(x1.bottom)))
-let stress = max(stress, abs(v(x1.top) - v(x1.gate)))
-let stress = max(stress, abs(v(x1.top) - supply))
-let stress = max(stress, abs(v(x1.gate) - supply))
-let stress = max(stress, abs(v(x1.top) - v(x1.pass_gate)))
-let stress = max(stress, abs(v(x1.gate) - v(x1.pass_gate)))
-let stress = max(stress, abs(v(x1.pass_gate) - v(x1.bottom)))
-let stress = max(stress, abs(v(x1.pass_gate) - v(x1.drive)))
-let stress = max(stress, abs(v(x1.drive) - v(x1.bottom)))
-let stress = max(stress, abs(v(x1.gate) - v(x1.drive)))
-let stress = max(stress, abs(v(x1.top) - v(x1.bottom)))
-let stress = max(stress, abs(v(x1.bottom) - v(x1.reset)))
-let stress = max(stress, abs(v(x1.bottom)))
-meas tran stress_max_v max stress from=0.5u to=8u
-meas tran top_max_v max v(x1.top) from=0.5u to=8u
-echo "stress_max_v = $&stress_max_v"
-let stress_over_pct = (stress_max_v / supply - 1) * 100
+* output-side switch: gate drive, on-resistance and delays at five input levels
+let out_vgs_low = 10
+let out_vgs_high = 0
+let out_ron_worst = 0
+let delay_on_worst = 0
+let delay_off_worst = 0
+let half = supply * 0.5
+foreach k 0 1 2 3 4
+  let t_start = 2e-6 + $k * 0.7e-6
+  let t_from = t_start + 50e-9
+  let t_to = t_start + 295e-9
+  let t_quiet = t_start + 140e-9
+  let t_load = t_start + 270e-9
+  let vgs = v(x5.gate) - v(in5)
+  meas tran vgs_min min vgs from=$&t_from to=$&t_to
+  meas tran vgs_max max vgs from=$&t_from to=$&t_to
+  let drop = v(in5) - v(out5)
+  meas tran drop_quiet find drop at=$&t_quiet
+  meas tran drop_load find drop at=$&t_load
+  let ron = (drop_load - drop_quiet) / 20e-6
+  let t_before = t_start - 10e-9
+  let t_after = t_start + 290e-9
+  meas tran t_ctl_rise when v(ctl5)=$&half rise=1 from=$&t_before
+  meas tran t_gate_rise when vgs=$&half rise=1 from=$&t_before
+  meas tran t_ctl_fall when v(ctl5)=$&half fall=1 from=$&t_after
+  meas tran t_gate_fall when vgs=$&half fall=1 from=$&t_after
+  let delay_on = (t_gate_rise - t_ctl_rise) * 1e9
+  let delay_off = (t_gate_fall - t_ctl_fall) * 1e9
+  meas tran level find v(in5) at=$&t_load
+  echo "output-side switch at $&level V: vgs $&vgs_min to $&vgs_max V, ron $&ron ohm, delay $&delay_on ns on, $&delay_off ns off"
+  if vgs_min < out_vgs_low
+    let out_vgs_low = vgs_min
+  end
+  if vgs_max > out_vgs_high
+    let out_vgs_high = vgs_max
+  end
+  if ron > out_ron_worst
+    let out_ron_worst = ron
+  end
+  if delay_on > delay_on_worst
+    let delay_on_worst = delay_on
+  end
+  if delay_off > delay_off_worst
+    let delay_off_worst = delay_off
+  end
+end
+let out_vgs_min_v = out_vgs_low
+let out_vgs_max_v = out_vgs_high
+let out_vgs_err_pct = 100 * max(abs(out_vgs_low - supply), abs(out_vgs_high - supply)) / supply
+let out_ron_max_ohm = out_ron_worst
+let out_delay_on_ns = delay_on_worst
+let out_delay_off_ns = delay_off_worst
+echo "out_vgs_min_v = $&out_vgs_min_v"
+echo "out_vgs_max_v = $&out_vgs_max_v"
+echo "out_vgs_err_pct = $&out_vgs_err_pct"
+echo "out_ron_max_ohm = $&out_ron_max_ohm"
+echo "out_delay_on_ns = $&out_delay_on_ns"
+echo "out_delay_off_ns = $&out_delay_off_ns"
+
+* worst drain-source and gate-source or gate-drain voltage of every device, both cells
+let stress_worst = 0
+foreach cell 1 5
+  let n_vdda = v(vdda)
+  let n_in = v(in{$cell})
+  let n_out = v(out{$cell})
+  let n_ctl = v(ctl{$cell})
+  let n_gate = v(x{$cell}.gate)
+  let n_top = v(x{$cell}.top)
+  let n_bottom = v(x{$cell}.bottom)
+  let n_pass = v(x{$cell}.pass_gate)
+  let n_drive = v(x{$cell}.drive)
+  let n_ctl_n = v(x{$cell}.ctl_n)
+  let n_reset = v(x{$cell}.reset)
+  let n_mid = v(x{$cell}.reset_mid)
+  let ds = abs(n_in - n_out)
+  let ds = max(ds, abs(n_in - n_bottom))
+  let ds = max(ds, abs(n_top - n_vdda))
+  let ds = max(ds, abs(n_gate - n_top))
+  let ds = max(ds, abs(n_pass - n_top))
+  let ds = max(ds, abs(n_pass - n_bottom))
+  let ds = max(ds, abs(n_ctl_n - n_vdda))
+  let ds = max(ds, abs(n_ctl_n))
+  let ds = max(ds, abs(n_drive - n_vdda))
+  let ds = max(ds, abs(n_drive))
+  let ds = max(ds, abs(n_mid - n_vdda))
+  let ds = max(ds, abs(n_reset - n_mid))
+  let ds = max(ds, abs(n_reset))
+  let ds = max(ds, abs(n_bottom))
+  let cascode_ds = abs(n_gate - n_drive)
+  let ds = max(ds, cascode_ds)
+  let gs = max(abs(n_gate - n_in), abs(n_gate - n_out))
+  let gs = max(gs, abs(n_gate - n_bottom))
+  let gs = max(gs, abs(n_gate - n_top))
+  let gs = max(gs, abs(n_gate - n_vdda))
+  let gs = max(gs, abs(n_pass - n_gate))
+  let gs = max(gs, abs(n_pass - n_top))
+  let gs = max(gs, abs(n_pass - n_bottom))
+  let gs = max(gs, abs(n_drive - n_pass))
+  let gs = max(gs, abs(n_drive - n_bottom))
+  let gs = max(gs, abs(n_vdda - n_drive))
+  let gs = max(gs, abs(n_ctl - n_ctl_n))
+  let gs = max(gs, abs(n_ctl - n_vdda))
+  let gs = max(gs, abs(n_ctl))
+  let gs = max(gs, abs(n_ctl_n - n_drive))
+  let gs = max(gs, abs(n_ctl_n - n_vdda))
+  let gs = max(gs, abs(n_ctl_n))
+  let gs = max(gs, abs(n_ctl - n_mid))
+  let gs = max(gs, abs(n_ctl - n_reset))
+  let gs = max(gs, abs(n_drive - n_reset))
+  let gs = max(gs, abs(n_drive - n_mid))
+  let gs = max(gs, abs(n_drive))
+  let gs = max(gs, abs(n_reset - n_bottom))
+  let gs = max(gs, abs(n_reset))
+  meas tran ds_max max ds from=0.5u to=8u
+  meas tran cascode_max max cascode_ds from=0.5u to=8u
+  meas tran gs_max max gs from=0.5u to=8u
+  echo "cell x{$cell}: drain-source $&ds_max V (gate cascode M8 $&cascode_max V), gate $&gs_max V"
+  if $cell = 1
+    let in_ds_max_v = ds_max
+    let in_cascode_ds_max_v = cascode_max
+    let in_gs_max_v = gs_max
+  else
+    let out_ds_max_v = ds_max
+    let out_cascode_ds_max_v = cascode_max
+    let out_gs_max_v = gs_max
+  end
+  let stress_worst = max(stress_worst, max(ds_max, gs_max))
+end
+echo "in_ds_max_v = $&in_ds_max_v"
+echo "in_cascode_ds_max_v = $&in_cascode_ds_max_v"
+echo "in_gs_max_v = $&in_gs_max_v"
+echo "out_ds_max_v = $&out_ds_max_v"
+echo "out_cascode_ds_max_v = $&out_cascode_ds_max_v"
+echo "out_gs_max_v = $&out_gs_max_v"
+let stress_over_pct = (stress_worst / supply - 1) * 100
 echo "stress_over_pct = $&stress_over_pct"
+meas tran top_max_v max v(x1.top) from=0.5u to=8u
 echo "top_max_v = $&top_max_v"
 .endc
 .end

@@ -1,10 +1,12 @@
 Timarc MDAC residue gain and reference level
 
-* Supplies, references and bias on
+* Supplies, references through the source impedance of the specification, and bias on
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrefp vrefp 0 1.3
-vrefn vrefn 0 0.5
+vrefp vrefp_src 0 1.3
+vrefn vrefn_src 0 0.5
+rrefp vrefp_src vrefp 50
+rrefn vrefn_src vrefn 50
 vpd pd 0 0
 vpdb pdb 0 {vddd}
 
@@ -23,7 +25,7 @@ rinn inn_src vinn 1k
 
 .control
 set num_threads=1
-save v(xana.outp) v(xana.outn)
+save v(xana.outp) v(xana.outn) v(xana.xp) v(xana.xn)
 tran 0.5n 5u
 echo "mdac: figures from the schematic"
 let residue = v(xana.outp) - v(xana.outn)
@@ -38,9 +40,16 @@ let gain_error_pct = abs(gain/2 - 1)*100
 let ref_level = (r_minus - r_plus)/2
 let ref_level_err_pct = (ref_level/0.8 - 1)*100
 let zero_residue_mv = r_zero*1000
+
+* OTA gain seen in D, from the summing-node step between the two large residues
+let error = v(xana.xp) - v(xana.xn)
+meas tran e_low find error at=1.795u
+meas tran e_high find error at=2.595u
+let ota_gain_db = db(abs((r_high - r_low)/(e_high - e_low)))
 echo "gain_error_pct = $&gain_error_pct"
 echo "ref_level_v = $&ref_level"
 echo "ref_level_err_pct = $&ref_level_err_pct"
 echo "zero_residue_mv = $&zero_residue_mv"
+echo "ota_gain_db = $&ota_gain_db"
 .endc
 .end

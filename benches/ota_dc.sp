@@ -1,4 +1,6 @@
 OTA DC gain over the output swing
+* The OTA is a block of the MDAC core, which signoff supplies drawn, so its schematic is read here
+.include build/xschem/timarc_ota.spice
 
 * supplies and references
 Vdd vdda 0 {vdd}

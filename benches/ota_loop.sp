@@ -1,4 +1,6 @@
 OTA loop gain with the phase D network and in track
+* The OTA is a block of the MDAC core, which signoff supplies drawn, so its schematic is read here
+.include build/xschem/timarc_ota.spice
 
 * supplies and references
 Vdd vdda 0 {vdd}
@@ -103,8 +105,8 @@ XRpN tp vdig hrp vssa sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd
 XRpP hrp vssa tp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 XRnN tn vdig hrn vssa sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 XRnP hrn vssa tn vdda sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-XHp hrp vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-XHn hrn vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
+XHp hrp vssa sky130_fd_pr__cap_mim_m3_1 W=15.44 L=15.44 MF=1 m=1
+XHn hrn vssa sky130_fd_pr__cap_mim_m3_1 W=15.44 L=15.44 MF=1 m=1
 Chp hrp 0 25f
 Chn hrn 0 25f
 Lhtp hrp xtrk.hp 1e9
@@ -113,6 +115,16 @@ Cjp xtrk.hp jp 1
 Cjn xtrk.hn jn 1
 Vjp jp 0 dc 0 ac 0.5
 Vjn jn 0 dc 0 ac 0.5 180
+
+* booster references of both amplifiers, driven at AC through large capacitors
+* Each booster holds its node at nb1 or pb1, so the node follows the reference
+* with T / (1 + T), T being the booster loop gain.
+Vboostn boostn 0 dc 0 ac 0
+Vboostp boostp 0 dc 0 ac 0
+Cdboostn xdut.nb1 boostn 1
+Cdboostp xdut.pb1 boostp 1
+Ctboostn xtrk.nb1 boostn 1
+Ctboostp xtrk.pb1 boostp 1
 
 .control
 set num_threads=1
@@ -209,6 +221,51 @@ let margins[1] = $cm_pm_cm1
 let cm_pm_deg = vecmin(margins)
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "az_pm_deg = $&az_pm_deg"
+
+* booster loops in phase D and in track
+echo "booster loops"
+alter @vjp[acmag] = 0
+alter @vjn[acmag] = 0
+alter @vboostn[acmag] = 1
+ac dec 40 1e3 3e9
+set nplot = $curplot
+alter @vboostn[acmag] = 0
+alter @vboostp[acmag] = 1
+ac dec 40 1e3 3e9
+set pplot = $curplot
+alter @vboostp[acmag] = 0
+set sweeps = ( $nplot $nplot $pplot $pplot )
+set references = ( nb1 nb1 pb1 pb1 )
+set boost_min = 180
+foreach amplifier xdut xtrk
+  set index = 1
+  foreach node fn fp tn tp
+    setplot $sweeps[$index]
+    set reference = $references[$index]
+    let boost = v({$amplifier}.{$node}) / v({$amplifier}.{$reference})
+    let boost = boost / (1 - boost)
+    let boost_db = db(boost)
+    let boost_ph = 180 / pi * cph(boost)
+    let boost_ugf = -1
+    let boost_phase = -1000
+    meas ac boost_dc find boost_db at = 1e3
+    meas ac boost_ugf when boost_db = 0
+    meas ac boost_phase find boost_ph at = boost_ugf
+    let boost_pm = 180 + boost_phase
+    if boost_ugf < 0
+      let boost_pm = -1000
+    end
+    let boost_mhz = boost_ugf / 1e6
+    echo "booster on $amplifier $node: $&boost_dc dB at 1 kHz, crossing $&boost_mhz MHz, margin $&boost_pm deg"
+    let worst = $boost_min
+    if boost_pm < worst
+      set boost_min = "$&boost_pm"
+    end
+    let next = $index + 1
+    set index = "$&next"
+  end
+end
+echo "boost_pm_deg = $boost_min"
 .endc
 
 .end

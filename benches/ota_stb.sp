@@ -1,4 +1,4 @@
-Timarc OTA stability in each feedback phase of the MDAC core
+Timarc OTA stability in every phase of the MDAC core
 
 * Supplies and references
 vdda vdda 0 {vdd}
@@ -17,22 +17,23 @@ vcm2b cm2b 0 0
 .param stb_phase=1
 .include build/benches/static_phases.spice
 
-* MDAC core sides, the OTA and the bias, wired as in the core but for the break at the OTA outputs
-.include cells/timarc_mdac_core.spice
-xbias vdda 0 pd pdb ibias timarc_bias
-xota vdda 0 xn xp op on ibias pd pdb az azb cm1 cm1b cm2 cm2b vrefp vrefn timarc_ota
-xsp vdda 0 vrefp vrefn vrefp vrefn xp lp c1a_op c1b_op c3_op
-+ g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie
-+ g_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
-+ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
-+ g_c2o_taps gb_c2o_taps g_c3o_out timarc_mdac_core_side
-xsn vdda 0 vrefp vrefn vrefn vrefp xn ln c1a_on c1b_on c3_on
-+ g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie
-+ g_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
-+ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
-+ g_c2o_taps gb_c2o_taps g_c3o_out timarc_mdac_core_side
+* Core, input switches, comparators and bias
+* Every netlist is named here, so that the deck also runs where only the core is supplied.
+.include build/cells/timarc_mdac_core.spice
+.include build/xschem/timarc_bootswitch.spice
+.include build/xschem/timarc_comparator.spice
+.include build/xschem/timarc_bias.spice
 
-* Input switches off, as loads on the plates
+* Core with its loop-break pins left apart
+xcore vdda 0 vrefp vrefn ibias pd pdb az azb cm1 cm1b cm2 cm2b
++ g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie
++ g_c1o_out g_c1a_refp gb_c1a_refp g_c1a_refn gb_c1a_refn
++ g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
++ g_c2o_taps gb_c2o_taps g_c3o_out
++ c1a_op c1b_op c3_op c1a_on c1b_on c3_on xp xn outp outn op on timarc_mdac_core
+xbias vdda 0 pd pdb ibias timarc_bias
+
+* Input switches on the plates
 vin in_src 0 0.9
 xs1ap vdda 0 g_c1o_in in_src c1a_op timarc_bootswitch
 xs1bp vdda 0 g_c1o_in in_src c1b_op timarc_bootswitch
@@ -41,87 +42,273 @@ xs1an vdda 0 g_c1o_in in_src c1a_on timarc_bootswitch
 xs1bn vdda 0 g_c1o_in in_src c1b_on timarc_bootswitch
 xs3n vdda 0 g_c3o_in in_src c3_on timarc_bootswitch
 
-* Comparators as output load
+* Comparators in reset as output load
 vstrobe strobe 0 0
-xhigh vdda 0 strobe lp ln vrefp vrefn high high_b timarc_comparator
-xlow vdda 0 strobe lp ln vrefn vrefp low low_b timarc_comparator
+xhigh vdda 0 strobe outp outn vrefp vrefn high high_b timarc_comparator
+xlow vdda 0 strobe outp outn vrefn vrefp low low_b timarc_comparator
 
-* Loop break at the OTA output ports, voltage and current injection
-vbp lp op dc 0 ac 0.5
-vbn ln on dc 0 ac 0.5 180
+* Loop break at the pins, voltage and current injection
+vbp outp op dc 0 ac 0
+vbn outn on dc 0 ac 0
 gbp 0 op gp 0 1
 gbn 0 on gn 0 1
 vgp gp 0 dc 0 ac 0
-vgn gn 0 dc 0 ac 0 180
+vgn gn 0 dc 0 ac 0
 
 * Operating point of a switched-capacitor phase
 * The summing nodes sit at vrefn and the hold nodes at 0.9 V, as track leaves them, and the
 * common-mode control takes the level at which the refresh capacitors move no charge.
-* Each inductor opens its path at AC.
-lxp vrefn xp 1e9
-lxn vrefn xn 1e9
-lhp mid xota.hp 1e9
-lhn mid xota.hn 1e9
-bcm cm 0 v = 0.5*(v(op) + v(on)) - 0.9 + v(xota.vbn)
-lcm cm xota.cmfb 1e9
-ccm xota.cmfb 0 1e-18
+* Each inductor opens its path at AC. They are 1e15 H because the boosted output's common-mode
+* pole lies below 1 kHz, where 1e9 H would still act. The common-mode control is kept above
+* ground, since a negative cmfb would pull vbn down through the refresh switch and turn off the
+* folding sinks at the operating point.
+lxp vrefn xp 1e15
+lxn vrefn xn 1e15
+lhp mid xcore.xota.hp 1e15
+lhn mid xcore.xota.hn 1e15
+bcm cm 0 v = max(0.5*(v(op) + v(on)) - 0.9 + v(xcore.xota.vbn), 0)
+lcm cm xcore.xota.cmfb 1e15
+
+* Boosted gates of the closed bootstrapped switches
+* At DC a boot capacitor holds no charge and leakage parks the gate, so each closed switch's gate is
+* set to its source plus vdda, the level that the boot capacitor gives it in a transient.
+.param boot_on = {0.5*vddd}
+bgo1ap go1ap 0 v = v(g_c1o_out) > {boot_on} ? v(outp) + {vdd} : 0
+bgo1bp go1bp 0 v = v(g_c1o_out) > {boot_on} ? v(outp) + {vdd} : 0
+bgo2ap go2ap 0 v = v(g_c2o_out) > {boot_on} ? v(outp) + {vdd} : 0
+bgo2bp go2bp 0 v = v(g_c2o_out) > {boot_on} ? v(outp) + {vdd} : 0
+bgo3p go3p 0 v = v(g_c3o_out) > {boot_on} ? v(outp) + {vdd} : 0
+bgo1an go1an 0 v = v(g_c1o_out) > {boot_on} ? v(outn) + {vdd} : 0
+bgo1bn go1bn 0 v = v(g_c1o_out) > {boot_on} ? v(outn) + {vdd} : 0
+bgo2an go2an 0 v = v(g_c2o_out) > {boot_on} ? v(outn) + {vdd} : 0
+bgo2bn go2bn 0 v = v(g_c2o_out) > {boot_on} ? v(outn) + {vdd} : 0
+bgo3n go3n 0 v = v(g_c3o_out) > {boot_on} ? v(outn) + {vdd} : 0
+bgi1ap gi1ap 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vdd} : 0
+bgi1bp gi1bp 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vdd} : 0
+bgi3p gi3p 0 v = v(g_c3o_in) > {boot_on} ? v(in_src) + {vdd} : 0
+bgi1an gi1an 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vdd} : 0
+bgi1bn gi1bn 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vdd} : 0
+bgi3n gi3n 0 v = v(g_c3o_in) > {boot_on} ? v(in_src) + {vdd} : 0
+lgo1ap go1ap xcore.xsp.xb1a.gate 1e15
+lgo1bp go1bp xcore.xsp.xb1b.gate 1e15
+lgo2ap go2ap xcore.xsp.xb2a.gate 1e15
+lgo2bp go2bp xcore.xsp.xb2b.gate 1e15
+lgo3p go3p xcore.xsp.xb3.gate 1e15
+lgo1an go1an xcore.xsn.xb1a.gate 1e15
+lgo1bn go1bn xcore.xsn.xb1b.gate 1e15
+lgo2an go2an xcore.xsn.xb2a.gate 1e15
+lgo2bn go2bn xcore.xsn.xb2b.gate 1e15
+lgo3n go3n xcore.xsn.xb3.gate 1e15
+lgi1ap gi1ap xs1ap.gate 1e15
+lgi1bp gi1bp xs1bp.gate 1e15
+lgi3p gi3p xs3p.gate 1e15
+lgi1an gi1an xs1an.gate 1e15
+lgi1bn gi1bn xs1bn.gate 1e15
+lgi3n gi3n xs3n.gate 1e15
 
 .control
 set num_threads=1
-echo "ota_stb: figures from the schematic, phases hold, A, B, C and D"
+echo "ota_stb: figures from the netlists of the MDAC core, loop broken at ota_outp and ota_outn"
+set failing = -1000
 set pm_min = 180
 set cm_min = 180
-foreach phase 1 2 3 4 5
-  alterparam stb_phase = $phase
+set index = 0
+foreach name track hold A B C D
+  alterparam stb_phase = $index
   reset
+  let next = $index + 1
+  set index = "$&next"
+  set phase_ok = 1
+
+  * Gate-source voltage of every closed bootstrapped switch
+  op
+  let vgs_floor = 0.9*v(vdda)
+  let vgs_low = v(vdda)
+  * Inner nets are named one by one, so that signoff can map them onto the extracted core
+  if v(go1ap) > v(vdda)
+    let vgs = v(xcore.xsp.xb1a.gate) - v(outp)
+    echo "$name: xcore.xsp.xb1a gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go1bp) > v(vdda)
+    let vgs = v(xcore.xsp.xb1b.gate) - v(outp)
+    echo "$name: xcore.xsp.xb1b gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go2ap) > v(vdda)
+    let vgs = v(xcore.xsp.xb2a.gate) - v(outp)
+    echo "$name: xcore.xsp.xb2a gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go2bp) > v(vdda)
+    let vgs = v(xcore.xsp.xb2b.gate) - v(outp)
+    echo "$name: xcore.xsp.xb2b gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go3p) > v(vdda)
+    let vgs = v(xcore.xsp.xb3.gate) - v(outp)
+    echo "$name: xcore.xsp.xb3 gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go1an) > v(vdda)
+    let vgs = v(xcore.xsn.xb1a.gate) - v(outn)
+    echo "$name: xcore.xsn.xb1a gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go1bn) > v(vdda)
+    let vgs = v(xcore.xsn.xb1b.gate) - v(outn)
+    echo "$name: xcore.xsn.xb1b gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go2an) > v(vdda)
+    let vgs = v(xcore.xsn.xb2a.gate) - v(outn)
+    echo "$name: xcore.xsn.xb2a gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go2bn) > v(vdda)
+    let vgs = v(xcore.xsn.xb2b.gate) - v(outn)
+    echo "$name: xcore.xsn.xb2b gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  if v(go3n) > v(vdda)
+    let vgs = v(xcore.xsn.xb3.gate) - v(outn)
+    echo "$name: xcore.xsn.xb3 gate-source $&vgs V"
+    if vgs < vgs_low
+      let vgs_low = vgs
+    end
+  end
+  foreach side p n
+    foreach unit 1a 1b 3
+      let closed = v(gi{$unit}{$side}) > v(vdda)
+      if closed
+        let vgs = v(xs{$unit}{$side}.gate) - v(in_src)
+        echo "$name: xs{$unit}{$side} gate-source $&vgs V"
+        if vgs < vgs_low
+          let vgs_low = vgs
+        end
+      end
+    end
+  end
+  if vgs_low < vgs_floor
+    echo "$name: a closed bootstrapped switch is under 90% of vdda"
+    set phase_ok = 0
+  end
+  destroy all
 
   * Differential loop, voltage then current injection
   alter @vbp[acmag] = 0.5
   alter @vbn[acmag] = 0.5
-  alter @vgp[acmag] = 0
-  alter @vgn[acmag] = 0
+  alter @vbn[acphase] = 180
   ac dec 20 1e3 3e9
-  let vtest = -(v(op) - v(on))/(v(lp) - v(ln))
+  let vtest = -(v(op) - v(on))/(v(outp) - v(outn))
   set vplot = $curplot
   alter @vbp[acmag] = 0
   alter @vbn[acmag] = 0
   alter @vgp[acmag] = 0.5
   alter @vgn[acmag] = 0.5
+  alter @vgn[acphase] = 180
   ac dec 20 1e3 3e9
   let itest = (i(vbp) - i(vbn) + 1)/(i(vbn) - i(vbp))
   let loop = ({$vplot}.vtest*itest - 1)/({$vplot}.vtest + itest + 2)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
-  meas ac ugf when loop_db=0
+  let dc_db = loop_db[0]
+  let dc_ph = loop_ph[0]
+  let ugf = -1
+  let phase_ugf = -1000
+  meas ac ugf when loop_db=0 fall=1
   meas ac phase_ugf find loop_ph at=ugf
   let pm = 180 + phase_ugf
   let ugf_mhz = ugf/1e6
-  echo "phase $phase: differential margin $&pm deg at $&ugf_mhz MHz"
+  echo "$name: differential loop $&dc_db dB at 1 kHz, margin $&pm deg at $&ugf_mhz MHz"
+  if dc_db < 20
+    echo "$name: differential loop gain under 20 dB at 1 kHz"
+    let pm = $failing
+  end
+  if abs(dc_ph) > 90
+    echo "$name: differential loop positive at 1 kHz"
+    let pm = $failing
+  end
+  if ugf < 0
+    let pm = $failing
+  end
+  if $phase_ok = 0
+    let pm = $failing
+  end
+  echo "pm_{$name}_deg = $&pm"
   let worst = $pm_min
   if pm < worst
     set pm_min = "$&pm"
   end
+  destroy all
 
-  * Common-mode loop from the output common-mode impedance: T = Zopen/Zclosed - 1
+  * Common-mode loop, voltage then current injection
+  alter @vgp[acmag] = 0
+  alter @vgn[acmag] = 0
+  alter @vbp[acmag] = 0.5
+  alter @vbn[acmag] = 0.5
+  alter @vbn[acphase] = 0
+  ac dec 20 1e3 3e9
+  let vtest = -(v(op) + v(on))/(v(outp) + v(outn))
+  set vplot = $curplot
+  alter @vbp[acmag] = 0
+  alter @vbn[acmag] = 0
+  alter @vgp[acmag] = 0.5
+  alter @vgn[acmag] = 0.5
   alter @vgn[acphase] = 0
   ac dec 20 1e3 3e9
-  let zclosed = v(op) + v(on)
-  set zplot = $curplot
-  alter ccm = 1
-  ac dec 20 1e3 3e9
-  alter ccm = 1e-18
-  alter @vgn[acphase] = 180
-  let cloop = (v(op) + v(on))/{$zplot}.zclosed - 1
+  let itest = -(i(vbp) + i(vbn) + 1)/(i(vbp) + i(vbn))
+  let cloop = ({$vplot}.vtest*itest - 1)/({$vplot}.vtest + itest + 2)
   let cloop_db = db(cloop)
   let cloop_ph = 180/pi*cph(cloop)
-  meas ac cm_ugf when cloop_db=0
+  let cm_dc_db = cloop_db[0]
+  let cm_dc_ph = cloop_ph[0]
+  let cm_ugf = -1
+  let cm_phase = -1000
+  meas ac cm_ugf when cloop_db=0 fall=1
   meas ac cm_phase find cloop_ph at=cm_ugf
   let cm_pm = 180 + cm_phase
-  echo "phase $phase: common-mode margin $&cm_pm deg"
+  let cm_ugf_mhz = cm_ugf/1e6
+  echo "$name: common-mode loop $&cm_dc_db dB at 1 kHz, margin $&cm_pm deg at $&cm_ugf_mhz MHz"
+  if cm_dc_db < 20
+    echo "$name: common-mode loop gain under 20 dB at 1 kHz"
+    let cm_pm = $failing
+  end
+  if abs(cm_dc_ph) > 90
+    echo "$name: common-mode loop positive at 1 kHz"
+    let cm_pm = $failing
+  end
+  if cm_ugf < 0
+    let cm_pm = $failing
+  end
+  if $phase_ok = 0
+    let cm_pm = $failing
+  end
+  echo "cm_pm_{$name}_deg = $&cm_pm"
   let worst = $cm_min
   if cm_pm < worst
     set cm_min = "$&cm_pm"
   end
+  alter @vgp[acmag] = 0
+  alter @vgn[acmag] = 0
   destroy all
 end
 echo "pm_min_deg = $pm_min"

@@ -23,7 +23,7 @@ rinn in_src vinn 1k
 
 * Converter with the synthesized sequencer as transistors
 .include build/synth/timarc_sequencer.spice
-.include cells/timarc_mdac_core.spice
+.include build/cells/timarc_mdac_core.spice
 .include cells/timarc_analog.spice
 .include cells/timarc.spice
 xdut vinp vinn vrefp vrefn vdda 0 vddd 0 clk rst_n en

@@ -1,6 +1,6 @@
 * Timarc analog blocks under bench-driven switch gates
 
-.include cells/timarc_mdac_core.spice
+.include build/cells/timarc_mdac_core.spice
 .include cells/timarc_analog.spice
 xana vinp vinn vrefp vrefn vdda 0 pd pdb strobe cm1 cm1b cm2 cm2b
 + g_dac4 g_dac3 g_dac2 g_dac1 g_dac0

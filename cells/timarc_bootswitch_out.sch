@@ -11,12 +11,12 @@ C {devices/iopin.sym} -300 -230 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -300 -210 0 0 {name=p3 lab=ctl}
 C {devices/ipin.sym} -300 -190 0 0 {name=p4 lab=in}
 C {devices/opin.sym} -300 -170 0 0 {name=p5 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=in}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=vssa}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=out}
-T {main switch, 2/0.15 for about 550 ohm, kept small for low injection} 70 -10 0 0 0.2 0.2 {}
+T {main switch, 4/0.15 for 275 ohm at ss, which puts the pole with C3's 0.5 pF near 1.1 GHz, over three times the loop's crossing} 70 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=in}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=gate}
@@ -116,4 +116,4 @@ T {grounds the bottom plate in the off state} 770 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l69 lab=top}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l70 lab=bottom}
-T {bootstrap capacitor, about 300 fF, 20 times the gate-side parasitic} 30 1290 0 0 0.2 0.2 {}
+T {bootstrap capacitor, about 300 fF, keeps the gate-source voltage within 4% of vdda with the 4 um switch} 30 1290 0 0 0.2 0.2 {}

@@ -61,17 +61,6 @@ xt1bl c1b_o ref_lo g_c1b_lo gb_c1b_lo vdda vssa timarc_mdac_core_tgate wn=2 wp=4
 xt2ah c2a_o vrefp g_c2o_taps gb_c2o_taps vdda vssa timarc_mdac_core_tgate wn=2 wp=4
 xt2bl c2b_o vrefn g_c2o_taps gb_c2o_taps vdda vssa timarc_mdac_core_tgate wn=2 wp=4
 
-* Estimated wire loads
-cw1 c1_s vssa 4f
-cw2 c2_s vssa 4f
-cw3 c3_s vssa 4f
-cw4 c1a_o vssa 6f
-cw5 c1b_o vssa 6f
-cw6 c2a_o vssa 6f
-cw7 c2b_o vssa 6f
-cw8 c3_o vssa 8f
-cw9 x vssa 10f
-cw10 out vssa 15f
 .ends
 
 .subckt timarc_mdac_core vdda vssa vrefp vrefn ibias pd pdb az azb cm1 cm1b cm2 cm2b
