@@ -169,39 +169,41 @@ proc track_via {layer x y} {
 
 proc stub_width {layer} { expr {$layer eq "metal1" ? 0.26 : 0.4} }
 
-# Read the rectangles of one layer from a saved cell, in um
-proc mag_rects {cell layer} {
+# Read the rectangles of a saved cell as {layer x1 y1 x2 y2}, in um
+proc mag_shapes {cell} {
     set f [open $cell.mag]
     set text [read $f]
     close $f
-    set rects {}
-    set inside 0
+    set shapes {}
+    set layer ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> name]} {
-            set inside [expr {$name eq $layer}]
-        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend rects [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            set layer $name
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend shapes [list $layer [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
         }
+    }
+    return $shapes
+}
+
+proc mag_rects {cell layer} {
+    set rects {}
+    foreach shape [mag_shapes $cell] {
+        if {[lindex $shape 0] eq $layer} { lappend rects [lrange $shape 1 end] }
     }
     return $rects
 }
 
 proc mag_bbox {cell} {
-    set f [open $cell.mag]
-    set text [read $f]
-    close $f
     set box {}
-    set skip 0
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> name]} {
-            set skip [expr {$name eq "checkpaint"}]
-        } elseif {!$skip && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            if {$box eq ""} { set box [list $a $b $c $d] }
-            lassign $box x1 y1 x2 y2
-            set box [list [expr {min($x1, $a)}] [expr {min($y1, $b)}] [expr {max($x2, $c)}] [expr {max($y2, $d)}]]
-        }
+    foreach shape [mag_shapes $cell] {
+        lassign $shape layer a b c d
+        if {$layer eq "checkpaint"} continue
+        if {$box eq ""} { set box [list $a $b $c $d] }
+        lassign $box x1 y1 x2 y2
+        set box [list [expr {min($x1, $a)}] [expr {min($y1, $b)}] [expr {max($x2, $c)}] [expr {max($y2, $d)}]]
     }
-    return [lmap v $box {expr {$v * 0.005}}]
+    return $box
 }
 
 # Generate a kit device once for each parameter set and return its cell
