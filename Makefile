@@ -11,7 +11,7 @@ BENCH_PHASES := build/benches/mdac_phases.spice build/benches/offset_phases.spic
 
 .PHONY: all netlists clean test sim signoff
 
-all: netlists build/cells/timarc_mdac_core.spice build/rtl/timarc_sequencer.vvp build/rtl/timarc_harness.vvp $(BENCH_PHASES) build/synth/timarc_sequencer.spice
+all: netlists build/cells/timarc_mdac_core.spice build/layout/timarc_mdac_core.gds build/rtl/timarc_sequencer.vvp build/rtl/timarc_harness.vvp $(BENCH_PHASES) build/synth/timarc_sequencer.spice
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,19 @@ build/xschem/%.spice: cells/%.sch
 build/cells/timarc_mdac_core.spice: cells/timarc_mdac_core.spice build/xschem/timarc_ota.spice build/xschem/timarc_bootswitch_out.spice
 	@mkdir -p build/cells
 	cat build/xschem/timarc_ota.spice build/xschem/timarc_bootswitch_out.spice cells/timarc_mdac_core.spice > $@
+
+# Draw the MDAC core layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/timarc_mdac_core.gds: layout/timarc_mdac_core.tcl build/cells/timarc_mdac_core.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/timarc_mdac_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q '^wrote ' build/layout.log || { tail -20 build/layout.log; echo "layout script did not finish"; exit 1; }
+
+# Plot the drawn core for the documents, with KLayout's Python
+PYTHON_EXE ?= python3
+
+doc/timarc_mdac_core_layout.png: build/layout/timarc_mdac_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # Write the switch-gate stimulus of the MDAC block benches
 
@@ -75,3 +88,30 @@ sim: all
 # Run the whole sign-off
 signoff: all
 	signoff run $(CONFIG)
+
+# Runs outside CI, each in its own folder, from the review configuration
+REVIEW := review/timarc_review.toml
+CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_slow_passives,tt_fast_passives
+CROSSING_BENCHES := bootswitch ota_dc comparator bias offset phases mdac
+
+# Extra flags of these runs, for example REVIEW_FLAGS=--schematic while the layout lags the schematic
+REVIEW_FLAGS ?=
+CROSSING_JOBS ?= 2
+
+.PHONY: review-r2 crossings
+
+# Convert a forced zero at trim 0, 16 and 31 at tt, and alternate near-full-scale inputs at ff
+review-r2: all
+	status=0; \
+	signoff sim $(REVIEW) review_r2_trims --corner tt $(REVIEW_FLAGS) --out build/signoff/review_r2_trims || status=1; \
+	signoff sim $(REVIEW) review_r2_alternate --corner ff $(REVIEW_FLAGS) --out build/signoff/review_r2_alternate || status=1; \
+	exit $$status
+
+# Run each block's shortest bench once at every crossing, nominal circuit only
+crossings: all
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(REVIEW) $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) $(REVIEW_FLAGS) \
+			--out build/signoff/crossings.$$bench || status=1; \
+	done; \
+	exit $$status

@@ -17,6 +17,11 @@ bn inn_src 0 V = 0.9 - 0.5*v(vdiff)
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
+* Time points at the five sample instants
+* Without them a residue can be read across one long final step of a phase, which was seen to
+* misread a settled residue by 15 mV.
+vmark mark 0 pwl(0 0 1.795u 0 1.796u 1 2.595u 1 2.596u 0 3.395u 0 3.396u 1 4.195u 1 4.196u 0 4.995u 0 4.996u 1)
+
 * Switch gates from the bench, summing side first
 .include build/benches/mdac_phases.spice
 

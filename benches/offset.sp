@@ -1,119 +1,110 @@
 Timarc input-referred offset, trim found at 27 C and 1.8 V
 
-* Supplies, references and bias on
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vrefp vrefp 0 1.3
-vrefn vrefn 0 0.5
-vpd pd 0 0
-vpdb pdb 0 {vddd}
-btemp temperature 0 V = temper
-rtemp temperature 0 1meg
+.include benches/timarc_trim_search.spice
 
-* Forced zero through 1 kohm
-vcm in_src 0 0.9
-rinp in_src vinp 1k
-rinn in_src vinn 1k
+* OTA alone for its own offset, storage open, powered only in its own run
+* Its references are its own, so that its junctions load nothing while it is off. This copy is the OTA's
+* schematic and draws its own mismatch, not that of the OTA inside the core, so its offset is compared
+* with the converter's over the spread of the seeds and not seed by seed.
+.param ota_run=0
+vota_vdda ota_vdda 0 {ota_run*vdd}
+vota_refp ota_vrefp 0 {ota_run*1.3}
+vota_refn ota_vrefn 0 {ota_run*0.5}
+iota_bias ota_ibias 0 {ota_run*10u}
+xota_dc ota_vdda 0 ota_inp ota_inn ota_outp ota_outn ota_ibias 0 ota_vdda 0 ota_vdda
++ 0 ota_vdda ota_vdda 0 ota_vrefp ota_vrefn ota_outp ota_outn timarc_ota
 
-* Switch gates from the bench: hold, then five cycles at Dk = 0
-.param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=0 trim_bit4=1
-.include build/benches/offset_phases.spice
+* Differential servo: the input difference that nulls the output is the offset
+bota_servo ota_servo 0 V = -(v(ota_outp) - v(ota_outn))
+bota_inp ota_inp 0 V = v(ota_vrefn) + 0.5*v(ota_servo)
+bota_inn ota_inn 0 V = v(ota_vrefn) - 0.5*v(ota_servo)
 
-* Analog blocks with bench-driven switch gates, comparator outputs loaded as in the macro
-.include benches/timarc_analog_bench.spice
+* Common-mode control and hold nodes at the levels the switched loops would leave
+bota_cm ota_cm 0 V = 0.5*(v(ota_outp) + v(ota_outn)) - 0.5*(v(ota_vrefp) + v(ota_vrefn)) + v(xota_dc.vbn)
+rota_cm ota_cm xota_dc.cmfb 1
+bota_mid ota_mid 0 V = 0.5*(v(ota_vrefp) + v(ota_vrefn))
+rota_hp ota_mid xota_dc.hp 1
+rota_hn ota_mid xota_dc.hn 1
 
 .control
 set num_threads=1
-echo "offset: figures from the schematic"
-op
-let corner_vdd = v(vdda)
-let corner_temp = v(temperature)
-set corner_vdd = "$&corner_vdd"
-set corner_temp = "$&corner_temp"
-
-* Offset at trim 16 and trim 0 at 27 C and 1.8 V
-* Five cycles at Dk = 0 multiply the held offset by 32; 1 LSB is 1.5625 mV.
-alterparam vdd = 1.8
-alterparam vddd = 1.8
-reset
-option temp = 27
-save v(xana.outp) v(xana.outn)
-tran 0.5n 3.4u
-let residue = v(xana.outp)-v(xana.outn)
-meas tran residue16 find residue at=3.395u
-let offset16 = residue16/32/1.5625m
-set offset16 = "$&offset16"
-destroy all
-alterparam trim_bit4 = 0
-reset
-option temp = 27
-save v(xana.outp) v(xana.outn)
-tran 0.5n 3.4u
-let residue = v(xana.outp)-v(xana.outn)
-meas tran residue0 find residue at=3.395u
-let offset0 = residue0/32/1.5625m
-set offset0 = "$&offset0"
-destroy all
-
-* Trim code from the offset and the step
-let offset16 = $offset16
-let offset0 = $offset0
-let step = (offset16 - offset0)/16
-let code = floor(16 - offset16/step + 0.5)
-if code < 0
-  let code = 0
-end
-if code > 31
-  let code = 31
-end
-let bit4 = floor(code/16)
-let bit3 = floor(code/8) - 2*floor(code/16)
-let bit2 = floor(code/4) - 2*floor(code/8)
-let bit1 = floor(code/2) - 2*floor(code/4)
-let bit0 = code - 2*floor(code/2)
-set code = "$&code"
-set bit4 = "$&bit4"
-set bit3 = "$&bit3"
-set bit2 = "$&bit2"
-set bit1 = "$&bit1"
-set bit0 = "$&bit0"
-set step = "$&step"
+echo "offset: transistors, MDAC core as cells.spice gives it, stand-alone OTA from its schematic"
+.include benches/timarc_trim_search_steps.spice
 
 * Offset at the corner with the code held, and untrimmed
+* At 27 C and 1.8 V the search runs already hold both results for trim 16, so they are not run again.
+let search_corner = 0
+if abs($corner_temp - 27) < 0.01
+  if abs($corner_vdd - 1.8) < 0.001
+    let search_corner = 1
+  end
+end
+let code_held = $code
+if search_corner > 0
+  let untrimmed = abs($offset16)
+  set untrimmed = "$&untrimmed"
+  echo "the corner is the search's own 27 C and 1.8 V, so the trim 16 run stands for the untrimmed one"
+end
+if search_corner > 0 and code_held = 16
+  let trimmed = abs($offset16)
+  set trimmed = "$&trimmed"
+else
+  alterparam vdd = $corner_vdd
+  alterparam vddd = $corner_vdd
+  alterparam trim_bit4 = $bit4
+  alterparam trim_bit3 = $bit3
+  alterparam trim_bit2 = $bit2
+  alterparam trim_bit1 = $bit1
+  alterparam trim_bit0 = $bit0
+  reset
+  option temp = $corner_temp
+  save v(xana.outp) v(xana.outn)
+  tran 0.5n 3.4u
+  let residue = v(xana.outp)-v(xana.outn)
+  meas tran residue_trimmed find residue at=3.395u
+  let trimmed = abs(residue_trimmed/32/1.5625m)
+  set trimmed = "$&trimmed"
+  destroy all
+end
+if search_corner = 0
+  alterparam vdd = $corner_vdd
+  alterparam vddd = $corner_vdd
+  alterparam trim_bit4 = 1
+  alterparam trim_bit3 = 0
+  alterparam trim_bit2 = 0
+  alterparam trim_bit1 = 0
+  alterparam trim_bit0 = 0
+  reset
+  option temp = $corner_temp
+  save v(xana.outp) v(xana.outn)
+  tran 0.5n 3.4u
+  let residue = v(xana.outp)-v(xana.outn)
+  meas tran residue_untrimmed find residue at=3.395u
+  let untrimmed = abs(residue_untrimmed/32/1.5625m)
+  set untrimmed = "$&untrimmed"
+  destroy all
+end
+
+* OTA's own offset at the corner, from a DC run of the stand-alone copy
+alterparam ota_run = 1
 alterparam vdd = $corner_vdd
 alterparam vddd = $corner_vdd
-alterparam trim_bit4 = $bit4
-alterparam trim_bit3 = $bit3
-alterparam trim_bit2 = $bit2
-alterparam trim_bit1 = $bit1
-alterparam trim_bit0 = $bit0
 reset
 option temp = $corner_temp
-save v(xana.outp) v(xana.outn)
-tran 0.5n 3.4u
-let residue = v(xana.outp)-v(xana.outn)
-meas tran residue_trimmed find residue at=3.395u
-let trimmed = abs(residue_trimmed/32/1.5625m)
-set trimmed = "$&trimmed"
-destroy all
-alterparam trim_bit4 = 1
-alterparam trim_bit3 = 0
-alterparam trim_bit2 = 0
-alterparam trim_bit1 = 0
-alterparam trim_bit0 = 0
-reset
-option temp = $corner_temp
-save v(xana.outp) v(xana.outn)
-tran 0.5n 3.4u
-let residue = v(xana.outp)-v(xana.outn)
-meas tran residue_untrimmed find residue at=3.395u
-let untrimmed = abs(residue_untrimmed/32/1.5625m)
+op
+let ota_offset = (v(ota_outp) - v(ota_outn))*1000
+let ota_cm = 0.5*(v(ota_outp) + v(ota_outn))
+let ota_input_lsb = 5*ota_offset/1.5625
+echo "stand-alone OTA output common mode $&ota_cm V"
 
 echo "offset16_lsb = $offset16"
 echo "offset0_lsb = $offset0"
 echo "trim_step_lsb = $step"
 echo "trim_code = $code"
+echo "search runs at $search_vdd16 V and $search_temp16 C"
 echo "trimmed_lsb = $trimmed"
-echo "untrimmed_lsb = $&untrimmed"
+echo "untrimmed_lsb = $untrimmed"
+echo "ota_offset_mv = $&ota_offset"
+echo "ota_offset_unstored_lsb = $&ota_input_lsb"
 .endc
 .end

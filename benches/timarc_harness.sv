@@ -7,6 +7,7 @@ module timarc_harness (
     input  logic        tester_clk,
     input  logic        tester_valid,
     input  logic [9:0]  tester_code,
+    input  logic [4:0]  tester_trim,
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
@@ -15,7 +16,6 @@ module timarc_harness (
     input  logic [4:0]  trim,
     output logic        tester_en,
     output logic        tester_clk_run,
-    output logic [4:0]  tester_trim,
     output logic [2:0]  tester_select,
     output logic        tester_done,
     output logic [17:0] level,
@@ -27,9 +27,8 @@ module timarc_harness (
 );
 
   timarc_tester tester (
-      .clk(tester_clk), .valid(tester_valid), .code(tester_code),
-      .en(tester_en), .clk_run(tester_clk_run), .trim(tester_trim),
-      .select(tester_select), .done(tester_done));
+      .clk(tester_clk), .valid(tester_valid), .code(tester_code), .trim(tester_trim),
+      .en(tester_en), .clk_run(tester_clk_run), .select(tester_select), .done(tester_done));
 
   timarc_sequencer sequencer (
       .clk, .rst_n, .en, .cmp_high, .cmp_low, .trim,

@@ -32,14 +32,17 @@ xpd en vssd vssd vddd vddd pd sky130_fd_sc_hd__inv_2
 xpdb en vssd vssd vddd vddd pdb sky130_fd_sc_hd__buf_2
 
 * Delay the clock for the two blanking windows
-* Seven gates (about 0.4 ns each at tt) set the early window, fourteen the late one.
+* Nine gates (about 0.4 ns each at tt) set the early window, sixteen the late one. Two of the
+* nine keep the summing side 0.5 ns ahead of the bootstrapped output side at ss and ff.
 xd1 clk vssd vssd vddd vddd d1 sky130_fd_sc_hd__dlygate4sd3_1
 xd2 d1 vssd vssd vddd vddd d2 sky130_fd_sc_hd__dlygate4sd3_1
 xd3 d2 vssd vssd vddd vddd d3 sky130_fd_sc_hd__dlygate4sd3_1
 xd4 d3 vssd vssd vddd vddd d4 sky130_fd_sc_hd__dlygate4sd3_1
 xd5 d4 vssd vssd vddd vddd d5 sky130_fd_sc_hd__dlygate4sd3_1
 xd6 d5 vssd vssd vddd vddd d6 sky130_fd_sc_hd__dlygate4sd3_1
-xd7 d6 vssd vssd vddd vddd clk_early sky130_fd_sc_hd__dlygate4sd3_1
+xd7 d6 vssd vssd vddd vddd d7 sky130_fd_sc_hd__dlygate4sd3_1
+xd8e d7 vssd vssd vddd vddd d8e sky130_fd_sc_hd__dlygate4sd3_1
+xd9e d8e vssd vssd vddd vddd clk_early sky130_fd_sc_hd__dlygate4sd3_1
 xd8 clk_early vssd vssd vddd vddd d8 sky130_fd_sc_hd__dlygate4sd3_1
 xd9 d8 vssd vssd vddd vddd d9 sky130_fd_sc_hd__dlygate4sd3_1
 xd10 d9 vssd vssd vddd vddd d10 sky130_fd_sc_hd__dlygate4sd3_1

@@ -5,20 +5,21 @@ import os
 import sys
 from pathlib import Path
 
-# Conversion plan of the tester: (input selection, ideal code or None)
-ZERO, LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM = range(5)
+# Input selections of the tester, decoded into voltages by benches/convert.sp
+ZERO, LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM, MINUS_095, PLUS_095 = range(7)
 IDEAL = {LOW_END: 15, HIGH_END: 1008, ABOVE_TOP: 641, BELOW_BOTTOM: 382}
-PLAN = [HIGH_END, HIGH_END] + [ZERO] * 5 + [LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM, ZERO]
+
+# Conversion plan: the first code, its input again for the settled code, then the four DC inputs
+PLAN = [HIGH_END, HIGH_END, LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM]
 FIRST, SETTLED = 0, 1
-DC_INPUTS = range(7, 11)
-FORCED_ZERO = 11
+DC_INPUTS = range(2, 6)
 
 
 class LogError(Exception):
     pass
 
 
-def read_log(text):
+def read_log(text, plan=PLAN):
     """Return the (code, trim, selection) of each conversion, in order."""
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -37,30 +38,30 @@ def read_log(text):
         if not 0 <= code <= 1023 or not 0 <= trim <= 31:
             raise LogError(f"line {number} is out of range: {line!r}")
         rows.append((code, trim, selection))
-    if len(rows) != len(PLAN):
-        raise LogError(f"{len(rows)} conversions logged, expected {len(PLAN)}")
-    for index, (row, selection) in enumerate(zip(rows, PLAN)):
+    if len(rows) != len(plan):
+        raise LogError(f"{len(rows)} conversions logged, expected {len(plan)}")
+    for index, (row, selection) in enumerate(zip(rows, plan)):
         if row[2] != selection:
             raise LogError(f"conversion {index} had input {row[2]}, expected {selection}")
+    if len({row[1] for row in rows}) != 1:
+        raise LogError("the trim pins changed between conversions")
     return rows
 
 
 def figures(rows):
-    """Worst DC error, first-code error and the trim result, in LSB."""
+    """Worst DC error and first-code error in LSB, with the trim code and every code."""
     errors = [abs(rows[index][0] - IDEAL[PLAN[index]]) for index in DC_INPUTS]
     return {
         "error_lsb": max(errors),
         "first_code_error_lsb": abs(rows[FIRST][0] - rows[SETTLED][0]),
+        "trim_code": rows[FIRST][1],
         "first_code": rows[FIRST][0],
         "settled_code": rows[SETTLED][0],
-        "trim_code": rows[FORCED_ZERO][1],
-        "zero_code": rows[FORCED_ZERO][0],
         **{f"code_{IDEAL[PLAN[index]]}": rows[index][0] for index in DC_INPUTS},
     }
 
 
 def main(argv):
-    # The bench's post step starts in the project root, with the run folder in SIGNOFF_DIR
     path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.txt"
     print(f"reading {path}")
     try:

@@ -19,18 +19,20 @@ def figures_of(name):
 
 def test_known_answer():
     result = figures_of("convert_known.txt")
-    # worst DC error: code 1005 against 1008
+    # worst DC error: code 1005 against 1008, after a smaller one
     assert result["error_lsb"] == 3
-    # first code 1006 against the settled 1008, sign dropped
+    # first code 1006 below the settled 1008
     assert result["first_code_error_lsb"] == 2
     assert result["trim_code"] == 14
-    assert result["zero_code"] == 512
+    assert result["code_15"] == 16
+    assert result["code_382"] == 382
 
 
 def test_worst_taken_in_either_order():
-    # worst error on the low end now (11 against 15) ahead of the high end (1007 against 1008)
+    # worst error first now (11 against 15), and the first code above the settled one
     result = figures_of("convert_worst_first.txt")
     assert result["error_lsb"] == 4
+    assert result["first_code_error_lsb"] == 3
 
 
 def test_garbled_log_fails():
@@ -41,6 +43,17 @@ def test_garbled_log_fails():
 def test_short_log_fails():
     with pytest.raises(convert_codes.LogError):
         figures_of("convert_short.txt")
+
+
+def test_moved_trim_fails():
+    with pytest.raises(convert_codes.LogError):
+        figures_of("convert_trim_moved.txt")
+
+
+def test_other_plan_is_checked():
+    text = (CASES / "convert_known.txt").read_text()
+    with pytest.raises(convert_codes.LogError):
+        convert_codes.read_log(text, plan=[convert_codes.ZERO] * 6)
 
 
 def test_missing_log_exits_nonzero(tmp_path):
