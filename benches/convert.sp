@@ -74,7 +74,9 @@ xdut vinp vinn vrefp vrefn vdda 0 vddd 0 clk rst_n en
 .control
 set num_threads=1
 save v(done) v(xdut.xana.xp) v(xdut.xana.xn) v(xdut.g_x_tie)
-tran 1n $&stop_time
+* Steps of at most 5 ns between edges: the same codes as at 1 ns, in 19% less time (two conversions
+* at tt). Gear integration took twice as long, with four times the rejected steps.
+tran 1n $&stop_time 0 5n
 echo "convert: trim code held at this corner, MDAC core as cells.spice gives it"
 if record_x > 0
   wrdata summing_nodes.txt v(xdut.xana.xp) v(xdut.xana.xn) v(xdut.g_x_tie)

@@ -59,7 +59,7 @@ else
   reset
   option temp = $corner_temp
   save v(xana.outp) v(xana.outn)
-  tran 0.5n 3.4u
+  tran 0.5n 3.4u 0 5n
   let residue = v(xana.outp)-v(xana.outn)
   meas tran residue_trimmed find residue at=3.395u
   let trimmed = abs(residue_trimmed/32/1.5625m)
@@ -77,7 +77,7 @@ if search_corner = 0
   reset
   option temp = $corner_temp
   save v(xana.outp) v(xana.outn)
-  tran 0.5n 3.4u
+  tran 0.5n 3.4u 0 5n
   let residue = v(xana.outp)-v(xana.outn)
   meas tran residue_untrimmed find residue at=3.395u
   let untrimmed = abs(residue_untrimmed/32/1.5625m)

@@ -35,7 +35,7 @@ set num_threads=1
 save i(vdda) i(vddd)
 * Currents from a transient, since a failed operating point would leave latches undecided
 tran 2n 2u
-echo "pdown: figures from the schematic, sequencer synthesized to kit cells"
+echo "pdown: transistors, MDAC core as cells.spice gives it, sequencer synthesized to kit cells"
 meas tran ia avg i(vdda) from=1u to=2u
 meas tran id avg i(vddd) from=1u to=2u
 let analog_ua = -ia*1e6

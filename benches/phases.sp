@@ -92,7 +92,9 @@ set num_threads=1
 save v(vddd) v(vdda) v(clk) v(g_c3s_ref) v(g_c3s_x) v(g_c1s_ref) v(g_x_tie) v(g_dac3) v(strobe)
 + v(g_c2o_taps) v(gb_c2o_taps) v(g_c1a_refp) v(gb_c1a_refp) v(g_c1b_refn) v(gb_c1b_refn)
 + v(hi) v(xi3p.gate) v(xo1ap.gate) v(xo2ap.gate) v(xo3p.gate)
-tran 0.2n 3.2u
+* Steps of at most 1 ns between edges, which the truncation-error control resolves: 0.2 ns gave the
+* same edge times within 25 ps (tt) and took 1.8 times as long
+tran 0.2n 3.2u 0 1n
 echo "phases: figures from the schematic, at the gates of the switch devices"
 let h = 0.5*v(vddd)[0]
 let hb = 0.5*v(vdda)[0]

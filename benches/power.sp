@@ -51,7 +51,8 @@ set num_threads=1
 save i(vdda) i(vddd) i(vrefp) i(vrefn) v(vdda) v(vddd) v(valid)
 save v(xdut.high) v(xdut.high_b) v(xdut.low) v(xdut.low_b)
 save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 7u
+* Steps of at most 5 ns between edges, as in the convert bench
+tran 1n 7u 0 5n
 echo "power analog part: sequencer RTL under d_cosim, MDAC core as cells.spice gives it"
 
 * One conversion period of back-to-back conversions, 2.75 us to 6.75 us

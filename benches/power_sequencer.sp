@@ -40,7 +40,8 @@ xdrv vddd 0 clk en strobe_en cm_clock high high_b low low_b dac4 dac3 dac2 dac1 
 set num_threads=1
 save i(vseq) v(vseq)
 save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 7u
+* Steps of at most 5 ns between edges, as in the convert bench
+tran 1n 7u 0 5n
 echo "power sequencer part: figures from the synthesized sequencer as kit-cell transistors"
 meas tran is avg i(vseq) from=2.75u to=6.75u
 meas tran vs avg v(vseq) from=2.75u to=6.75u

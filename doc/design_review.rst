@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had two reviews, and the first transistor-level cut found two more cases. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Results name the bench and corner that produced them, all on the schematic.
+The plan had two reviews, the first transistor-level cut found two more cases, and a third review (R7 to R14) read that cut's netlists and waveforms with the revised plan. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Results name the bench and corner that produced them and say whether the MDAC core was the schematic or the extracted layout. The first two tables keep the results of their time, on the schematic; the third gives the current ones.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - A floating summing node in track lets the trim DAC move no charge and the railed OTA pull x below ground at hold.
      - High
      - x tied to vrefn in track and idle, released first; offset storage holds out near 0.9 V; trim DAC steps at hold.
-     - offset bench gives the trim step from trim 16 and trim 0 (0.49 LSB a step, -7.87 LSB at trim 0, tt). The converter runs at trim 0, 16 and 31 and the alternating -0.95 FS and +0.95 FS runs at ff were not run yet (signoff/pending).
+     - offset bench gives the trim step from trim 16 and trim 0 (0.49 LSB a step, -7.87 LSB at trim 0, tt). make review-r2 (extracted core, tt): a forced zero converts to 504, 512 and 519 at trim 0, 16 and 31, shifts of -8 and +7 LSB against -8 and +7.5 LSB. The alternating -0.95 FS and +0.95 FS runs at ff: @R2ALT@.
    * - R3
      - About five times the OTA offset reaches the input, 15 mV against a 12.5 mV trim span.
      - High
      - Offset storage in every track phase with an auxiliary pair and hold capacitors.
-     - offset bench prints the untrimmed and trimmed offsets for 8 seeds at each corner. ota_offset prints the residual of a 3 mV input offset (0.17 mV at tt). The OTA's own offset for each seed is not printed yet (signoff/pending).
+     - offset bench prints the untrimmed and trimmed offsets for 8 seeds at each corner. ota_offset prints the residual of a 3 mV input offset (0.17 mV at tt). The offset bench now prints, for each seed, the offset of a stand-alone copy of the OTA beside the converter's offsets (-6.8 to +2.5 mV at tt, -6.8 to +2.7 mV at ss with one copy at 27.5 mV, -6.7 to +2.2 mV at ff, CI run of commit b6468c1). That copy draws its own mismatch, not the one of the OTA inside the core, so the two are compared over the spread of the seeds and not seed by seed (signoff/pending).
    * - R4
      - A sequencer that samples en on clk never idles when clk stops first.
      - High
@@ -38,8 +38,8 @@ First review
    * - R5
      - A plain folded cascode at 66 dB gives 0.18% gain error at the swing ends.
      - High
-     - Gain-boosted cascodes are planned; this cut is plain.
-     - ota_dc prints the lowest gain over +-0.4 V a side: 69.2 dB tt, 70.3 dB ss, 64.8 dB ff (block run), below the 76 dB budget. mdac bench uses residues of +-0.78 V.
+     - Gain-boosted cascodes, one single-ended booster on each cascode, inside 318 uA in all.
+     - ota_dc prints the lowest gain over +-0.4 V a side: 69.2 dB tt, 70.3 dB ss, 64.8 dB ff for the first, plain cut, and 102.0 dB, 102.7 dB and 97.4 dB with the boosters (schematic). mdac uses residues of +-0.78 V; its worst gain error on the extracted core is 0.082% (ff, 8 seeds).
    * - R6
      - The long runs did not fit a 30-minute CI.
      - Medium
@@ -67,7 +67,7 @@ Second review
      - Plain switches on vs and out stop conducting near mid-supply at ss, 1.7 V, -20 C.
      - High
      - Each sampling capacitor (C1a, C1b, C3 on each side) has its own bootstrapped input switch, so no plain switch carries vs. The switches onto out are still transmission gates.
-     - tgate_deadzone: a 4 um and 8 um gate is 2.8 kohm at tt and 19.6 kohm at ss over 0.9 to 1.1 V. Still open for the out side (signoff/pending).
+     - tgate_deadzone: a 4 um and 8 um gate is 2.8 kohm at tt and 19.6 kohm at ss over 0.9 to 1.1 V. The out side is now bootstrapped too (R7).
    * - 2
      - The DC test inputs never take the OTA to its full swing.
      - High
@@ -77,7 +77,7 @@ Second review
      - The phase-margin rows leave out the offset-storage loop and any booster loops.
      - High
      - ota_stb reports hold, A, B, C and D; the storage loop is measured on the OTA block in track. There are no boosters yet.
-     - ota_stb: worst 43.3 degrees in hold at tt. ota_loop: az_pm_deg 86.9 tt, 63.5 ss, 86.9 ff (block run), not yet inside the ota_stb minimum (signoff/pending).
+     - ota_stb now measures the track phase with the storage loop inside its minimum (R9). ota_loop checks each booster loop in phase D and in track: at least 66 degrees (boost_pm_deg, schematic).
    * - 4
      - The common-mode loop is not clocked during the start-up wait, so leaked capacitors start the first conversion off level.
      - High
@@ -106,3 +106,56 @@ Found in the first cut
      - High
      - The strobe stays high until the end of the early blank, after the summing-side switches have opened.
      - convert at tt: first code 1008 for 1008; phases bench prints the strobe end after the summing-side opening.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R7
+     - At ss the transmission gates onto out sit in their dead zone (19.6 kohm), the loop crosses at 225 MHz and ota_stb reads 24.5 degrees in hold, A and C.
+     - High
+     - Every switch from an output-side plate onto out is a bootstrapped cell (timarc_bootswitch_out, 4 um main device for 275 ohm at ss); the tap switches stay transmission gates. The phase driver's early blank is nine delay gates, so the summing side still opens first.
+     - ota_stb on the extracted core (signoff run of signoff/timarc_mdac_core.toml): worst margin 64.9 degrees over every phase and corner. phases (schematic): the summing side opens 1.78, 0.89 and 0.97 ns before the output side at tt, ss and ff, with 2.34, 1.38 and 1.83 ns of non-overlap, after two delay gates were added to the early blank. bootswitch prints each cell's worst stress: the output-side cell's gate cascode reaches 2.07 V at tt, 2.13 V at ss (25% over 1.7 V) and 2.06 V at ff, the input cell's devices 1.95 V, 1.91 V and 2.03 V (signoff/pending, against 10% over the corner's supply).
+   * - R8
+     - At the DC operating point a boot capacitor holds no charge, so a closed bootstrapped switch reads 0.8 V of drive and any small-signal margin is meaningless.
+     - High
+     - ota_stb sets each closed switch's boosted gate to its source plus vdda through a large inductor and prints every closed switch's gate-source voltage; under 90% of vdda fails the phase.
+     - ota_stb prints 1.7, 1.8 and 1.9 V (vdda) at ss, tt and ff for every closed switch, input and output side (schematic and extracted core).
+   * - R9
+     - The common-mode sense and storage switches sensed the OTA outputs inside the loop break, so those loops stayed closed, and a phase whose measurement failed dropped out of the minimum.
+     - High
+     - The OTA senses beyond its loop-break pins (ota_outp and ota_outn are joined to outp and outn one level up). Each phase starts from a failing value, and a loop gain under 20 dB at 1 kHz or a positive loop fails the phase.
+     - ota_stb reports track (with the storage loop), hold, A, B, C and D, differential and common mode, at every corner. ota_pm and ota_cm_pm are met on the extracted core (figures in the README). A false operating point (cmfb driven below ground by the ideal servo) and servo inductors too small for the boosted output's low common-mode pole were fixed in the bench.
+   * - R10
+     - The convert bench searched its trim code at the corner's own supply and temperature, not at 27 C and 1.8 V as the specification sets it.
+     - High
+     - convert is a command bench of two ngspice processes a corner: short bench-driven MDAC runs at 27 C and 1.8 V with the corner's process find the code, and the converter runs at the corner with it held.
+     - convert on the extracted core (CI run of commit b6468c1): trim codes 17, 16 and 20 found at 27 C and 1.8 V at tt, ss and ff, then 1, 1 and 2 LSB of worst error over the four DC inputs at the corner, first code equal to the settled code. The search process took 172 to 206 CPU seconds a corner.
+   * - R11
+     - convert, power, the extracted core and the faults would need well over 120 minutes on a 2-core machine.
+     - High
+     - Power is two parts summed; convert searches its code on short MDAC runs; the circuit fault is a power-down slip that needs one pdown run at ff.
+     - @R11@
+   * - R12
+     - A layout fault such as a unit without its via moves the ratio-free gain by far less than 0.01%, so a fault entry on mdac_gain is never caught.
+     - Medium
+     - The layout fault (tests/faults/array_unit_side.patch, a sampling unit's plates exchanged in the layout script) names lvs.
+     - signoff run of signoff/timarc_mdac_core.toml: the fault fails lvs and is caught.
+   * - R13
+     - The sequencer passes trim to the DAC in every period, so a tester changing the pins mid-conversion moves charge onto x.
+     - Medium
+     - Register trim at the start of each track phase.
+     - Not built yet; it belongs with the sequencer bench (signoff/pending).
+   * - R14
+     - The references are ideal sources, which hides any reference-settling error.
+     - Medium
+     - convert and mdac drive vrefp and vrefn through 50 ohm.
+     - mdac on the extracted core, 8 seeds: residue gain error at most 0.046% at tt, 0.035% at ss and 0.082% at ff; reference level 0.07% to 0.15% low at tt, 0.05% to 0.12% low at ss with one seed 0.84% high (signoff/pending), and 0.12% to 0.29% low at ff. convert: the convert figures of R10 are with the references through 50 ohm.

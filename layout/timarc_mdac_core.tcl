@@ -14,8 +14,10 @@ set item_gap 1.4
 set chan_margin 0.8
 
 # Keep the summing plates two empty tracks from any other wire, because a femtofarad from
-# another plate onto one of them moves the residue gain by about 0.1%
-set spread_nets {xsp_c1_s xsp_c2_s xsp_c3_s xsn_c1_s xsn_c2_s xsn_c3_s xota_hp xota_hn}
+# another plate onto one of them moves the residue gain by about 0.1%. The input pair's drains
+# and the x tie's gate are spread too: 8 fF from that gate onto one drain alone kicked the OTA
+# as the offset storage opened, and left 1.6 LSB of offset at 27 C and 5 LSB at 85 C.
+set spread_nets {xsp_c1_s xsp_c2_s xsp_c3_s xsn_c1_s xsn_c2_s xsn_c3_s xota_hp xota_hn xota_d1 xota_d2 g_x_tie}
 set spread_slots 2
 
 # Join the hold nodes left of the rows, where their tracks stay short
@@ -841,7 +843,9 @@ set rows [list \
     [boot_items xsn]]
 
 cellname create timarc_mdac_core
-build_cell timarc_mdac_core $rows $top_ports 0 {xota_hp xota_hn xp vrefn xn vssa} {8} {0 8 vssa}
+# The input pair's drains and the tail lie nearest their row, so that the switch gates of the
+# summing side, which share that channel, cross both drains alike and run beside neither
+build_cell timarc_mdac_core $rows $top_ports 0 {xota_hp xota_hn xp vrefn xn vssa xota_d1 xota_d2 xota_tail} {8} {0 8 vssa}
 
 # Write the layout
 load timarc_mdac_core

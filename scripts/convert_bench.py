@@ -95,7 +95,8 @@ def main(argv):
         print(f"convert_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"convert: figures from {label}, trim code found at 27 C and 1.8 V and held")
+    held = "given on the command line" if args.trim is not None else "found at 27 C and 1.8 V"
+    print(f"convert: figures from {label}, trim code {held} and held")
     for name, value in convert_codes.figures(rows).items():
         if name != "trim_code":
             print(f"{name} = {value}")

@@ -9,10 +9,11 @@ from pathlib import Path
 ZERO, LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM, MINUS_095, PLUS_095 = range(7)
 IDEAL = {LOW_END: 15, HIGH_END: 1008, ABOVE_TOP: 641, BELOW_BOTTOM: 382}
 
-# Conversion plan: the first code, its input again for the settled code, then the four DC inputs
-PLAN = [HIGH_END, HIGH_END, LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM]
+# Conversion plan: the first code, its input again for the settled code, then the other three DC
+# inputs. The settled conversion is also the DC input near the top, so that no conversion is run twice.
+PLAN = [HIGH_END, HIGH_END, LOW_END, ABOVE_TOP, BELOW_BOTTOM]
 FIRST, SETTLED = 0, 1
-DC_INPUTS = range(2, 6)
+DC_INPUTS = range(1, 5)
 
 
 class LogError(Exception):

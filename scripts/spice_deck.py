@@ -12,7 +12,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 
 # ngspice goes on after most errors and still exits 0, so its log is read as well
 FAILURES = re.compile(r"\berror\b|\bfailed\b|timestep too small|singular matrix|no such vector|"
-                      r"could not find|unknown subckt|fatal", re.IGNORECASE)
+                      r"could not find|unknown subckt|unable to open|fatal", re.IGNORECASE)
 
 
 class DeckError(Exception):

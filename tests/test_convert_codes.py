@@ -19,17 +19,18 @@ def figures_of(name):
 
 def test_known_answer():
     result = figures_of("convert_known.txt")
-    # worst DC error: code 1005 against 1008, after a smaller one
+    # worst DC error: the settled code 1005 against 1008, ahead of a smaller one
     assert result["error_lsb"] == 3
-    # first code 1006 below the settled 1008
-    assert result["first_code_error_lsb"] == 2
+    # first code 1006 above the settled 1005
+    assert result["first_code_error_lsb"] == 1
     assert result["trim_code"] == 14
+    assert result["code_1008"] == 1005
     assert result["code_15"] == 16
     assert result["code_382"] == 382
 
 
 def test_worst_taken_in_either_order():
-    # worst error first now (11 against 15), and the first code above the settled one
+    # worst error after a smaller one now (11 against 15), and the first code below the settled one
     result = figures_of("convert_worst_first.txt")
     assert result["error_lsb"] == 4
     assert result["first_code_error_lsb"] == 3
@@ -53,7 +54,7 @@ def test_moved_trim_fails():
 def test_other_plan_is_checked():
     text = (CASES / "convert_known.txt").read_text()
     with pytest.raises(convert_codes.LogError):
-        convert_codes.read_log(text, plan=[convert_codes.ZERO] * 6)
+        convert_codes.read_log(text, plan=[convert_codes.ZERO] * 5)
 
 
 def test_missing_log_exits_nonzero(tmp_path):

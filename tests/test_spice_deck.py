@@ -87,3 +87,9 @@ def test_compose_places_cards_after_parameters():
 def test_run_reports_cpu_seconds(tmp_path, capsys):
     spice_deck.run((CASES / "passing.sp").read_text(), tmp_path, "passing")
     assert "passing: ngspice took " in capsys.readouterr().out
+
+
+def test_missing_cosim_model_is_a_failure():
+    # ngspice goes on when vvp cannot open the compiled RTL, and only this line tells
+    assert spice_deck.FAILURES.search("/tmp/wb/build/rtl/timarc_sequencer.vvp: Unable to open input file.")
+    assert not spice_deck.FAILURES.search("convert: ngspice took 12.0 CPU seconds")

@@ -14,30 +14,34 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads); no layout is drawn yet and there is no model yet. Rows that are not met or not built stand in signoff/pending, which CI prints.
-
-Figures are the worst over each corner's runs, taken from one whole `signoff run signoff/timarc.toml` of this circuit (39 minutes of spec runs on 8 cores); "8 seeds" are fixed-seed mismatch samples.
+Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit b6468c1 on a clean clone, 2026-12-24), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. The model is not built yet. Rows that are not met or not built stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples.
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
-| convert_typ | at most 2 LSB at tt | 1 LSB (codes 15, 1007, 641, 382 for 15, 1008, 641, 382) | met |
-| convert_all | at most 4 LSB at every corner | 1, 1, 1 LSB (at ss and ff the trim is searched at the corner, see below) | met |
-| mdac_gain | within 0.15% of two, 8 seeds | 0.082, 0.073, 0.113 % | met |
-| offset_trimmed | at most 2 LSB, 8 seeds | 0.24, 0.38, 0.23 LSB | met |
-| offset_untrimmed | reported, 8 seeds | 1.36, 1.25, 0.62 LSB | reported |
-| ota_pm | at least 55 degrees in every feedback phase | 90.1, 24.5 (phases A and C), 87.8 degrees | pending |
-| ota_cm_pm | at least 55 degrees | 84.7, 97.7, 85.8 degrees | met |
+| convert_typ | at most 2 LSB at tt | 1 LSB (codes 16, 1007, 642, 383 for 15, 1008, 641, 382, trim code 17) | met |
+| convert_all | at most 4 LSB at every corner | 1, 1, 2 LSB (trim codes 17, 16 and 20, each found at 27 C and 1.8 V with the corner's process) | met |
+| mdac_gain | within 0.15% of two, 8 seeds | 0.046, 0.035, 0.082 % (worst of 8 seeds) | met |
+| offset_trimmed | at most 2 LSB, 8 seeds | 0.21, 0.67, 4.67 LSB | missed at ff (pending) |
+| offset_untrimmed | reported, 8 seeds | 0.46, 0.67, 5.76 LSB | reported |
+| ota_pm | at least 55 degrees in every phase | 77.4, 64.9, 76.6 degrees | met |
+| ota_cm_pm | at least 55 degrees | 80.9, 78.6, 83.9 degrees | met |
 | first_code | at most 2 LSB from the settled code | 0, 0, 0 LSB | met |
 | bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
-| active_power | at most 2 mW at tt | 0.63 mW (0.58 analog, 0.037 logic, 0.006 references) | met |
-| pd_current | at most 1 uA at ff | 0.035 uA | met |
+| active_power | at most 2 mW at tt | @POWER@ | met |
+| pd_current | at most 1 uA at ff | 0.036 uA | met |
 | pd_logic_leakage | reported at ff | 0.035 uA | reported |
 | model_match | within 1 LSB | model not built | pending |
 | model_sndr, model_dnl | 56 dB, 0.9 LSB (stretch) | model not built | pending |
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | not built | pending |
 | seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | flow not run | pending |
 
-Block figures, from the block benches run once with `signoff sim` at tt (signoff run does not run benches that no row uses): the OTA draws 304 uA and has 69.2 dB of DC gain at the swing ends (ota_dc), the comparators switch at +189 mV and -189 mV and decide in 1.05 ns (comparator), the bootstrapped switch settles 1 pF to 7.5e-5% in track (bootswitch), and the phase driver opens the summing side 0.89 ns before the output side with 2.5 ns of non-overlap (phases).
+The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 64.9 degrees (row core_ota_pm). The core is 230.9 um by 434.3 um (1.012e5 um2).
+
+![MDAC core layout](doc/timarc_mdac_core_layout.png)
+
+The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. The summing-plate and hold tracks keep two empty tracks from any other wire, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
+
+Block figures from the block benches, run once with `signoff sim` on the schematic (signoff run does not run benches that no row uses): the gain-boosted OTA draws 316 uA and has 102.0 dB (tt), 102.7 dB (ss) and 97.4 dB (ff) of DC gain at the swing ends (ota_dc), each booster loop has at least 66 degrees of margin (ota_loop), the bootstrapped switches hold their gate-source voltage within 4.6% of vdda and the output-side one has at most 275 ohm (bootswitch, ss), and the phase driver opens the summing side at least 0.89 ns before the output side with at least 1.38 ns of non-overlap at every corner (phases).
 
 ## Using the macro
 
@@ -67,38 +71,39 @@ The table gives the switch states of one side; the other side is its mirror with
 | C | o on out, s on vrefn | floats | feedback | | |
 | D | o on out, s on x | s on x, o on taps 2:2 | o on out, s on vrefn | | strobe at mid-period, Dk+1 |
 
-The summing-side switches open 1 ns before the output-side switches at every edge, and no switch closes until 2.5 ns after the last one opened (phases bench). In hold, C2 only loads the output so that the loop keeps its phase margin; it is reset in A.
+The summing-side switches open at least 0.89 ns before the output-side switches at every edge and corner, and no switch closes until at least 1.38 ns after the last one opened (phases bench, ss). In hold, C2 only loads the output so that the loop keeps its phase margin; it is reset in A.
 
 ## Building and testing
 
-The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Yosys and the sky130A PDK under $PDK_ROOT.
+The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT.
 
-Convert at the typical corner (about 25 CPU minutes):
+Build everything and run the tests:
 
-    make sim BENCH=convert CORNER=tt
-
-Run the tests:
-
+    make all
     make test
 
-`make sim BENCH=NAME CORNER=tt|ss|ff` runs any bench at one corner, and `make signoff` runs the whole sign-off as CI does (.ci/run).
+`make sim BENCH=NAME CORNER=tt|ss|ff` runs any bench at one corner, and `make signoff` runs the sign-off of signoff/timarc.toml; .ci/run runs `signoff run` on every configuration in signoff/ as CI does. `make doc/timarc_mdac_core_layout.png` redraws the layout picture from the GDS with KLayout's Python. Two make targets run outside CI, from review/timarc_review.toml, and their results are recorded in doc/design_notes.md: `make review-r2` converts a forced zero at trim 0, 16 and 31 and alternates -0.95 FS and +0.95 FS at ff, and `make crossings` runs each block's shortest bench at ss 85 C, ff -20 C, ff 1.7 V 85 C and tt with slow and with fast passives.
 
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf schematics and the SPICE levels above them (MDAC core, phase driver, analog wiring, top) |
+| layout/ | the Magic script that draws the MDAC core, and the picture writer |
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches, the d_cosim wrapper of the sequencer and the convert bench's tester |
-| scripts/ | the code-log reader of the convert bench and the switch-gate stimulus of the MDAC benches |
+| scripts/ | the command benches (convert, power), their deck helpers and code-log reader, the R2 runs and the switch-gate stimulus of the MDAC benches |
 | synth/ | Yosys script and the netlist writer for the transistor-level sequencer |
-| signoff/ | the sign-off configuration, the specification's limits (a locked copy) and the pending list |
-| doc/ | design notes and the design review |
+| signoff/ | the sign-off configurations (the converter, and the drawn MDAC core), the specification's limits (a locked copy) and the pending list |
+| review/ | the configuration of the runs outside CI (crossing corners, R2) |
+| doc/ | design notes, the design review and the layout picture |
 
-Build products go under build/. The xschem netlists, the sequencer images, the MDAC bench stimulus (written by scripts/phase_pwl.py) and the synthesized sequencer netlist (written by synth/netlist_spice.py) are all made there by `make all` and never committed.
+Build products go under build/. The xschem netlists, the sequencer images, the MDAC bench stimulus (written by scripts/phase_pwl.py), the synthesized sequencer netlist (written by synth/netlist_spice.py) and the core's .mag and GDS (written by layout/timarc_mdac_core.tcl) are all made there by `make all` and never committed.
 
 ## Benches
 
-The convert bench runs the whole converter: every analog block as transistors, the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The input is driven through 1 kohm with 1 ns edges and the clock through a kit cell. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts +0.97 FS twice (first code and settled code) at trim 16, searches the trim code bit by bit over five conversions of a forced zero, and then converts codes 15, 1008, 641 and 382 and a forced zero at the trim code found. Because one ngspice run can hold only one Icarus simulation and cannot run it twice, the search runs at the corner's own supply and temperature; at tt this is 27 C and 1.8 V.
+The convert bench is a command bench of two ngspice processes a corner (scripts/convert_bench.py). The first finds the trim code at 27 C and 1.8 V with the corner's process from short bench-driven MDAC runs at trim 16 and trim 0, as the offset bench does. The second runs the whole converter at the corner's supply and temperature with that code held: every analog block as transistors (the MDAC core extracted), the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts +0.97 FS twice (first code and settled code), then codes 15, 1008, 641 and 382. The input is driven through 1 kohm with 1 ns edges, the references through 50 ohm and the clock through a kit cell.
 
-The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0 and holds it at the corner. The power and pdown benches run the sequencer synthesized to kit cells. The OTA, comparator and bootstrapped-switch benches are block benches; the OTA ones take their bias from a bench current source.
+The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load.
 
-CPU minutes of the long benches, measured once on this machine: convert 26 minutes at tt for 12 conversions, offset about 1 minute a seed, power 34 minutes at tt, mdac about 0.5 minute a seed. A whole `signoff run` took 39 minutes of spec runs and 85 s for the fault on 8 cores.
+The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
+
+@CPU@

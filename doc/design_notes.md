@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and its fix. Figures are from the schematic at tt unless stated.
+Each entry is a failure met while building the converter, with its cause and its fix. Figures are from the schematic at tt unless stated. Figures marked extracted come from the Magic netlist of the drawn MDAC core (layout/timarc_mdac_core.tcl).
 
 ## Sequencer and co-simulation
 
@@ -8,7 +8,7 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 **Two Icarus simulations in one ngspice run.** With the tester and the sequencer as two d_cosim instances, ngspice reported that the VVP simulation had already run, and the second instance got no ports. A Verilator build of the tester beside the Icarus sequencer crashed ngspice. The convert bench now compiles the sequencer and the tester into one Icarus top (benches/timarc_harness.sv), and the sequencer's pins reach that instance through global digital nodes of the subcircuit in benches/timarc_sequencer_cosim.spice.
 
-**Two transient runs with d_cosim.** A second `tran` in the same deck reuses the finished VVP simulation and fails. The convert bench is therefore one transient, and its trim search runs at the corner's own supply and temperature rather than at 27 C and 1.8 V. This stays open in signoff/pending.
+**Two transient runs with d_cosim.** A second `tran` in the same deck reuses the finished VVP simulation and fails. The first convert bench was therefore one transient, and its trim search ran at the corner's own supply and temperature. It is now a command bench of two ngspice processes a corner: short bench-driven MDAC runs at 27 C and 1.8 V find the code, and the converter runs at the corner with the code held.
 
 **Transient speed.** XSPICE devices lower the truncation-error tolerance to 1. With `.options xtrtol=7` the first 7.5 us of the convert bench took 3.3 minutes instead of 9.5 and gave the same first code (1011).
 
@@ -26,17 +26,55 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 **OTA polarity.** outp - outn follows inp - inn in the folded cascode, so the MDAC core puts xp on inn and xn on inp for negative feedback.
 
-**Output-side transmission gates too resistive.** The first core used nfet 2 um and pfet 4 um gates onto out, about 5.6 kohm at tt near 0.9 V from the transmission-gate study (2.8 kohm for 4 um and 8 um). They are now 6 um and 12 um. At ss the same study gives 19.6 kohm for 4 um and 8 um, so these switches still do not settle there (listed).
+**Output-side transmission gates too resistive.** The first core used nfet 2 um and pfet 4 um gates onto out, about 5.6 kohm at tt near 0.9 V from the transmission-gate study (2.8 kohm for 4 um and 8 um). They are now 6 um and 12 um. At ss the same study gives 19.6 kohm for 4 um and 8 um, so these switches did not settle there. They are now bootstrapped (timarc_bootswitch_out), 275 ohm at ss (bootswitch).
 
 **Bias current low.** The first triode resistor (0.42 um by 3 um) gave 4.3 uA at the OTA pin against 10 uA. With L = 1.6 um the output is 10.2 uA at tt, 9.1 uA at ss and 11.2 uA at ff (bias bench).
 
-**Hold-phase margin.** In hold only C3 closed the loop and the output carried little load, so the loop crossed at 404 MHz with 43 degrees of margin at tt and 6 degrees at ss (ota_stb). C2 now loads out in hold with its summing side on vrefn, the same load that C3 puts on it in D, and goes back to taps 2:2 in A, where it is reset before B. The hold margin is then 91 degrees at tt (ota_stb). At ss the A and C phases still have only 24.5 degrees, which stays open.
+**Hold-phase margin.** In hold only C3 closed the loop and the output carried little load, so the loop crossed at 404 MHz with 43 degrees of margin at tt and 6 degrees at ss (ota_stb). C2 now loads out in hold with its summing side on vrefn, the same load that C3 puts on it in D, and goes back to taps 2:2 in A, where it is reset before B. The hold margin is then 91 degrees at tt (ota_stb). At ss the A and C phases still had only 24.5 degrees until the switches onto out were bootstrapped (attempts below).
+
+**Cascode gain at the swing ends.** The plain folded cascode gave 69.2 dB at tt, 70.3 dB at ss and 64.8 dB at ff at the swing ends (ota_dc), so the finite-gain part of the residue gain error alone was 0.07% to 0.11% on the schematic. Each cascode now has its own single-ended booster referred to the bias replica nodes (nb1 for the folding nodes, pb1 for the top sources): a five-transistor amplifier on the NMOS cascodes and a small folded cascode on the PMOS ones, 6 uA a side in all. The gain at the swing ends is 102.0 dB at tt, 102.7 dB at ss and 97.4 dB at ff at 312 to 318 uA (ota_dc, schematic), and each booster loop has 66 to 78 degrees of margin (ota_loop, boost_pm_deg).
+
+**Booster sizing.** L = 2 um mirrors in the boosters put a pole near 70 MHz and left 57 degrees in the booster loop, so the mirrors are 0.5 um long. A 4 uA tail in the NMOS-cascode booster made slew recovery worse: while the OTA slews, the folding node rises to about 1.2 V, the booster drives the cascode gate to its rail and the gate has to climb back (77 mV off 25 ns into phase D at ss). A 1 uA tail leaves 47 uV 45 ns into the phase.
+
+**ota_dc read low with leaky storage switches.** At 10 Hz the open offset-storage switches leak the output onto the hold node and close the storage loop, so ota_dc read 79 dB at ff with the boosters. The off copies of the storage switches (below) cancel that path differentially, and the bench reads 97.4 dB.
+
+## MDAC core layout
+
+The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against 0.083% on the schematic; mdac, nominal). Each finding below was located by editing the coupling capacitors of the extracted netlist and rerunning the mdac bench at tt, then by measuring facing wire lengths in the GDS.
+
+**Output coupled onto the hold nodes.** The offset-storage switches put about 3 fF between each output and its own hold node, in their source and drain strips and the stubs down to the channel. Through the auxiliary pair this acts like a loss of loop gain: the effective gain read from x fell from 72 to 59 dB, worth about 0.3% of residue gain. Off copies of the storage switches (SDpN, SDpP, SDnN, SDnP, gates on the rails), drawn beside the real ones, now couple the opposite output equally: 2.89 fF and 2.65 fF onto hp, 3.12 fF and 3.11 fF onto hn (extracted). The hold capacitors are also four times larger, which divides what is left.
+
+**Hold tracks beside the common-mode control.** The hold nodes ran to spines at the right-hand edge, 180 um beside cmfb in the channel above the OTA capacitors (hn to cmfb 17 fF). They are now the nearest tracks to their rows, two empty tracks from any other, and are joined left of the rows, which cut hn to cmfb to 0.8 fF.
+
+**Summing plates beside other plates.** Adjacent metal2 tracks under the array and adjacent metal3 tracks in its gaps put 3 to 7 fF between summing plates of different capacitors and of the two sides, and about 2 fF from summing plates onto other capacitors' output-side plates. The summing-plate tracks now keep two empty tracks from any other wire, and each gap holds its output-side tracks before its summing-side ones.
+
+**Shields made it worse.** An earlier layout put vrefn and vssa shields beside every sensitive track. That removed the cross coupling but added ground capacitance to the summing plates and left the output-to-hold coupling, and the gain error rose to 0.57% (mdac, tt, extracted). Spacing replaced the shields.
+
+**What the wiring still costs.** With every hold coupling removed from the extracted netlist, the plain OTA still read 0.16% to 0.18% at tt, against 0.083% on the schematic. The summing plates' capacitance to ground and vrefn (about 11 to 14 fF each) accounts for about 0.06% of that, mostly on C3. With the boosted OTA the whole extracted core reads 0.042% at tt, 0.011% at ss and 0.040% at ff (mdac, nominal, extracted).
+
+**Wire loads.** The estimated wire loads of the first cut (15 fF on out, 10 fF on x) were far low: the extracted core carries 263 fF on outp, 65 fF of it to outn, and 22 fF on xp. The estimates are gone and every core bench runs on the extracted netlist.
+
+**Kit generator traps.** The device generator merges the parameters of a reused cell name, so each parameter set gets a fresh name. The generated cell's fixed bounding box is smaller than its geometry, so items are placed by their drawn extent. Multi-finger devices shorter than 0.26 um put their gate contacts on alternate sides, so they are drawn as single fingers side by side. Unrelated metal3 must keep 1.34 um from a MIM plate (capm.11). The guard ring's corner contacts stop short of the corners to keep the tap and li enclosures. A Tcl procedure named snap replaces one of Magic's own commands and breaks the script.
+
+**Inner probes on the extracted core.** signoff maps a probe such as v(xcore.xsp.xb1a.gate) onto the extracted netlist only where the name is written out in the deck, so ota_stb names each boosted gate on its own line rather than building the name in a loop. `signoff sim` of the analog configuration does not run the match, so its extracted netlist keeps Magic's net names and ota_stb cannot reach the inner nodes there; `signoff run` matches first.
 
 ## Benches
 
 **ngspice control language.** `option temp` given before `reset` is lost, so the offset bench sets the temperature after each reset. `meas ... find` of an expression fails, so the residue is a `let` vector first. Values kept across `destroy all` are held in `set` variables.
 
-## Block helpers' notes
+**ota_stb servos.** With the boosted OTA the output's common-mode pole falls below 1 kHz, where the 1e9 H servo inductors still acted, and the common-mode loop read as positive at 1 kHz in every phase. The servo inductors are 1e15 H. The ideal common-mode servo also drove cmfb below ground in hold at tt and in B at ff, the refresh switch then pulled vbn negative and turned off the folding sinks, so the servo source is floored at ground.
+
+**Stability bench on the drawn core.** An operating point that could not be found (ss) turned out to be inner nodes that did not exist: in `signoff sim` of the analog configuration the extracted netlist keeps Magic's net names, so the servo inductors hung on new floating nodes. `signoff run` matches the layout first and the names resolve.
+
+**Where the seed spread of the residue gain comes from.** On the plain OTA the gain error spread about 0.025% over 8 seeds while the reference level spread 0.005%. With the boosted OTA on the extracted core the spread is still 0.021% at tt (0.025% to 0.047%, mdac, 8 seeds), while the effective gain read from x stays between 85 and 94 dB, a finite-gain part of at most 0.01%. An offset source of plus or minus 2 mV in series with the OTA input moved the gain by only +0.004% (mdac, tt, schematic, nominal). The reference level is measured with the input at zero and does not see the spread, so it enters with the sampled input: the per-seed mismatch of the six input switches and of the summing-side switches that open at the sampling instant is what remains. These two were not separated further.
+
+**A seed that rings at full swing.** In one of the 8 seeds at ss (sample 5 of the mdac run), the last D phase, which drives the residue to +0.8 V with outn at 0.455 V, overshot to +0.93 V and was still 10 mV high at the sample, with x 4 mV off (mdac, extracted core, read again from that seed's deck with a waveform dump). The output common mode had sagged to 0.86 V, which takes outn below the 0.5 V swing end, where the NMOS cascode leaves saturation and its booster rails before it recovers. The gain rows, taken at +-0.78 V, do not see it, but the reference level of that seed reads 0.84% high. It is not mended yet (signoff/pending).
+
+**Offset drift to the hot fast corner.** In the sign-off run of the first drawn core with the gain-boosted OTA, the forced-zero offset at trim 16 was -1.2 to -2.1 LSB at 27 C and 1.8 V with the ff process and -5.1 to -5.8 LSB at ff (1.9 V, 85 C), in every one of the 8 seeds, so the code found at 27 C left 3.3 to 4.7 LSB at ff against the 2 LSB of offset_trimmed (offset, extracted core). The nominal circuit shows it alone: -1.60 LSB at 27 C and -4.96 LSB at 85 C and 1.8 V on the extracted core, 0.00 LSB at both on the core's schematic (offset deck of `signoff sim`, ff, no mismatch, run again by hand at each temperature). Deleting groups of the extracted capacitors from that deck isolated it: without the capacitors that touch a switch gate or clock the offset was 0.09 and 0.41 LSB, without those of the gates that switch at the end of track (x tie, the three summing-side reference switches, az) 0.14 and 0.34 LSB, and without those of the x tie's gate alone -1.02 and 2.63 LSB; the hold nodes' own capacitors did not matter. The x tie's gate ran beside one drain of the input pair for the width of the row, 8.15 fF against 0.38 fF to the other drain. Its edge, which comes with the opening of the offset storage, kicked one side of the OTA, and the storage kept part of the kick, more at 85 C where the OTA is slower. The fix is in the layout: the input pair's drains and the tail now lie nearest their row, so that the summing-side gates cross both drains alike, and the drains and the x tie's gate keep two empty tracks from other wires. The same nominal decks then give 0.005 LSB at 27 C and 0.54 LSB at 85 C and 1.8 V.
+
+**Phase order at ss and ff.** With bootstrapped switches onto out, the summing side opened only 0.41 ns (ss) and 0.38 ns (ff) before the output side, against 0.5 ns, and at ss the comparator strobe ended 0.22 ns before C3's summing side opened. Two more delay gates in the early blank give 1.78, 0.89 and 0.97 ns at tt, ss and ff, the strobe then ends 1.35, 0.32 and 0.61 ns after the summing side, and the non-overlap stays 2.34, 1.38 and 1.83 ns (phases, schematic).
+
+## Block notes
 
 **Comparator.** A NAND latch loaded the StrongARM outputs according to its state and gave 17 mV of hysteresis; inverters and a NOR latch now isolate it. The quarter-width reference pair gave a 238 mV threshold because the refn device sits near its threshold, so the pairs are 5 fingers to 1. Minimum-length precharge devices leaked 0.22 uA at ff and are now 0.25 um long.
 
@@ -50,3 +88,11 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 1. C2 loads out in hold (above). Result: 91 degrees in hold at tt, worst 24.5 degrees at ss in A and C (ota_stb).
 2. Output-side transmission gates widened from 6 um and 12 um to 12 um and 24 um, tried on ota_stb alone. Result: worst 43.7 degrees at ss, in hold, A and C. Not kept in this cut, because the wider gates add junction capacitance on out and on the plates and the whole-converter runs were made with 6 um and 12 um. The cause is the resistance of the plain gates near mid-supply at ss, so the next attempt is bootstrapped output-side switches.
+3. Bootstrapped switches onto out (timarc_bootswitch_out, 4 um main device). Result: met, worst 65.1 degrees at ss in track on the schematic (ota_stb, plain OTA), and 64.9 degrees over every phase and corner on the extracted core with the boosted OTA (signoff run of signoff/timarc_mdac_core.toml).
+
+**mdac_gain on the extracted core (at most 0.15%).**
+
+1. Shields beside every summing-plate and hold track (vrefn and vssa). Result: 0.57% at tt (mdac, nominal, extracted), worse than the unshielded 0.19%, because the shields added ground capacitance and left the output-to-hold coupling.
+2. Spacing instead of shields, off copies of the storage switches, hold tracks short and joined left of the rows. Result: 0.16% to 0.20% at tt (mdac, nominal, extracted), with the hold couplings cancelled; the plain OTA's finite gain and the summing plates' ground capacitance were left.
+3. Gain-boosted cascodes (97 to 103 dB at the swing ends) and hold capacitors four times larger, on the layout of attempt 2. Result: met, 0.042% at tt, 0.011% at ss and 0.040% at ff (mdac, nominal, extracted), and at most 0.046% (tt), 0.035% (ss) and 0.082% (ff) over 8 seeds at each corner in the sign-off run.
+
