@@ -35,11 +35,11 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | not built | pending |
 | seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | flow not run | pending |
 
-The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 64.9 degrees (row core_ota_pm). The core is 230.9 um by 434.3 um (1.012e5 um2).
+The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 64.9 degrees (row core_ota_pm). The core is 230.9 um by 441.5 um (1.029e5 um2).
 
 ![MDAC core layout](doc/timarc_mdac_core_layout.png)
 
-The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. The summing-plate and hold tracks keep two empty tracks from any other wire, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
+The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. The summing-plate and hold tracks, the input pair's drains and the x tie's gate keep two empty tracks from any other wire, the pair's drains lie nearest their row so that the summing-side gates cross both alike, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
 
 Block figures from the block benches, run once with `signoff sim` on the schematic (signoff run does not run benches that no row uses): the gain-boosted OTA draws 316 uA and has 102.0 dB (tt), 102.7 dB (ss) and 97.4 dB (ff) of DC gain at the swing ends (ota_dc), each booster loop has at least 66 degrees of margin (ota_loop), the bootstrapped switches hold their gate-source voltage within 4.6% of vdda and the output-side one has at most 275 ohm (bootswitch, ss), and the phase driver opens the summing side at least 0.89 ns before the output side with at least 1.38 ns of non-overlap at every corner (phases).
 
@@ -75,7 +75,7 @@ The summing-side switches open at least 0.89 ns before the output-side switches 
 
 ## Building and testing
 
-The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT.
+The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT. Check the project out under a path in lower case: ngspice lowers the case of the deck, the d_cosim image's path included (doc/design_notes.md).
 
 Build everything and run the tests:
 
@@ -100,7 +100,7 @@ Build products go under build/. The xschem netlists, the sequencer images, the M
 
 ## Benches
 
-The convert bench is a command bench of two ngspice processes a corner (scripts/convert_bench.py). The first finds the trim code at 27 C and 1.8 V with the corner's process from short bench-driven MDAC runs at trim 16 and trim 0, as the offset bench does. The second runs the whole converter at the corner's supply and temperature with that code held: every analog block as transistors (the MDAC core extracted), the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts +0.97 FS twice (first code and settled code), then codes 15, 1008, 641 and 382. The input is driven through 1 kohm with 1 ns edges, the references through 50 ohm and the clock through a kit cell.
+The convert bench is a command bench of two ngspice processes a corner (scripts/convert_bench.py). The first finds the trim code at 27 C and 1.8 V with the corner's process from short bench-driven MDAC runs at trim 16 and trim 0, as the offset bench does. The second runs the whole converter at the corner's supply and temperature with that code held: every analog block as transistors (the MDAC core extracted), the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts the centre of code 1008 (+0.97 FS) twice, for the first code and the settled code, which is also that input's DC conversion, then the centres of codes 15, 641 and 382. The input is driven through 1 kohm with 1 ns edges, the references through 50 ohm and the clock through a kit cell.
 
 The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load.
 

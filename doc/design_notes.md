@@ -62,6 +62,10 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **ngspice control language.** `option temp` given before `reset` is lost, so the offset bench sets the temperature after each reset. `meas ... find` of an expression fails, so the residue is a `let` vector first. Values kept across `destroy all` are held in `set` variables.
 
+**Upper-case paths.** ngspice lowers the case of the deck, the path of a d_cosim image included, so a checkout under a folder with capital letters gives vvp a path that does not exist. vvp then prints 'Unable to open input file' and ngspice goes on: in the power bench the converter sat in power-down and no valid came (power, tt, a copy under /tmp/wB). The command benches now fail on that line; the project must be checked out under a path in lower case.
+
+**Time steps.** Each transient bench capped its step at its print step (0.5 ns for mdac and offset, 1 ns for convert and power, 0.2 ns for phases), and most of the time points of mdac and offset were forced by that cap: 11529 points over 5 us. A cap of 5 ns (1 ns for phases) gave the same figures within 0.002% of gain (mdac), 0.003 LSB of offset against caps of 1 ns and 2 ns, the same codes (convert, two conversions) and edge times within 25 ps (phases), in 38%, 48%, 81% and 55% of the time. The convert bench's steps are set by the switch edges and by the truncation error instead: with `xtrtol=14` it took 37% less time but read code 767 for 1007, so xtrtol stays 7. Gear integration took twice as long with four times the rejected steps, the Sparse solver 14% longer than KLU, and trtol and itl4 changed nothing while XSPICE devices are present.
+
 **ota_stb servos.** With the boosted OTA the output's common-mode pole falls below 1 kHz, where the 1e9 H servo inductors still acted, and the common-mode loop read as positive at 1 kHz in every phase. The servo inductors are 1e15 H. The ideal common-mode servo also drove cmfb below ground in hold at tt and in B at ff, the refresh switch then pulled vbn negative and turned off the folding sinks, so the servo source is floored at ground.
 
 **Stability bench on the drawn core.** An operating point that could not be found (ss) turned out to be inner nodes that did not exist: in `signoff sim` of the analog configuration the extracted netlist keeps Magic's net names, so the servo inductors hung on new floating nodes. `signoff run` matches the layout first and the names resolve.
@@ -70,7 +74,9 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **A seed that rings at full swing.** In one of the 8 seeds at ss (sample 5 of the mdac run), the last D phase, which drives the residue to +0.8 V with outn at 0.455 V, overshot to +0.93 V and was still 10 mV high at the sample, with x 4 mV off (mdac, extracted core, read again from that seed's deck with a waveform dump). The output common mode had sagged to 0.86 V, which takes outn below the 0.5 V swing end, where the NMOS cascode leaves saturation and its booster rails before it recovers. The gain rows, taken at +-0.78 V, do not see it, but the reference level of that seed reads 0.84% high. It is not mended yet (signoff/pending).
 
-**Offset drift to the hot fast corner.** In the sign-off run of the first drawn core with the gain-boosted OTA, the forced-zero offset at trim 16 was -1.2 to -2.1 LSB at 27 C and 1.8 V with the ff process and -5.1 to -5.8 LSB at ff (1.9 V, 85 C), in every one of the 8 seeds, so the code found at 27 C left 3.3 to 4.7 LSB at ff against the 2 LSB of offset_trimmed (offset, extracted core). The nominal circuit shows it alone: -1.60 LSB at 27 C and -4.96 LSB at 85 C and 1.8 V on the extracted core, 0.00 LSB at both on the core's schematic (offset deck of `signoff sim`, ff, no mismatch, run again by hand at each temperature). Deleting groups of the extracted capacitors from that deck isolated it: without the capacitors that touch a switch gate or clock the offset was 0.09 and 0.41 LSB, without those of the gates that switch at the end of track (x tie, the three summing-side reference switches, az) 0.14 and 0.34 LSB, and without those of the x tie's gate alone -1.02 and 2.63 LSB; the hold nodes' own capacitors did not matter. The x tie's gate ran beside one drain of the input pair for the width of the row, 8.15 fF against 0.38 fF to the other drain. Its edge, which comes with the opening of the offset storage, kicked one side of the OTA, and the storage kept part of the kick, more at 85 C where the OTA is slower. The fix is in the layout: the input pair's drains and the tail now lie nearest their row, so that the summing-side gates cross both drains alike, and the drains and the x tie's gate keep two empty tracks from other wires. The same nominal decks then give 0.005 LSB at 27 C and 0.54 LSB at 85 C and 1.8 V.
+**Offset drift to the hot fast corner.** In the sign-off run of the first drawn core with the gain-boosted OTA, the forced-zero offset at trim 16 was -1.2 to -2.1 LSB at 27 C and 1.8 V with the ff process and -5.1 to -5.8 LSB at ff (1.9 V, 85 C), in every one of the 8 seeds, so the code found at 27 C left 3.3 to 4.7 LSB at ff against the 2 LSB of offset_trimmed (offset, extracted core). The nominal circuit shows it alone: -1.60 LSB at 27 C and -4.96 LSB at 85 C and 1.8 V on the extracted core, 0.00 LSB at 27 C and at 85 C and 1.9 V on the core's schematic (offset deck of `signoff sim`, ff, no mismatch, run again by hand at each temperature; the 85 C figures below are magnitudes, as the bench prints them). Deleting groups of the extracted capacitors from that deck isolated it: without the capacitors that touch a switch gate or clock the offset was 0.09 and 0.41 LSB, without those of the gates that switch at the end of track (x tie, the three summing-side reference switches, az) 0.14 and 0.34 LSB, and without those of the x tie's gate alone -1.02 and 2.63 LSB; the hold nodes' own capacitors did not matter. The x tie's gate ran beside one drain of the input pair for the width of the row, 8.15 fF against 0.38 fF to the other drain. Its edge, which comes with the opening of the offset storage, kicked one side of the OTA, and the storage kept part of the kick, more at 85 C where the OTA is slower. The fix is in the layout: the input pair's drains and the tail now lie nearest their row, so that the summing-side gates cross both drains alike, and the drains and the x tie's gate keep two empty tracks from other wires. The same nominal decks then give 0.005 LSB at 27 C and 0.54 LSB at 85 C and 1.8 V, and `signoff sim` of the offset bench with 8 seeds gives at most 1.03 LSB trimmed at ff and 0.23 LSB at ss (extracted core). The x tie's gate now couples 0.53 fF and less to each drain, and the largest gate-to-signal asymmetries left in the extraction are on the output side (g_c1o_out onto the C3 plates, 4.37 fF against 1.35 fF; g_c3o_out onto outn and outp, 3.75 fF against 2.11 fF), where the OTA drives the nodes.
+
+**Settling of the offset bench.** The offset bench idles 10 periods before its track phase. With 3 idle periods the nominal offset at trim 16 read -0.96 LSB instead of 0.01 LSB, and with 20 it read 0.06 LSB and the trimmed offset at ff 0.28 LSB instead of 0.62 LSB (offset, ff, nominal, extracted core, decks edited by hand). The common-mode and storage loops are still settling after 1 us from the operating point, so the bench's figure at ff is about 0.3 LSB pessimistic; the converter itself runs its conversions back to back after 20 start-up periods.
 
 **Phase order at ss and ff.** With bootstrapped switches onto out, the summing side opened only 0.41 ns (ss) and 0.38 ns (ff) before the output side, against 0.5 ns, and at ss the comparator strobe ended 0.22 ns before C3's summing side opened. Two more delay gates in the early blank give 1.78, 0.89 and 0.97 ns at tt, ss and ff, the strobe then ends 1.35, 0.32 and 0.61 ns after the summing side, and the non-overlap stays 2.34, 1.38 and 1.83 ns (phases, schematic).
 
@@ -96,3 +102,12 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 2. Spacing instead of shields, off copies of the storage switches, hold tracks short and joined left of the rows. Result: 0.16% to 0.20% at tt (mdac, nominal, extracted), with the hold couplings cancelled; the plain OTA's finite gain and the summing plates' ground capacitance were left.
 3. Gain-boosted cascodes (97 to 103 dB at the swing ends) and hold capacitors four times larger, on the layout of attempt 2. Result: met, 0.042% at tt, 0.011% at ss and 0.040% at ff (mdac, nominal, extracted), and at most 0.046% (tt), 0.035% (ss) and 0.082% (ff) over 8 seeds at each corner in the sign-off run.
 
+**offset_trimmed at ff (at most 2 LSB).**
+
+1. Layout: the input pair's drains and the tail nearest their row, the drains and the x tie's gate spread from other wires (above). Result: met, at most 1.03 LSB at ff and 0.23 LSB at ss over 8 seeds (offset, extracted core, `signoff sim`), against 4.67 LSB at ff before; the sign-off run's figures are in the README.
+
+**The whole CI run under 200 CPU-minutes.**
+
+1. Step caps raised to 5 ns (1 ns for phases) and the settled conversion of the convert bench made to double as its DC input near the top, five conversions instead of six. Result: mdac from 166 s to 91 s a sample at tt, offset from 390 s to 163 s at ff (`signoff sim`, nominal), the converter run of convert 19% and 17% shorter; the sum is in the README.
+2. `xtrtol=14` in the convert bench. Result: 37% less time for two conversions, but code 767 for 1007, so not kept.
+3. Gear integration, the Sparse solver, trtol=14, itl4=30, and abstol=1e-10 with vntol=1e-5 on the first 3 us of the convert bench. Result: 1.9 times, 1.14 times, 1.0 times, 1.0 times and 1.0 times the time of the default; none kept. Still left: the synthesized sequencer's replay in the power bench takes 31 CPU-minutes for 7 us (tt) whatever the step cap, and the 8 seeds of offset at ss and ff run four transients each.
