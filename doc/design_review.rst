@@ -29,7 +29,7 @@ First review
      - About five times the OTA offset reaches the input, 15 mV against a 12.5 mV trim span.
      - High
      - Offset storage in every track phase with an auxiliary pair and hold capacitors.
-     - offset bench prints the untrimmed and trimmed offsets for 8 seeds at each corner. ota_offset prints the residual of a 3 mV input offset (0.17 mV at tt). The offset bench now prints, for each seed, the offset of a stand-alone copy of the OTA beside the converter's offsets (-6.8 to +2.5 mV at tt, -6.8 to +2.7 mV at ss with one copy at 27.5 mV, -6.7 to +2.2 mV at ff, CI run of commit b6468c1). That copy draws its own mismatch, not the one of the OTA inside the core, so the two are compared over the spread of the seeds and not seed by seed (signoff/pending).
+     - offset bench prints the untrimmed and trimmed offsets for 8 seeds at each corner. ota_offset prints the residual of a 3 mV input offset (0.17 mV at tt). The offset bench now prints, for each seed, the offset of a stand-alone copy of the OTA beside the converter's offsets (-6.8 to +2.5 mV at tt, -6.8 to +2.7 mV at ss with one copy at 31.5 mV, -6.7 to +2.2 mV at ff, .ci/run of commit 34de27f). That copy draws its own mismatch, not the one of the OTA inside the core, so the two are compared over the spread of the seeds and not seed by seed (signoff/pending).
    * - R4
      - A sequencer that samples en on clk never idles when clk stops first.
      - High
@@ -123,7 +123,7 @@ Third review
      - At ss the transmission gates onto out sit in their dead zone (19.6 kohm), the loop crosses at 225 MHz and ota_stb reads 24.5 degrees in hold, A and C.
      - High
      - Every switch from an output-side plate onto out is a bootstrapped cell (timarc_bootswitch_out, 4 um main device for 275 ohm at ss); the tap switches stay transmission gates. The phase driver's early blank is nine delay gates, so the summing side still opens first.
-     - ota_stb on the extracted core (signoff run of signoff/timarc_mdac_core.toml): worst margin 64.9 degrees over every phase and corner. phases (schematic): the summing side opens 1.78, 0.89 and 0.97 ns before the output side at tt, ss and ff, with 2.34, 1.38 and 1.83 ns of non-overlap, after two delay gates were added to the early blank. bootswitch prints each cell's worst stress: the output-side cell's gate cascode reaches 2.07 V at tt, 2.13 V at ss (25% over 1.7 V) and 2.06 V at ff, the input cell's devices 1.95 V, 1.91 V and 2.03 V (signoff/pending, against 10% over the corner's supply).
+     - ota_stb on the extracted core (signoff run of signoff/timarc_mdac_core.toml): worst margin 64.9 degrees over every phase and corner. phases (schematic, with the earlier 0.2 ns step cap): the summing side opens 1.78, 0.89 and 0.97 ns before the output side at tt, ss and ff, with 2.34, 1.38 and 1.83 ns of non-overlap, after two delay gates were added to the early blank. bootswitch prints each cell's worst stress: the output-side cell's gate cascode reaches 2.07 V at tt, 2.13 V at ss (25% over 1.7 V) and 2.06 V at ff, the input cell's devices 1.95 V, 1.91 V and 2.03 V (signoff/pending, against 10% over the corner's supply).
    * - R8
      - At the DC operating point a boot capacitor holds no charge, so a closed bootstrapped switch reads 0.8 V of drive and any small-signal margin is meaningless.
      - High
@@ -138,12 +138,12 @@ Third review
      - The convert bench searched its trim code at the corner's own supply and temperature, not at 27 C and 1.8 V as the specification sets it.
      - High
      - convert is a command bench of two ngspice processes a corner: short bench-driven MDAC runs at 27 C and 1.8 V with the corner's process find the code, and the converter runs at the corner with it held.
-     - convert on the extracted core (CI run of commit b6468c1): trim codes 17, 16 and 20 found at 27 C and 1.8 V at tt, ss and ff, then 1, 1 and 2 LSB of worst error over the four DC inputs at the corner, first code equal to the settled code. The search process took 172 to 206 CPU seconds a corner.
+     - convert on the extracted core (.ci/run of commit 34de27f): trim code 16 found at 27 C and 1.8 V at tt, ss and ff, then 1, 1 and 3 LSB of worst error over the four DC inputs at the corner; the first code equals the settled code at tt and ss but is 14 LSB low at ff (991 against 1005, signoff/pending). The search process took 59 to 64 CPU seconds a corner.
    * - R11
      - convert, power, the extracted core and the faults would need well over 120 minutes on a 2-core machine.
      - High
      - Power is two parts summed; convert searches its code on short MDAC runs; the circuit fault is a power-down slip that needs one pdown run at ff.
-     - @R11@
+     - .ci/run of commit 34de27f: 258.3 CPU-minutes over the whole run, of which convert 98.0 and power 41.2 (the sequencer's replay alone 30.1), against 200 (signoff/pending, README). Step caps raised from the print step to 5 ns took mdac from 166 s to 91 s a run and offset at ff from 390 s to 163 s, and the convert bench now runs five conversions instead of six; looser integration settings were tried and dropped (doc/design_notes.md).
    * - R12
      - A layout fault such as a unit without its via moves the ratio-free gain by far less than 0.01%, so a fault entry on mdac_gain is never caught.
      - Medium
@@ -158,4 +158,4 @@ Third review
      - The references are ideal sources, which hides any reference-settling error.
      - Medium
      - convert and mdac drive vrefp and vrefn through 50 ohm.
-     - mdac on the extracted core, 8 seeds: residue gain error at most 0.046% at tt, 0.035% at ss and 0.082% at ff; reference level 0.07% to 0.15% low at tt, 0.05% to 0.12% low at ss with one seed 0.84% high (signoff/pending), and 0.12% to 0.29% low at ff. convert: the convert figures of R10 are with the references through 50 ohm.
+     - mdac on the extracted core, 8 seeds (.ci/run of commit 34de27f): residue gain error at most 0.027% at tt, 0.028% at ss and 0.076% at ff; reference level 0.034% to 0.072% low at tt, 0.060% to 0.109% low at ss and 0.011% to 0.172% low at ff, against the 0.05% budget (signoff/pending). convert: the convert figures of R10 are with the references through 50 ohm.

@@ -14,20 +14,20 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit b6468c1 on a clean clone, 2026-12-24), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. The model is not built yet. Rows that are not met or not built stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples.
+Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 34de27f on a clean clone, 2026-12-24), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. The model is not built yet. Rows that are not met or not built stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples.
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
-| convert_typ | at most 2 LSB at tt | 1 LSB (codes 16, 1007, 642, 383 for 15, 1008, 641, 382, trim code 17) | met |
-| convert_all | at most 4 LSB at every corner | 1, 1, 2 LSB (trim codes 17, 16 and 20, each found at 27 C and 1.8 V with the corner's process) | met |
-| mdac_gain | within 0.15% of two, 8 seeds | 0.046, 0.035, 0.082 % (worst of 8 seeds) | met |
-| offset_trimmed | at most 2 LSB, 8 seeds | 0.21, 0.67, 4.67 LSB | missed at ff (pending) |
-| offset_untrimmed | reported, 8 seeds | 0.46, 0.67, 5.76 LSB | reported |
-| ota_pm | at least 55 degrees in every phase | 77.4, 64.9, 76.6 degrees | met |
-| ota_cm_pm | at least 55 degrees | 80.9, 78.6, 83.9 degrees | met |
-| first_code | at most 2 LSB from the settled code | 0, 0, 0 LSB | met |
+| convert_typ | at most 2 LSB at tt | 1 LSB (codes 16, 1007, 641, 382 for 15, 1008, 641, 382, trim code 16) | met |
+| convert_all | at most 4 LSB at every corner | 1, 1, 3 LSB (trim code 16 at each corner, found at 27 C and 1.8 V with the corner's process) | met |
+| mdac_gain | within 0.15% of two, 8 seeds | 0.027, 0.028, 0.076 % (worst of 8 seeds) | met |
+| offset_trimmed | at most 2 LSB, 8 seeds | 0.22, 0.23, 1.03 LSB | met |
+| offset_untrimmed | reported, 8 seeds | 0.42, 0.36, 1.03 LSB | reported |
+| ota_pm | at least 55 degrees in every phase | 79.1, 64.9, 78.0 degrees | met |
+| ota_cm_pm | at least 55 degrees | 80.4, 78.5, 83.7 degrees | met |
+| first_code | at most 2 LSB from the settled code | 0, 0, 14 LSB (ff: first code 991, settled 1005) | missed at ff (pending) |
 | bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
-| active_power | at most 2 mW at tt | @POWER@ | met |
+| active_power | at most 2 mW at tt | 0.662 mW (analog 0.620, references 0.002, phase driver 0.022, synthesized sequencer 0.018 mW) | met |
 | pd_current | at most 1 uA at ff | 0.036 uA | met |
 | pd_logic_leakage | reported at ff | 0.035 uA | reported |
 | model_match | within 1 LSB | model not built | pending |
@@ -35,7 +35,7 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | not built | pending |
 | seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | flow not run | pending |
 
-The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 64.9 degrees (row core_ota_pm). The core is 230.9 um by 441.5 um (1.029e5 um2).
+The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 64.9 degrees at ss (row core_ota_pm, signoff run of commit 34de27f). The core is 230.9 um by 441.5 um (1.029e5 um2).
 
 ![MDAC core layout](doc/timarc_mdac_core_layout.png)
 
@@ -106,4 +106,6 @@ The power bench (scripts/power_bench.py) sums two parts over one conversion: the
 
 The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
 
-@CPU@
+## CPU time of CI
+
+The .ci/run of commit 34de27f on a clean clone (8 cores, 2026-12-24) took 66.8 minutes of wall time and 258.3 CPU-minutes summed over every process it ran (257.4 minutes user and 0.9 minutes system, from `times` at the end of the log), against the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes: the budget is missed and stands in signoff/pending (cpu_budget). `signoff run signoff/timarc.toml` took 3916 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 83 s. The long benches, read from the same run's command logs: convert 98.0 CPU-minutes (the converter runs 1885.7, 2034.0 and 1777.8 CPU seconds at tt, ss and ff, the trim searches 58.8, 64.1 and 60.9 s), power 41.2 CPU-minutes (analog part 666.2 s, the synthesized sequencer's replay 1808.5 s). The remaining 119 CPU-minutes are mostly the 24 offset and 24 mdac runs; their logs carry no CPU time, and `signoff sim` runs of the same commit's benches took 1182 CPU seconds for the 8 offset seeds at ff, 2701 s for the 8 at ss, and 91 s for one mdac run at tt. The attempts to cut the sum are in doc/design_notes.md.

@@ -80,6 +80,25 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **Phase order at ss and ff.** With bootstrapped switches onto out, the summing side opened only 0.41 ns (ss) and 0.38 ns (ff) before the output side, against 0.5 ns, and at ss the comparator strobe ended 0.22 ns before C3's summing side opened. Two more delay gates in the early blank give 1.78, 0.89 and 0.97 ns at tt, ss and ff, the strobe then ends 1.35, 0.32 and 0.61 ns after the summing side, and the non-overlap stays 2.34, 1.38 and 1.83 ns (phases, schematic).
 
+**Runs outside CI: crossings.** `make crossings` on the working tree of commit 34de27f (nominal circuit, MDAC core extracted, other blocks schematic), at ss 1.7 V 85 C (ss_hot), ff 1.9 V -20 C (ff_cold), ff 1.7 V 85 C (ff_low_hot), and tt with slow and with fast passives:
+
+| Bench | ss_hot | ff_cold | ff_low_hot | tt slow passives | tt fast passives |
+|---|---|---|---|---|---|
+| bias, settle_us (at most 2) | 0.99 | 1.00 | 3.33, missed | 1.00 | 1.00 |
+| bootswitch, gate-source error % (in, out) | 3.8, 3.5 | 4.3, 4.1 | 4.8, 4.4 | 3.6, 3.3 | 4.6, 4.3 |
+| bootswitch, worst on-resistance ohm (in, out) | 746, 351 | 400, 198 | 578, 284 | 532, 260 | 538, 263 |
+| ota_dc, gain at the swing ends dB | 91.6 | 103.7 | 91.9 | 102.0 | 102.0 |
+| comparator | decides both ways | decides both ways | decides both ways | decides both ways | decides both ways |
+| offset, trimmed LSB (trim code) | 0.05 (16) | 0.13 (16) | 0.49 (16) | 0.13 (16) | 0.22 (16) |
+| phases, summing side first / non-overlap / strobe end after sum, ns | 1.22 / 1.65 / 0.64 | 0.74 / 1.70 / 0.40 | 1.63 / 2.24 / 1.20 | 1.80 / 2.34 / 1.35 | 1.79 / 2.34 / 1.34 |
+| mdac, gain error % / reference level % | 0.033 / +0.348 | 0.020 / -0.060 | 0.013 / -0.116 | 0.008 / -0.060 | 0.018 / -0.068 |
+
+Every row and block budget holds except two. bias_startup misses at ff_low_hot: the bias block's own nodes and the current of its output sink settle within 0.1 us of enable there (read by hand from the bench's deck with device currents saved), while the current that the bench reads through the load's supply source creeps by 2.5% for 3 us; what carries that slow current is not found, so the row stays listed (signoff/pending, crossings). The reference level at ss_hot is 0.35% high, the signature of the full-swing ringing seen at ss on the earlier layout (signoff/pending).
+
+**Runs outside CI: R2.** `make review-r2` on the same tree: a forced zero converts to 504, 512 and 519 at trim 0, 16 and 31 (tt), shifts of -8 and +7 LSB against -8 and +7.5 LSB. The alternating +0.95 FS and -0.95 FS conversions at ff keep both summing nodes at 0.106 V or above at every hold edge, but read code 991 for +0.76 V (ideal 998) in both orders and 25 for -0.76 V (ideal 25).
+
+**First code at ff.** In the .ci/run of commit 34de27f the first conversion after enable at ff reads 991 for the centre of code 1008 and the second 1005, 14 LSB apart against 2, while the earlier layout read the same code twice. 991 is also the R2 run's code for +0.76 V after power-up and after -0.76 V at ff, so a conversion near the top of the range that follows power-up or a low residue comes out low there. Two-conversion copies of the convert deck at ff, run by hand with that run's header and netlist, gave yet other codes (959 and 767) with step caps of 2 ns, 5 ns and none and with the earlier core alike, so the bench's own start-up at ff is in question as well as the circuit. Not resolved (signoff/pending).
+
 ## Block notes
 
 **Comparator.** A NAND latch loaded the StrongARM outputs according to its state and gave 17 mV of hysteresis; inverters and a NOR latch now isolate it. The quarter-width reference pair gave a 238 mV threshold because the refn device sits near its threshold, so the pairs are 5 fingers to 1. Minimum-length precharge devices leaked 0.22 uA at ff and are now 0.25 um long.
@@ -108,6 +127,6 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **The whole CI run under 200 CPU-minutes.**
 
-1. Step caps raised to 5 ns (1 ns for phases) and the settled conversion of the convert bench made to double as its DC input near the top, five conversions instead of six. Result: mdac from 166 s to 91 s a sample at tt, offset from 390 s to 163 s at ff (`signoff sim`, nominal), the converter run of convert 19% and 17% shorter; the sum is in the README.
+1. Step caps raised to 5 ns (1 ns for phases) and the settled conversion of the convert bench made to double as its DC input near the top, five conversions instead of six. Result: mdac from 166 s to 91 s a sample at tt, offset from 390 s to 163 s at ff (`signoff sim`, nominal), the converter run of convert 19% and 17% shorter. The .ci/run of commit 34de27f then took 258.3 CPU-minutes, of which convert 98.0 and power 41.2 (README).
 2. `xtrtol=14` in the convert bench. Result: 37% less time for two conversions, but code 767 for 1007, so not kept.
 3. Gear integration, the Sparse solver, trtol=14, itl4=30, and abstol=1e-10 with vntol=1e-5 on the first 3 us of the convert bench. Result: 1.9 times, 1.14 times, 1.0 times, 1.0 times and 1.0 times the time of the default; none kept. Still left: the synthesized sequencer's replay in the power bench takes 31 CPU-minutes for 7 us (tt) whatever the step cap, and the 8 seeds of offset at ss and ff run four transients each.
