@@ -143,7 +143,7 @@ Third review
      - convert, power, the extracted core and the faults would need well over 120 minutes on a 2-core machine.
      - High
      - Power is two parts summed; convert searches its code on short MDAC runs; the circuit fault is a power-down slip that needs one pdown run at ff.
-     - .ci/run of commit 34de27f: 258.3 CPU-minutes over the whole run, of which convert 98.0 and power 41.2 (the sequencer's replay alone 30.1), against 200 (signoff/pending, README). Step caps raised from the print step to 5 ns took mdac from 166 s to 91 s a run and offset at ff from 390 s to 163 s, and the convert bench now runs five conversions instead of six; looser integration settings were tried and dropped (doc/design_notes.md).
+     - .ci/run of commit 3f8f16e: 205.2 CPU-minutes over the whole run, of which convert 76.1 and power 34.6 (the sequencer's replay alone 26.6), against 200 (signoff/pending, README). Step caps raised from the print step to 5 ns took mdac from 166 s to 91 s a run and offset at ff from 390 s to 163 s, and the convert bench now runs five conversions instead of six; looser integration settings were tried and dropped (doc/design_notes.md).
    * - R12
      - A layout fault such as a unit without its via moves the ratio-free gain by far less than 0.01%, so a fault entry on mdac_gain is never caught.
      - Medium

@@ -108,4 +108,4 @@ The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the
 
 ## CPU time of CI
 
-The .ci/run of commit 34de27f on a clean clone (8 cores, 2026-12-24) took 66.8 minutes of wall time and 258.3 CPU-minutes summed over every process it ran (257.4 minutes user and 0.9 minutes system, from `times` at the end of the log), against the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes: the budget is missed and stands in signoff/pending (cpu_budget). `signoff run signoff/timarc.toml` took 3916 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 83 s. The long benches, read from the same run's command logs: convert 98.0 CPU-minutes (the converter runs 1885.7, 2034.0 and 1777.8 CPU seconds at tt, ss and ff, the trim searches 58.8, 64.1 and 60.9 s), power 41.2 CPU-minutes (analog part 666.2 s, the synthesized sequencer's replay 1808.5 s). The remaining 119 CPU-minutes are mostly the 24 offset and 24 mdac runs; their logs carry no CPU time, and `signoff sim` runs of the same commit's benches took 1182 CPU seconds for the 8 offset seeds at ff, 2701 s for the 8 at ss, and 91 s for one mdac run at tt. The attempts to cut the sum are in doc/design_notes.md.
+The .ci/run of commit 3f8f16e on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF OPEN for signoff/timarc.toml, whose failed rows are all in signoff/pending, and SIGNOFF PASS for signoff/timarc_mdac_core.toml. It took 55.2 minutes of wall time and 205.2 CPU-minutes summed over every process it ran (204.5 minutes user and 0.7 minutes system, from `times` at the end of the log), against the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes: the budget is missed and stands in signoff/pending (cpu_budget). `signoff run signoff/timarc.toml` took 3241 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 60 s. The long benches, read from the same run's command logs: convert 76.1 CPU-minutes (the converter runs 1505.3, 1580.0 and 1353.5 CPU seconds at tt, ss and ff, the trim searches 41.2, 45.5 and 43.0 s), power 34.6 CPU-minutes (analog part 476.7 s, the synthesized sequencer's replay 1598.7 s). The remaining 94.5 CPU-minutes are mostly the 24 offset and 24 mdac runs; their logs carry no CPU time, and `signoff sim` runs of the same benches took 1182 CPU seconds for the 8 offset seeds at ff, 2701 s for the 8 at ss, and 91 s for one mdac run at tt, with other runs beside them. The .ci/run of commit 34de27f, which gave the same figures and failed only on first_code (not yet listed then), took 258.3 CPU-minutes while other simulations shared the machine. The attempts to cut the sum are in doc/design_notes.md.

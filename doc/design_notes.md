@@ -127,6 +127,6 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 
 **The whole CI run under 200 CPU-minutes.**
 
-1. Step caps raised to 5 ns (1 ns for phases) and the settled conversion of the convert bench made to double as its DC input near the top, five conversions instead of six. Result: mdac from 166 s to 91 s a sample at tt, offset from 390 s to 163 s at ff (`signoff sim`, nominal), the converter run of convert 19% and 17% shorter. The .ci/run of commit 34de27f then took 258.3 CPU-minutes, of which convert 98.0 and power 41.2 (README).
+1. Step caps raised to 5 ns (1 ns for phases) and the settled conversion of the convert bench made to double as its DC input near the top, five conversions instead of six. Result: mdac from 166 s to 91 s a sample at tt, offset from 390 s to 163 s at ff (`signoff sim`, nominal), the converter run of convert 19% and 17% shorter. The .ci/run of commit 3f8f16e then took 205.2 CPU-minutes, of which convert 76.1 and power 34.6 (README).
 2. `xtrtol=14` in the convert bench. Result: 37% less time for two conversions, but code 767 for 1007, so not kept.
 3. Gear integration, the Sparse solver, trtol=14, itl4=30, and abstol=1e-10 with vntol=1e-5 on the first 3 us of the convert bench. Result: 1.9 times, 1.14 times, 1.0 times, 1.0 times and 1.0 times the time of the default; none kept. Still left: the synthesized sequencer's replay in the power bench takes 31 CPU-minutes for 7 us (tt) whatever the step cap, and the 8 seeds of offset at ss and ff run four transients each.
