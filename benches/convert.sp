@@ -66,6 +66,8 @@ xdut vinp vinn vrefp vrefn vdda 0 vddd 0 clk rst_n en
 * XSPICE devices cut the truncation-error tolerance to 1 unless xtrtol says otherwise.
 * The default of 7 of the analog devices is kept, which runs three times faster.
 .options xtrtol=7
+* KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
+.options klu
 
 * Run to just past the last code: the first valid comes 6.75 us in, then one every 4 us
 .csparam stop_time={2.9u + 4u*conversions}

@@ -28,6 +28,9 @@ vmark mark 0 pwl(0 0 1.795u 0 1.796u 1 2.595u 1 2.596u 0 3.395u 0 3.396u 1 4.195
 * Analog blocks with bench-driven switch gates, comparator outputs loaded as in the macro
 .include benches/timarc_analog_bench.spice
 
+* KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
+.options klu
+
 .control
 set num_threads=1
 save v(xana.outp) v(xana.outn) v(xana.xp) v(xana.xn)

@@ -45,27 +45,6 @@ if search_corner > 0
   set untrimmed = "$&untrimmed"
   echo "the corner is the search's own 27 C and 1.8 V, so the trim 16 run stands for the untrimmed one"
 end
-if search_corner > 0 and code_held = 16
-  let trimmed = abs($offset16)
-  set trimmed = "$&trimmed"
-else
-  alterparam vdd = $corner_vdd
-  alterparam vddd = $corner_vdd
-  alterparam trim_bit4 = $bit4
-  alterparam trim_bit3 = $bit3
-  alterparam trim_bit2 = $bit2
-  alterparam trim_bit1 = $bit1
-  alterparam trim_bit0 = $bit0
-  reset
-  option temp = $corner_temp
-  save v(xana.outp) v(xana.outn)
-  tran 0.5n 3.4u 0 5n
-  let residue = v(xana.outp)-v(xana.outn)
-  meas tran residue_trimmed find residue at=3.395u
-  let trimmed = abs(residue_trimmed/32/1.5625m)
-  set trimmed = "$&trimmed"
-  destroy all
-end
 if search_corner = 0
   alterparam vdd = $corner_vdd
   alterparam vddd = $corner_vdd
@@ -82,6 +61,28 @@ if search_corner = 0
   meas tran residue_untrimmed find residue at=3.395u
   let untrimmed = abs(residue_untrimmed/32/1.5625m)
   set untrimmed = "$&untrimmed"
+  destroy all
+end
+* A held code of 16 is the untrimmed circuit, whose run at this corner is already done
+if code_held = 16
+  set trimmed = "$untrimmed"
+  echo "the code held is 16, so the untrimmed run stands for the trimmed one"
+else
+  alterparam vdd = $corner_vdd
+  alterparam vddd = $corner_vdd
+  alterparam trim_bit4 = $bit4
+  alterparam trim_bit3 = $bit3
+  alterparam trim_bit2 = $bit2
+  alterparam trim_bit1 = $bit1
+  alterparam trim_bit0 = $bit0
+  reset
+  option temp = $corner_temp
+  save v(xana.outp) v(xana.outn)
+  tran 0.5n 3.4u 0 5n
+  let residue = v(xana.outp)-v(xana.outn)
+  meas tran residue_trimmed find residue at=3.395u
+  let trimmed = abs(residue_trimmed/32/1.5625m)
+  set trimmed = "$&trimmed"
   destroy all
 end
 

@@ -45,6 +45,8 @@ xdut vinp vinn vrefp vrefn vdda 0 vddd 0 clk rst_n en
 
 * The command bench writes the .ic line of the OTA's loop capacitors, named as the core's netlist names them
 .options xtrtol=7
+* KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
+.options klu
 
 .control
 set num_threads=1

@@ -36,6 +36,9 @@ xdrv vddd 0 clk en strobe_en cm_clock high high_b low low_b dac4 dac3 dac2 dac1 
 + g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
 + g_c2o_taps gb_c2o_taps g_c3o_out timarc_phase_driver
 
+* KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
+.options klu
+
 .control
 set num_threads=1
 save i(vseq) v(vseq)

@@ -21,5 +21,8 @@ rinn in_src vinn 1k
 .param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=0 trim_bit4=1
 .include build/benches/offset_phases.spice
 
+* KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
+.options klu
+
 * Analog blocks with bench-driven switch gates, comparator outputs loaded as in the macro
 .include benches/timarc_analog_bench.spice

@@ -24,7 +24,7 @@ First review
      - A floating summing node in track lets the trim DAC move no charge and the railed OTA pull x below ground at hold.
      - High
      - x tied to vrefn in track and idle, released first; offset storage holds out near 0.9 V; trim DAC steps at hold.
-     - offset bench gives the trim step from trim 16 and trim 0 (0.49 LSB a step, -7.87 LSB at trim 0, tt). make review-r2 of commit 34de27f (extracted core, tt): a forced zero converts to 504, 512 and 519 at trim 0, 16 and 31, shifts of -8 and +7 LSB against -8 and +7.5 LSB, met. The alternating +0.95 FS and -0.95 FS conversions at ff (trim 16, extracted core, same make target): the lowest summing node at any hold edge is 0.106 V (xn, after +0.95 FS), above the -0.1 V floor in all four conversions, so review_r2_failures = 0. The same run reads code 991 for +0.76 V (ideal 998, -7 LSB) in both orders and 25 for -0.76 V (ideal 25); the convert bench's inputs stop at +0.776 V, where the error is within 2 LSB, so this miss near +0.95 FS at ff is listed in signoff/pending (code_near_full_scale).
+     - offset bench gives the trim step from trim 16 and trim 0 (0.49 LSB a step, -7.87 LSB at trim 0, tt). make review-r2 of commit 34de27f (extracted core, tt): a forced zero converts to 504, 512 and 519 at trim 0, 16 and 31, shifts of -8 and +7 LSB against -8 and +7.5 LSB, met. The alternating +0.95 FS and -0.95 FS conversions at ff (trim 16, extracted core, same make target): the lowest summing node at any hold edge is 0.106 V (xn, after +0.95 FS), above the -0.1 V floor in all four conversions, so review_r2_failures = 0. The same run read code 991 for +0.76 V (ideal 998, -7 LSB) in both orders and 25 for -0.76 V (ideal 25): the comparator decided on an output common mode that the layout's common-mode wiring pulled 0.2 V low (doc/design_notes.md). With that wiring mended, the alternating part run again on the working tree (review_r2_alternate, ff, extracted core) reads 998, 25, 998 and 25, each ideal, with the lowest summing node at 0.157 V; the forced-zero part was not run again.
    * - R3
      - About five times the OTA offset reaches the input, 15 mV against a 12.5 mV trim span.
      - High

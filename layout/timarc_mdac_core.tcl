@@ -17,11 +17,12 @@ set chan_margin 0.8
 # another plate onto one of them moves the residue gain by about 0.1%. The input pair's drains
 # and the x tie's gate are spread too: 8 fF from that gate onto one drain alone kicked the OTA
 # as the offset storage opened, and left 1.6 LSB of offset at 27 C and 5 LSB at 85 C.
-set spread_nets {xsp_c1_s xsp_c2_s xsp_c3_s xsn_c1_s xsn_c2_s xsn_c3_s xota_hp xota_hn xota_d1 xota_d2 g_x_tie}
+set spread_nets {xsp_c1_s xsp_c2_s xsp_c3_s xsn_c1_s xsn_c2_s xsn_c3_s xota_hp xota_hn xota_d1 xota_d2 g_x_tie xota_cmfb
+    xota_crpa xota_crpb xota_crpt xota_crna xota_crnb xota_crnt}
 set spread_slots 2
 
 # Join the hold nodes left of the rows, where their tracks stay short
-set left_spines {xota_hp xota_hn}
+set left_spines {xota_hp xota_hn xota_crpa xota_crpb xota_crpt xota_crna xota_crnb xota_crnt}
 
 # Give each net of a channel or gap a slot, with empty slots around the spread nets
 proc track_slots {nets} {
@@ -392,16 +393,20 @@ proc build_cell {name rows ports {export 0} {order {}} {merged {}} {ring {}}} {
         if {![dict exists $count $net]} { error "port $net of $name has no pin" }
     }
     set spines [lsort $spines]
-    set i 0
     set j 0
+    set right_spines {}
     foreach net $spines {
         if {[lsearch -exact $left_spines $net] >= 0} {
             set spine_x($net) [expr {-2.0 - $j * 2 * $spine_pitch}]
             incr j
             continue
         }
+        lappend right_spines $net
+    }
+    # Spines run the height of the cell, so the spread nets keep empty slots beside them here too
+    lassign [track_slots $right_spines] right_slots right_count
+    foreach net $right_spines i $right_slots {
         set spine_x($net) [expr {$width + 1.0 + $i * $spine_pitch}]
-        incr i
     }
 
     # Stack rows and channels
@@ -544,7 +549,7 @@ proc build_cell {name rows ports {export 0} {order {}} {merged {}} {ring {}}} {
         port make
     }
 
-    set right [expr {$width + 1.0 + ([llength $spines] - $j) * $spine_pitch}]
+    set right [expr {$width + 1.0 + $right_count * $spine_pitch}]
     puts "$name: [format %.1f $right] x [format %.1f $height] um, [llength $spines] spines"
     save $name
     return [dict create name $name cell $name bbox [list 0 0 $right $height] pins $pins wires {}]
@@ -845,7 +850,7 @@ set rows [list \
 cellname create timarc_mdac_core
 # The input pair's drains and the tail lie nearest their row, so that the switch gates of the
 # summing side, which share that channel, cross both drains alike and run beside neither
-build_cell timarc_mdac_core $rows $top_ports 0 {xota_hp xota_hn xp vrefn xn vssa xota_d1 xota_d2 xota_tail} {8} {0 8 vssa}
+build_cell timarc_mdac_core $rows $top_ports 0 {xota_hp xota_hn xp vrefn xn vssa xota_d1 xota_d2 xota_tail xota_cmfb vdda} {8} {0 8 vssa}
 
 # Write the layout
 load timarc_mdac_core

@@ -46,6 +46,8 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **Hold tracks beside the common-mode control.** The hold nodes ran to spines at the right-hand edge, 180 um beside cmfb in the channel above the OTA capacitors (hn to cmfb 17 fF). They are now the nearest tracks to their rows, two empty tracks from any other, and are joined left of the rows, which cut hn to cmfb to 0.8 fF.
 
+**The common-mode loop's own wiring.** The switched-capacitor common-mode loop sets the output common mode to 0.9 V only while its control node cmfb takes no charge but that of its reference capacitors. In the drawn core the nets of that loop, all named xota_c..., sat side by side in every channel and among the spines at the right-hand edge, because tracks and spines are sorted by name. The bottom plate of one reference capacitor (crna, which swings between vrefp and outn at every refresh) coupled 16.6 fF onto cmfb, one capacitor's top plate 18.1 fF onto another's bottom plate on the other side (crnt to crpa), and two top plates 16.5 fF and 21.2 fF onto their own bottom plates, against 22 fF reference capacitors (extracted, commit 34de27f). cmfb then took a kick of about 7 fC at each refresh that grew with the residue, and the loop held the output 40 to 200 mV low (first code at ff, below). cmfb and the six reference-capacitor nets now keep two empty tracks from any other wire, in the channels and among the spines, the six reference nets are joined left of the rows like the hold nodes, and cmfb lies next to its row between vssa and vdda. The couplings onto cmfb are now 0.28 fF and less from the reference capacitors' bottom plates, 3.5 fF and 1.5 fF from their top plates (which sit at vbn or on cmfb itself), 3.2 fF and 3.4 fF from outp and outn, and the largest between reference plates is 4.4 fF (extracted). The output common mode stays within 0.877 V to 0.911 V over every residue at tt and ff after start-up, the residue's reference level moves from -0.058% to +0.015% at tt and from -0.081% to +0.011% at ff, and the core grows to 245.5 x 460.7 um, 1.131e5 um2, from 1.029e5 um2 (GDS bounding box; the figures are from mdac, nominal, extracted, `signoff sim` of the working tree).
+
 **Summing plates beside other plates.** Adjacent metal2 tracks under the array and adjacent metal3 tracks in its gaps put 3 to 7 fF between summing plates of different capacitors and of the two sides, and about 2 fF from summing plates onto other capacitors' output-side plates. The summing-plate tracks now keep two empty tracks from any other wire, and each gap holds its output-side tracks before its summing-side ones.
 
 **Shields made it worse.** An earlier layout put vrefn and vssa shields beside every sensitive track. That removed the cross coupling but added ground capacitance to the summing plates and left the output-to-hold coupling, and the gain error rose to 0.57% (mdac, tt, extracted). Spacing replaced the shields.
@@ -64,7 +66,7 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **Upper-case paths.** ngspice lowers the case of the deck, the path of a d_cosim image included, so a checkout under a folder with capital letters gives vvp a path that does not exist. vvp then prints 'Unable to open input file' and ngspice goes on: in the power bench the converter sat in power-down and no valid came (power, tt, a copy under /tmp/wB). The command benches now fail on that line; the project must be checked out under a path in lower case.
 
-**Time steps.** Each transient bench capped its step at its print step (0.5 ns for mdac and offset, 1 ns for convert and power, 0.2 ns for phases), and most of the time points of mdac and offset were forced by that cap: 11529 points over 5 us. A cap of 5 ns (1 ns for phases) gave the same figures within 0.002% of gain (mdac), 0.003 LSB of offset against caps of 1 ns and 2 ns, the same codes (convert, two conversions) and edge times within 25 ps (phases), in 38%, 48%, 81% and 55% of the time. The convert bench's steps are set by the switch edges and by the truncation error instead: with `xtrtol=14` it took 37% less time but read code 767 for 1007, so xtrtol stays 7. Gear integration took twice as long with four times the rejected steps, the Sparse solver 14% longer than KLU, and trtol and itl4 changed nothing while XSPICE devices are present.
+**Time steps.** Each transient bench capped its step at its print step (0.5 ns for mdac and offset, 1 ns for convert and power, 0.2 ns for phases), and most of the time points of mdac and offset were forced by that cap: 11529 points over 5 us. A cap of 5 ns (1 ns for phases) gave the same figures within 0.002% of gain (mdac), 0.003 LSB of offset against caps of 1 ns and 2 ns, the same codes (convert, two conversions) and edge times within 25 ps (phases), in 38%, 48%, 81% and 55% of the time. The convert bench's steps are set by the switch edges and by the truncation error instead. Gear integration took twice as long with four times the rejected steps, and trtol and itl4 changed nothing while XSPICE devices are present. ngspice 45 solves with Sparse unless told otherwise (every sign-off log says "Using SPARSE 1.3"); `.options klu` gave the same figures in 12% less time on the trim search deck (67 s against 76 s, ff), in 53% less on the first 3.5 us of the synthesized sequencer's replay (525 s against 1119 s, tt, sequencer_mw 0.01720 against 0.01724 mW) and in 2% less on two conversions of the convert deck (956 s against 977 s, ff, same codes), and mdac read the same residues within 0.01 mV (tt and ff, nominal). The benches with long transients now ask for KLU.
 
 **ota_stb servos.** With the boosted OTA the output's common-mode pole falls below 1 kHz, where the 1e9 H servo inductors still acted, and the common-mode loop read as positive at 1 kHz in every phase. The servo inductors are 1e15 H. The ideal common-mode servo also drove cmfb below ground in hold at tt and in B at ff, the refresh switch then pulled vbn negative and turned off the folding sinks, so the servo source is floored at ground.
 
@@ -95,9 +97,11 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 Every row and block budget holds except two. bias_startup misses at ff_low_hot: the bias block's own nodes and the current of its output sink settle within 0.1 us of enable there (read by hand from the bench's deck with device currents saved), while the current that the bench reads through the load's supply source creeps by 2.5% for 3 us; what carries that slow current is not found, so the row stays listed (signoff/pending, crossings). The reference level at ss_hot is 0.35% high, the signature of the full-swing ringing seen at ss on the earlier layout (signoff/pending).
 
-**Runs outside CI: R2.** `make review-r2` on the same tree: a forced zero converts to 504, 512 and 519 at trim 0, 16 and 31 (tt), shifts of -8 and +7 LSB against -8 and +7.5 LSB. The alternating +0.95 FS and -0.95 FS conversions at ff keep both summing nodes at 0.106 V or above at every hold edge, but read code 991 for +0.76 V (ideal 998) in both orders and 25 for -0.76 V (ideal 25).
+**Runs outside CI: R2.** `make review-r2` on the same tree: a forced zero converts to 504, 512 and 519 at trim 0, 16 and 31 (tt), shifts of -8 and +7 LSB against -8 and +7.5 LSB. The alternating +0.95 FS and -0.95 FS conversions at ff keep both summing nodes at 0.106 V or above at every hold edge, but read code 991 for +0.76 V (ideal 998) in both orders and 25 for -0.76 V (ideal 25). After the common-mode wiring fix the alternating part was run again (`signoff sim` of review_r2_alternate at ff on the working tree, extracted core): codes 998, 25, 998 and 25, each the ideal code, and the lowest summing node 0.157 V. The forced-zero part was not run again.
 
-**First code at ff.** In the .ci/run of commit 34de27f the first conversion after enable at ff reads 991 for the centre of code 1008 and the second 1005, 14 LSB apart against 2, while the earlier layout read the same code twice. 991 is also the R2 run's code for +0.76 V after power-up and after -0.76 V at ff, so a conversion near the top of the range that follows power-up or a low residue comes out low there. Two-conversion copies of the convert deck at ff, run by hand with that run's header and netlist, gave yet other codes (959 and 767) with step caps of 2 ns, 5 ns and none and with the earlier core alike, so the bench's own start-up at ff is in question as well as the circuit. Not resolved (signoff/pending).
+**First code at ff: the comparator decided on a sagging common mode.** In the .ci/run of commit 34de27f the first conversion after enable at ff read 991 for the centre of code 1008 and the second 1005, 14 LSB apart against 2; the R2 run read the same 991 for +0.76 V. A two-conversion copy of that run's deck with the residue, the summing nodes and the comparator outputs written out (ff, extracted core of commit 34de27f) showed why. In the fourth cycle of the first conversion the residue was +0.574 V, far above the +Vref/4 threshold, and the high comparator still decided low, so the next residue left the range and the code saturated near 991. The output common mode at that strobe was 0.684 V instead of 0.9 V, which puts outn at 0.40 V; the comparator alone, fed 0.574 V at ff, decides right at a common mode of 0.64 V and above and wrong at 0.62 V and below (a sweep of the comparator's schematic at ff, one strobe at each common mode). The output common mode sagged by 0.1 to 0.2 V whenever the residue was large and positive (0.81 to 0.86 V at rest, 0.67 to 0.72 V at the D strobes), while the core's schematic holds it at 0.905 V within 3 mV over every residue (mdac, tt, schematic). The cause was in the layout (MDAC core layout above, the common-mode loop's own wiring). With it mended, the first code reads 1008 and the settled code 1008 at ff (convert, extracted core, nominal, `signoff sim` of the working tree).
+
+**Hand-run decks need the sign-off's ngspice init file.** Copies of the convert deck run by hand had given yet other codes (959, then 767). Those runs lacked the init file that signoff hands ngspice (`set ngbehavior=hsa` among others): without it ngspice does not apply the option scale of 1e-6 that the kit's standard-cell netlists rely on (the sign-off log prints "option SCALE: Scale is set to 1e-06", the hand run does not), so the clock gate and the sequencer's cells were drawn a million times too large. With the init file copied beside the deck the hand run reads the sign-off run's codes exactly (991, 1005). The earlier finding that `xtrtol=14` misread a code came from such a hand run.
 
 ## Block notes
 
@@ -128,5 +132,6 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 **The whole CI run under 200 CPU-minutes.**
 
 1. Step caps raised to 5 ns (1 ns for phases) and the settled conversion of the convert bench made to double as its DC input near the top, five conversions instead of six. Result: mdac from 166 s to 91 s a sample at tt, offset from 390 s to 163 s at ff (`signoff sim`, nominal), the converter run of convert 19% and 17% shorter. The .ci/run of commit 3f8f16e then took 205.2 CPU-minutes, of which convert 76.1 and power 34.6 (README).
-2. `xtrtol=14` in the convert bench. Result: 37% less time for two conversions, but code 767 for 1007, so not kept.
-3. Gear integration, the Sparse solver, trtol=14, itl4=30, and abstol=1e-10 with vntol=1e-5 on the first 3 us of the convert bench. Result: 1.9 times, 1.14 times, 1.0 times, 1.0 times and 1.0 times the time of the default; none kept. Still left: the synthesized sequencer's replay in the power bench takes 31 CPU-minutes for 7 us (tt) whatever the step cap, and the 8 seeds of offset at ss and ff run four transients each.
+2. `xtrtol=14` in the convert bench. Result: 37% less time for two conversions, but code 767 for 1007, so not kept. That run lacked the sign-off's ngspice init file (Benches, hand-run decks), so its codes do not count; run again with the init file (ff, extracted core of the working tree, KLU), the settled conversion read 1007 where `xtrtol=7` reads 1008, so xtrtol stays 7.
+3. Gear integration, the Sparse solver, trtol=14, itl4=30, and abstol=1e-10 with vntol=1e-5 on the first 3 us of the convert bench. Result: 1.9 times, 1.14 times, 1.0 times, 1.0 times and 1.0 times the time of the default; none kept. Still left: the synthesized sequencer's replay in the power bench takes 31 CPU-minutes for 7 us (tt) whatever the step cap, and the 8 seeds of offset at ss and ff run four transients each. These runs also lacked the sign-off's init file, and ngspice's own default is Sparse, so the 1.14 is not a comparison with KLU.
+4. KLU in the benches with long transients (Time steps, above), and the offset bench's trimmed run left out where the code held is 16, since that run is then the untrimmed run at the same corner. Result: see the README for the CPU time of the CI run that followed.
