@@ -7,7 +7,8 @@ Timarc input-referred offset, trim found at 27 C and 1.8 V
 * schematic and draws its own mismatch, not that of the OTA inside the core, so its offset is compared
 * with the converter's over the spread of the seeds and not seed by seed.
 .param ota_run=0
-vota_vdda ota_vdda 0 {ota_run*vdd}
+vota_vdda ota_vdda 0 {ota_run*ota_vdd}
+.param ota_vdd=1.8
 vota_refp ota_vrefp 0 {ota_run*1.3}
 vota_refn ota_vrefn 0 {ota_run*0.5}
 iota_bias ota_ibias 0 {ota_run*10u}
@@ -87,9 +88,13 @@ else
 end
 
 * OTA's own offset at the corner, from a DC run of the stand-alone copy
+* The converter's blocks are unpowered for it: with them on, the operating point of ss sample 2 in the
+* .ci/run of commit e1e51a6 took 796 s and read 59 mV; with them off it took 1.4 s and read 2.7 mV.
 alterparam ota_run = 1
-alterparam vdd = $corner_vdd
-alterparam vddd = $corner_vdd
+alterparam ota_vdd = $corner_vdd
+alterparam vdd = 0
+alterparam vddd = 0
+alterparam main_on = 0
 reset
 option temp = $corner_temp
 op

@@ -1,10 +1,13 @@
 * Timarc trim search circuit: a forced zero cycled with Dk = 0
 
 * Supplies, references through 50 ohm, bias on
+* main_on = 0 with vdd and vddd at 0 leaves every source of this circuit at 0 V, for a deck that solves
+* an operating point of something else beside it
+.param main_on=1
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrefp vrefp_src 0 1.3
-vrefn vrefn_src 0 0.5
+vrefp vrefp_src 0 {main_on*1.3}
+vrefn vrefn_src 0 {main_on*0.5}
 rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
 vpd pd 0 0
@@ -13,7 +16,7 @@ btemp temperature 0 V = temper
 rtemp temperature 0 1meg
 
 * Forced zero through 1 kohm
-vcm in_src 0 0.9
+vcm in_src 0 {main_on*0.9}
 rinp in_src vinp 1k
 rinn in_src vinn 1k
 

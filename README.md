@@ -39,7 +39,7 @@ The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml
 
 ![MDAC core layout](doc/timarc_mdac_core_layout.png)
 
-The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. The summing-plate and hold tracks, the input pair's drains and the x tie's gate keep two empty tracks from any other wire, the pair's drains lie nearest their row so that the summing-side gates cross both alike, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
+The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. The summing-plate and hold tracks, the input pair's drains, the x tie's gate, the common-mode control node and the nets of its reference capacitors keep two empty tracks from any other wire, in the channels and among the spines; the pair's drains lie nearest their row so that the summing-side gates cross both alike, the hold and reference-capacitor nets are joined left of the rows where their tracks stay short, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
 
 Block figures from the block benches, run once with `signoff sim` on the schematic (signoff run does not run benches that no row uses): the gain-boosted OTA draws 316 uA and has 102.0 dB (tt), 102.7 dB (ss) and 97.4 dB (ff) of DC gain at the swing ends (ota_dc), each booster loop has at least 66 degrees of margin (ota_loop), the bootstrapped switches hold their gate-source voltage within 4.6% of vdda and the output-side one has at most 275 ohm (bootswitch, ss), and the phase driver opens the summing side at least 0.89 ns before the output side with at least 1.38 ns of non-overlap at every corner (phases).
 

@@ -66,6 +66,8 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **Upper-case paths.** ngspice lowers the case of the deck, the path of a d_cosim image included, so a checkout under a folder with capital letters gives vvp a path that does not exist. vvp then prints 'Unable to open input file' and ngspice goes on: in the power bench the converter sat in power-down and no valid came (power, tt, a copy under /tmp/wB). The command benches now fail on that line; the project must be checked out under a path in lower case.
 
+**The stand-alone OTA's operating point in the offset bench.** The offset bench ends with a DC operating point of its stand-alone OTA copy, and until now it solved that point with the converter's blocks powered beside it. At ss and -20 C that took ngspice through gmin and source stepping: 796 s for sample 2 alone in the .ci/run of commit e1e51a6 (read again by hand with a time stamp after each analysis), against 21 s to 40 s for each of the bench's transients, and three of the 8 ss seeds finished 15 minutes after the others. That point also read 59 mV, an unphysical offset. The converter's sources are now all at 0 V for that run (main_on = 0, vdd and vddd at 0, the copy on its own supply ota_vdd): the same seed solves in 1.4 s and reads 2.7 mV, and the trimmed and untrimmed offsets of ss samples 1 to 3 are unchanged (`signoff sim` of offset, ss, 3 seeds, 316 CPU seconds in all). The copy's operating point is not unique: ss sample 1 read +2.53 mV with the converter powered and -4.52 mV without, so the stand-alone figure stays a spread, not a per-seed value (signoff/pending, review_r3_ota_offset).
+
 **Time steps.** Each transient bench capped its step at its print step (0.5 ns for mdac and offset, 1 ns for convert and power, 0.2 ns for phases), and most of the time points of mdac and offset were forced by that cap: 11529 points over 5 us. A cap of 5 ns (1 ns for phases) gave the same figures within 0.002% of gain (mdac), 0.003 LSB of offset against caps of 1 ns and 2 ns, the same codes (convert, two conversions) and edge times within 25 ps (phases), in 38%, 48%, 81% and 55% of the time. The convert bench's steps are set by the switch edges and by the truncation error instead. Gear integration took twice as long with four times the rejected steps, and trtol and itl4 changed nothing while XSPICE devices are present. ngspice 45 solves with Sparse unless told otherwise (every sign-off log says "Using SPARSE 1.3"); `.options klu` gave the same figures in 12% less time on the trim search deck (67 s against 76 s, ff), in 53% less on the first 3.5 us of the synthesized sequencer's replay (525 s against 1119 s, tt, sequencer_mw 0.01720 against 0.01724 mW) and in 2% less on two conversions of the convert deck (956 s against 977 s, ff, same codes), and mdac read the same residues within 0.01 mV (tt and ff, nominal). The benches with long transients now ask for KLU.
 
 **ota_stb servos.** With the boosted OTA the output's common-mode pole falls below 1 kHz, where the 1e9 H servo inductors still acted, and the common-mode loop read as positive at 1 kHz in every phase. The servo inductors are 1e15 H. The ideal common-mode servo also drove cmfb below ground in hold at tt and in B at ff, the refresh switch then pulled vbn negative and turned off the folding sinks, so the servo source is floored at ground.
