@@ -29,7 +29,7 @@ First review
      - About five times the OTA offset reaches the input, 15 mV against a 12.5 mV trim span.
      - High
      - Offset storage in every track phase with an auxiliary pair and hold capacitors.
-     - offset bench prints the untrimmed and trimmed offsets for 8 seeds at each corner. ota_offset prints the residual of a 3 mV input offset (0.17 mV at tt). The offset bench now prints, for each seed, the offset of a stand-alone copy of the OTA beside the converter's offsets (-6.8 to +2.5 mV at tt, -6.8 to +2.7 mV at ss with one copy at 31.5 mV, -6.7 to +2.2 mV at ff, .ci/run of commit 34de27f). That copy draws its own mismatch, not the one of the OTA inside the core, so the two are compared over the spread of the seeds and not seed by seed (signoff/pending).
+     - offset bench prints the untrimmed and trimmed offsets for 8 seeds at each corner. ota_offset prints the residual of a 3 mV input offset (0.17 mV at tt). The offset bench now prints, for each seed, the offset of a stand-alone copy of the OTA beside the converter's offsets (-6.8 to +2.5 mV at tt, -6.8 to +2.7 mV at ss, -6.7 to +2.2 mV at ff, .ci/run of commit d794f5c; one ss copy had read 31.5 mV and 59 mV in earlier runs, an operating point found with the converter powered beside it, which the bench no longer does). That copy draws its own mismatch, not the one of the OTA inside the core, so the two are compared over the spread of the seeds and not seed by seed (signoff/pending).
    * - R4
      - A sequencer that samples en on clk never idles when clk stops first.
      - High
@@ -138,12 +138,12 @@ Third review
      - The convert bench searched its trim code at the corner's own supply and temperature, not at 27 C and 1.8 V as the specification sets it.
      - High
      - convert is a command bench of two ngspice processes a corner: short bench-driven MDAC runs at 27 C and 1.8 V with the corner's process find the code, and the converter runs at the corner with it held.
-     - convert on the extracted core (.ci/run of commit 34de27f): trim code 16 found at 27 C and 1.8 V at tt, ss and ff, then 1, 1 and 3 LSB of worst error over the four DC inputs at the corner; the first code equals the settled code at tt and ss but is 14 LSB low at ff (991 against 1005, signoff/pending). The search process took 59 to 64 CPU seconds a corner.
+     - convert on the extracted core (.ci/run of commit d794f5c): trim codes 16, 16 and 17 found at 27 C and 1.8 V at tt, ss and ff, then 0, 0 and 1 LSB of worst error over the four DC inputs at the corner, and the first code equal to the settled code (1008) at every corner. The .ci/run of commit 34de27f had read the first code 14 LSB low at ff (991 against 1005); the cause was the layout's common-mode wiring (doc/design_notes.md).
    * - R11
      - convert, power, the extracted core and the faults would need well over 120 minutes on a 2-core machine.
      - High
      - Power is two parts summed; convert searches its code on short MDAC runs; the circuit fault is a power-down slip that needs one pdown run at ff.
-     - .ci/run of commit 3f8f16e: 205.2 CPU-minutes over the whole run, of which convert 76.1 and power 34.6 (the sequencer's replay alone 26.6), against 200 (signoff/pending, README). Step caps raised from the print step to 5 ns took mdac from 166 s to 91 s a run and offset at ff from 390 s to 163 s, and the convert bench now runs five conversions instead of six; looser integration settings were tried and dropped (doc/design_notes.md).
+     - .ci/run of commit d794f5c: 162.6 CPU-minutes over the whole run, of which convert 68.3 and power 23.6 (the sequencer's replay alone 17.3), within 200 (README). On the way: step caps raised from the print step to 5 ns, five conversions instead of six in convert, KLU instead of the default Sparse solver in the long benches (the replay about twice as fast), the offset bench's trimmed run reused when the code held is 16, and the stand-alone OTA's operating point solved with the converter's sources at 0 V (up to 796 s a seed at ss before); the runs of commits 3f8f16e and e1e51a6 took 205.2 and 227.7 CPU-minutes (doc/design_notes.md).
    * - R12
      - A layout fault such as a unit without its via moves the ratio-free gain by far less than 0.01%, so a fault entry on mdac_gain is never caught.
      - Medium
@@ -158,4 +158,4 @@ Third review
      - The references are ideal sources, which hides any reference-settling error.
      - Medium
      - convert and mdac drive vrefp and vrefn through 50 ohm.
-     - mdac on the extracted core, 8 seeds (.ci/run of commit 34de27f): residue gain error at most 0.027% at tt, 0.028% at ss and 0.076% at ff; reference level 0.034% to 0.072% low at tt, 0.060% to 0.109% low at ss and 0.011% to 0.172% low at ff, against the 0.05% budget (signoff/pending). convert: the convert figures of R10 are with the references through 50 ohm.
+     - mdac on the extracted core, 8 seeds (.ci/run of commit d794f5c): residue gain error at most 0.025% at tt, 0.016% at ss and 0.093% at ff; reference level -0.020% to +0.025% at tt and -0.008% to +0.019% at ff, within the 0.05% budget, and 0.023% to 0.130% low at ss (signoff/pending). Before the common-mode wiring fix (commit 34de27f) it was 0.034% to 0.172% low at every corner. convert: the convert figures of R10 are with the references through 50 ohm.

@@ -14,18 +14,18 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 34de27f on a clean clone, 2026-12-24), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. The model is not built yet. Rows that are not met or not built stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples.
+Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit d794f5c on a clean clone, 2026-12-24), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. The model is not built yet. Rows that are not met or not built stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples.
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
-| convert_typ | at most 2 LSB at tt | 1 LSB (codes 16, 1007, 641, 382 for 15, 1008, 641, 382, trim code 16) | met |
-| convert_all | at most 4 LSB at every corner | 1, 1, 3 LSB (trim code 16 at each corner, found at 27 C and 1.8 V with the corner's process) | met |
-| mdac_gain | within 0.15% of two, 8 seeds | 0.027, 0.028, 0.076 % (worst of 8 seeds) | met |
-| offset_trimmed | at most 2 LSB, 8 seeds | 0.22, 0.23, 1.03 LSB | met |
-| offset_untrimmed | reported, 8 seeds | 0.42, 0.36, 1.03 LSB | reported |
-| ota_pm | at least 55 degrees in every phase | 79.1, 64.9, 78.0 degrees | met |
-| ota_cm_pm | at least 55 degrees | 80.4, 78.5, 83.7 degrees | met |
-| first_code | at most 2 LSB from the settled code | 0, 0, 14 LSB (ff: first code 991, settled 1005) | missed at ff (pending) |
+| convert_typ | at most 2 LSB at tt | 0 LSB (codes 1008, 15, 641, 382 for 1008, 15, 641, 382, trim code 16) | met |
+| convert_all | at most 4 LSB at every corner | 0, 0, 1 LSB (trim codes 16, 16, 17, each found at 27 C and 1.8 V with the corner's process) | met |
+| mdac_gain | within 0.15% of two, 8 seeds | 0.025, 0.016, 0.093 % (worst of 8 seeds) | met |
+| offset_trimmed | at most 2 LSB, 8 seeds | 0.14, 0.36, 1.22 LSB | met |
+| offset_untrimmed | reported, 8 seeds | 0.54, 0.44, 2.46 LSB | reported |
+| ota_pm | at least 55 degrees in every phase | 77.8, 63.2, 77.3 degrees | met |
+| ota_cm_pm | at least 55 degrees | 83.9, 81.2, 86.2 degrees | met |
+| first_code | at most 2 LSB from the settled code | 0, 0, 0 LSB (first and settled code 1008 at each corner) | met |
 | bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
 | active_power | at most 2 mW at tt | 0.662 mW (analog 0.620, references 0.002, phase driver 0.022, synthesized sequencer 0.018 mW) | met |
 | pd_current | at most 1 uA at ff | 0.036 uA | met |
@@ -35,7 +35,7 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | not built | pending |
 | seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | flow not run | pending |
 
-The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 64.9 degrees at ss (row core_ota_pm, signoff run of commit 34de27f). The core is 230.9 um by 441.5 um (1.029e5 um2).
+The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 63.2 degrees at ss (row core_ota_pm, same .ci/run). The core is 245.5 um by 460.7 um (1.131e5 um2, the GDS's bounding box).
 
 ![MDAC core layout](doc/timarc_mdac_core_layout.png)
 
@@ -104,8 +104,8 @@ The convert bench is a command bench of two ngspice processes a corner (scripts/
 
 The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load.
 
-The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
+The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch and is solved with the converter's sources at 0 V. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
 
 ## CPU time of CI
 
-The .ci/run of commit 3f8f16e on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF OPEN for signoff/timarc.toml, whose failed rows are all in signoff/pending, and SIGNOFF PASS for signoff/timarc_mdac_core.toml. It took 55.2 minutes of wall time and 205.2 CPU-minutes summed over every process it ran (204.5 minutes user and 0.7 minutes system, from `times` at the end of the log), against the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes: the budget is missed and stands in signoff/pending (cpu_budget). `signoff run signoff/timarc.toml` took 3241 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 60 s. The long benches, read from the same run's command logs: convert 76.1 CPU-minutes (the converter runs 1505.3, 1580.0 and 1353.5 CPU seconds at tt, ss and ff, the trim searches 41.2, 45.5 and 43.0 s), power 34.6 CPU-minutes (analog part 476.7 s, the synthesized sequencer's replay 1598.7 s). The remaining 94.5 CPU-minutes are mostly the 24 offset and 24 mdac runs; their logs carry no CPU time, and `signoff sim` runs of the same benches took 1182 CPU seconds for the 8 offset seeds at ff, 2701 s for the 8 at ss, and 91 s for one mdac run at tt, with other runs beside them. The .ci/run of commit 34de27f, which gave the same figures and failed only on first_code (not yet listed then), took 258.3 CPU-minutes while other simulations shared the machine. The attempts to cut the sum are in doc/design_notes.md.
+The .ci/run of commit d794f5c on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF OPEN for signoff/timarc.toml, whose failed rows are all in signoff/pending, and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 40.0 minutes of wall time and 162.6 CPU-minutes summed over every process it ran (161.8 minutes user and 0.8 minutes system, from `times` at the end of the log), within the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 2327 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 63 s. The long benches, read from the same run's command logs: convert 68.3 CPU-minutes (the converter runs 1254.9, 1384.5 and 1302.1 CPU seconds at tt, ss and ff, the trim searches 41.9, 56.9 and 54.7 s), power 23.6 CPU-minutes (analog part 377.9 s, the synthesized sequencer's replay 1039.7 s). The remaining 70.7 CPU-minutes are mostly the 24 offset and 24 mdac runs, whose logs carry no CPU time; they ran from the first mdac log to the last offset log in 12 minutes of wall time. The .ci/run of commit e1e51a6, the same tree but for the offset bench's stand-alone OTA operating point, took 227.7 CPU-minutes, because that operating point alone took up to 796 s a seed at ss (doc/design_notes.md); the run before, of commit 3f8f16e, took 205.2.

@@ -136,4 +136,5 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 1. Step caps raised to 5 ns (1 ns for phases) and the settled conversion of the convert bench made to double as its DC input near the top, five conversions instead of six. Result: mdac from 166 s to 91 s a sample at tt, offset from 390 s to 163 s at ff (`signoff sim`, nominal), the converter run of convert 19% and 17% shorter. The .ci/run of commit 3f8f16e then took 205.2 CPU-minutes, of which convert 76.1 and power 34.6 (README).
 2. `xtrtol=14` in the convert bench. Result: 37% less time for two conversions, but code 767 for 1007, so not kept. That run lacked the sign-off's ngspice init file (Benches, hand-run decks), so its codes do not count; run again with the init file (ff, extracted core of the working tree, KLU), the settled conversion read 1007 where `xtrtol=7` reads 1008, so xtrtol stays 7.
 3. Gear integration, the Sparse solver, trtol=14, itl4=30, and abstol=1e-10 with vntol=1e-5 on the first 3 us of the convert bench. Result: 1.9 times, 1.14 times, 1.0 times, 1.0 times and 1.0 times the time of the default; none kept. Still left: the synthesized sequencer's replay in the power bench takes 31 CPU-minutes for 7 us (tt) whatever the step cap, and the 8 seeds of offset at ss and ff run four transients each. These runs also lacked the sign-off's init file, and ngspice's own default is Sparse, so the 1.14 is not a comparison with KLU.
-4. KLU in the benches with long transients (Time steps, above), and the offset bench's trimmed run left out where the code held is 16, since that run is then the untrimmed run at the same corner. Result: see the README for the CPU time of the CI run that followed.
+4. KLU in the benches with long transients (Time steps, above), and the offset bench's trimmed run left out where the code held is 16, since that run is then the untrimmed run at the same corner. Result: the .ci/run of commit e1e51a6 took 227.7 CPU-minutes, more than before, because three of the 8 offset seeds at ss spent up to 796 s each on the stand-alone OTA's operating point (Benches, above); convert took 77.4 and power 23.7 CPU-minutes there.
+5. The stand-alone OTA's operating point solved with the converter's sources at 0 V. Result: met, the .ci/run of commit d794f5c took 162.6 CPU-minutes and 40.0 minutes of wall time (README).
