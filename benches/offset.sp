@@ -45,8 +45,7 @@ if search_corner > 0
   let untrimmed = abs($offset16)
   set untrimmed = "$&untrimmed"
   echo "the corner is the search's own 27 C and 1.8 V, so the trim 16 run stands for the untrimmed one"
-end
-if search_corner = 0
+else
   alterparam vdd = $corner_vdd
   alterparam vddd = $corner_vdd
   alterparam trim_bit4 = 1

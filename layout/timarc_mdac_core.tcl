@@ -16,12 +16,14 @@ set chan_margin 0.8
 # Keep the summing plates two empty tracks from any other wire, because a femtofarad from
 # another plate onto one of them moves the residue gain by about 0.1%. The input pair's drains
 # and the x tie's gate are spread too: 8 fF from that gate onto one drain alone kicked the OTA
-# as the offset storage opened, and left 1.6 LSB of offset at 27 C and 5 LSB at 85 C.
+# as the offset storage opened, and left 1.6 LSB of offset at 27 C and 5 LSB at 85 C. The
+# common-mode loop's control node and reference-capacitor plates are spread as well: side by side
+# they coupled up to 18 fF onto each other and held the output common mode 0.2 V low.
 set spread_nets {xsp_c1_s xsp_c2_s xsp_c3_s xsn_c1_s xsn_c2_s xsn_c3_s xota_hp xota_hn xota_d1 xota_d2 g_x_tie xota_cmfb
     xota_crpa xota_crpb xota_crpt xota_crna xota_crnb xota_crnt}
 set spread_slots 2
 
-# Join the hold nodes left of the rows, where their tracks stay short
+# Join the hold nodes and the reference-capacitor nets left of the rows, where their tracks stay short
 set left_spines {xota_hp xota_hn xota_crpa xota_crpb xota_crpt xota_crna xota_crnb xota_crnt}
 
 # Give each net of a channel or gap a slot, with empty slots around the spread nets
