@@ -45,6 +45,10 @@ Xload_qb_neg qb_neg 0 0 vddd vddd load_qb_neg sky130_fd_sc_hd__buf_2
 * The operating point leaves the set-reset latch metastable, so q starts low.
 .ic v(q_pos)=0 v(q_neg)=0
 
+* Bisection steps of each threshold, 6 uV after 15
+.param bisect_steps=15
+.csparam bisect_steps={bisect_steps}
+
 .control
 set num_threads=1
 save v(clk_pos) v(clk_neg) v(q_pos) v(qb_pos) v(q_neg) v(qb_neg) v(vdda_pos) i(vdda_pos) i(vdda_neg) v(inp_pos) v(inn_pos) v(inp_src_pos) v(inn_src_pos)
@@ -55,7 +59,7 @@ set high_pos = 0.3
 set low_neg = -0.3
 set high_neg = -0.1
 let step = 0
-while step < 15
+while step < bisect_steps
   let mid_pos = ($low_pos + $high_pos)/2
   let mid_neg = ($low_neg + $high_neg)/2
   alter vtest_pos $&mid_pos

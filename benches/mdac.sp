@@ -56,6 +56,7 @@ let error = v(xana.xp) - v(xana.xn)
 meas tran e_low find error at=1.795u
 meas tran e_high find error at=2.595u
 let ota_gain_db = db(abs((r_high - r_low)/(e_high - e_low)))
+echo "residue_gain = $&gain"
 echo "gain_error_pct = $&gain_error_pct"
 echo "ref_level_v = $&ref_level"
 echo "ref_level_err_pct = $&ref_level_err_pct"

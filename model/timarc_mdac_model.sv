@@ -50,6 +50,7 @@ module timarc_mdac_model (
   real v_c1, v_c2, v_c3, v_out, v_track, v_settled;
   logic track, hold, phase_a, phase_b, phase_c, phase_d;
   real decision;
+  real trim_charge;
   longint unsigned state;
   logic spare_valid;
   real spare_gauss;
@@ -124,12 +125,15 @@ module timarc_mdac_model (
   assign decision = level[C1A_REFP] && level[C1B_REFP] ? 1.0
                   : level[C1A_REFN] && level[C1B_REFN] ? -1.0 : 0.0;
 
+  // Trim DAC charge on C3 as an input-referred voltage
+  assign trim_charge = (real'(trim_dac) - 16.0) * trim_step_lsb * LSB;
+
   // Settle the output of this period
   always @* begin
     if (track)
       v_settled = vin + (v_track - vin) * decay;
     else if (hold)
-      v_settled = v_c3 + ota_offset + (real'(trim_dac) - 16.0) * trim_step_lsb * LSB;
+      v_settled = v_c3 + trim_charge + ota_offset;
     else if (phase_a || phase_c)
       v_settled = v_c3 + ota_offset;
     else if (phase_b)
@@ -148,6 +152,7 @@ module timarc_mdac_model (
       v_c3 <= v_settled + (noise_input > 0.0 ? noise_input * gauss() : 0.0);
     end else begin
       v_out <= v_settled;
+      if (hold) v_c3 <= v_c3 + trim_charge;
       if (phase_a || phase_c) v_c1 <= v_settled + residue_noise();
       if (phase_b) v_c2 <= v_settled + residue_noise();
       if (phase_d) v_c3 <= v_settled + residue_noise();

@@ -70,15 +70,36 @@ def kit_cells(text, defined):
     return "\n".join(found) + "\n"
 
 
-def compose(deck, root, header, netlist, params=None, extra=(), cards=()):
+def flatten_inner(text, instance):
+    """text with the inner nets of an extracted core's instance named as the flat netlist names them.
+
+    v(xcore.xota.hp) of the schematic is xcore.xota_hp in the extracted core, which Magic writes flat."""
+    return re.sub(rf"\b{re.escape(instance)}\.([\w.]+)",
+                  lambda match: f"{instance}.{match[1].replace('.', '_')}", text)
+
+
+def compose(deck, root, header, netlist, params=None, extra=(), cards=(), overrides=None, core=None):
     """A runnable deck: the deck's title, the corner header, the listed cells, then the deck's body.
 
     extra lists project netlists to include ahead of the body; a subcircuit that the listed cells
-    already define is left out of them and of the body. cards are lines put after the parameters."""
+    already define is left out of them and of the body. cards are lines put after the parameters.
+    overrides are parameters that the body itself defines; they go just ahead of its control block,
+    where ngspice takes the last definition. core names the body's instance of the MDAC core, whose
+    inner nets are renamed when the core is extracted."""
     netlist_text = Path(netlist).read_text()
     drop = subcircuits(netlist_text)
     lines = inline(deck, root, drop)
     title, body = lines[0], lines[1:]
+    if core and extracted(netlist):
+        body = [flatten_inner(line, core) for line in body]
+    if overrides:
+        starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+        if not starts:
+            raise DeckError(f"{deck} has no control block to put its overrides ahead of")
+        for name in overrides:
+            if not any(re.match(rf"\.param\s+{name}\s*=", line, re.IGNORECASE) for line in body):
+                raise DeckError(f"{deck} defines no parameter {name} to override")
+        body[starts[0]:starts[0]] = [f".param {name}={value}" for name, value in overrides.items()]
     text = [title, f".include {header}", f".include {netlist}"]
     for name, value in (params or {}).items():
         text.append(f".param {name}={value}")

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Model command bench"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import model_params  # noqa: E402
+import model_sim  # noqa: E402
+import spice_deck  # noqa: E402
+
+ROOT = Path.cwd()
+LSB = 1.6 / 1024
+
+# Coherent sine: 1637 cycles in 8192 samples at 250 kS/s is 49.96 kHz, 0.22 dB below full scale
+SINE_COUNT = 8192
+SINE_CYCLES = 1637
+SINE_AMPLITUDE = 0.78
+
+# Ramp 4 LSB past each end, 32 samples a code
+RAMP_AMPLITUDE = 0.8 + 4 * LSB
+RAMP_COUNT = 32 * 1032
+
+
+def main():
+    try:
+        folder, header, netlist = spice_deck.signoff_paths()
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        print(f"model: parameters from the block benches on {spice_deck.source(netlist)}", flush=True)
+
+        # Block benches at the corner
+        figures = model_params.measure(folder, header, netlist, "corner", ROOT)
+        params = model_params.plusargs(figures)
+        for name, value in params.items():
+            print(f"model parameter {name} = {value:.6g}")
+
+        # Sine with the noise draws in both simulators
+        noisy = dict(params, seed=seed)
+        records = {}
+        for simulator in ("icarus", "verilator"):
+            command = model_sim.build(simulator, folder)
+            lines = model_sim.run(command, folder, f"{simulator}_sine", "sine", noisy, count=SINE_COUNT,
+                                  cycles=SINE_CYCLES, amplitude=SINE_AMPLITUDE)
+            records[simulator] = model_sim.read_codes(lines, SINE_COUNT)
+        differing = sum(a != b for a, b in zip(records["icarus"], records["verilator"]))
+        print(f"model: Icarus and Verilator differ on {differing} of {SINE_COUNT} sine codes")
+        if differing:
+            raise model_sim.ModelError("the two simulators gave different codes")
+
+        # Ramp without the noise draws, in Verilator only
+        quiet = dict(params, noise_input=0.0, noise_residue=0.0, seed=seed)
+        lines = model_sim.run(command, folder, "verilator_ramp", "ramp", quiet, count=RAMP_COUNT,
+                              amplitude=RAMP_AMPLITUDE)
+        ramp = model_sim.read_codes(lines, RAMP_COUNT)
+        sndr = model_sim.sndr_db(records["icarus"], SINE_CYCLES)
+        dnl, inl, density = model_sim.linearity(ramp)
+    except (spice_deck.DeckError, model_sim.ModelError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model: figures from the model with parameters from the block benches at this corner; "
+          f"noise draws sized from .noise (an estimate), seed {seed}")
+    print(f"model: sine of {SINE_CYCLES} cycles in {SINE_COUNT} samples, 49.96 kHz at 250 kS/s; "
+          f"ramp of {density:.1f} samples a code without noise")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

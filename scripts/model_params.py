@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Parameters of the real-number model from the block benches"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spice_deck  # noqa: E402
+
+LSB = 1.6 / 1024
+
+# Summing-node parasitic over one 0.5 pF capacitor, from the core's sizing
+CP_RATIO = 0.15
+
+# The offset benches read the residue after hold and five cycles, which carry the OTA offset
+# 4 (1 - 1/32) times at the input in the model's equations.
+OFFSET_WEIGHT = 4 * (1 - 1 / 32)
+
+# Comparator bisection for the model: 0.8 mV steps, against a redundancy of 200 mV
+COMPARATOR_STEPS = 8
+
+NEEDED = {
+    "mdac": ("residue_gain", "ref_level_v", "ota_gain_db"),
+    "comparator": ("threshold_mv", "threshold_neg_mv"),
+    "offset": ("offset16_lsb",),
+    "noise": ("noise_track_uv", "noise_residue_uv"),
+}
+
+
+def at_27c(header_text):
+    """A corner header moved to 27 C and 1.8 V, keeping its process, resistors and capacitors."""
+    rules = [(r"^\.temp\s+\S+\s*$", ".temp 27"),
+             (r"^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=1.8"),
+             (r"^\.param\s+vddd\s*=\s*\S+\s*$", ".param vddd=1.8")]
+    text = header_text
+    for pattern, line in rules:
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise spice_deck.DeckError(f"the header has {count} lines matching {pattern!r}, expected 1")
+    return text
+
+
+def checked(found, bench, tag):
+    values = {}
+    for name in NEEDED[bench]:
+        value = found.get(name)
+        if value is None or not math.isfinite(value):
+            raise spice_deck.DeckError(f"{tag} {bench}: no {name} printed")
+        values[name] = value
+    return values
+
+
+def measure(folder, header, netlist, tag, root, step=True, offset_deck="benches/model_offset.sp"):
+    """Run the block benches that the model reads, and return their figures."""
+    folder = Path(folder)
+    figures = {}
+    runs = [("mdac", "benches/mdac.sp", None, None),
+            ("comparator", "benches/comparator.sp", {"bisect_steps": COMPARATOR_STEPS}, None),
+            ("offset", offset_deck, {"step_run": int(step)} if offset_deck.endswith("model_offset.sp") else None,
+             None),
+            ("noise", "benches/model_noise.sp", None, "xcore")]
+    for bench, deck, overrides, core in runs:
+        text = spice_deck.compose(deck, root, header, netlist, overrides=overrides, core=core)
+        found = spice_deck.figures(spice_deck.run(text, folder, f"{tag}_{bench}"))
+        figures.update(checked(found, bench, tag))
+        for name in ("offset0_lsb", "trim_step_lsb", "offset16_lsb", "search_vdd16", "search_temp16"):
+            if bench == "offset" and name in found:
+                figures[name] = found[name]
+    return figures
+
+
+def plusargs(figures, step_lsb=None):
+    """The model's parameters from the bench figures, as plusargs."""
+    gain_db = figures["ota_gain_db"]
+    finite_gain = (3.5 + CP_RATIO / 2) / 10 ** (gain_db / 20)
+    excess = 1 - figures["residue_gain"] / 2 - finite_gain
+    if step_lsb is None:
+        if "offset0_lsb" not in figures:
+            raise ValueError("no trim step: neither offset0_lsb nor a step given")
+        step_lsb = (figures["offset16_lsb"] - figures["offset0_lsb"]) / 16
+    if not 0.25 <= step_lsb <= 1.0:
+        raise ValueError(f"trim step {step_lsb} LSB is outside 0.25 to 1 LSB")
+    if not 1.9 < figures["residue_gain"] < 2.1:
+        raise ValueError(f"residue gain {figures['residue_gain']} is not near two")
+    high, low = figures["threshold_mv"] / 1000, figures["threshold_neg_mv"] / 1000
+    if not low < 0 < high:
+        raise ValueError(f"comparator thresholds {low} and {high} V are not either side of zero")
+    return {
+        "ota_gain_db": gain_db,
+        "cp_ratio": CP_RATIO,
+        "gain_excess": excess,
+        "ref_level": figures["ref_level_v"],
+        "ota_offset": figures["offset16_lsb"] * LSB / OFFSET_WEIGHT,
+        "trim_step_lsb": step_lsb,
+        "threshold_high": high,
+        "threshold_low": low,
+        "noise_input": figures["noise_track_uv"] * 1e-6,
+        "noise_residue": figures["noise_residue_uv"] * 1e-6,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit("model_params.py is a module of the command benches")
