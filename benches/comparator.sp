@@ -45,19 +45,25 @@ Xload_qb_neg qb_neg 0 0 vddd vddd load_qb_neg sky130_fd_sc_hd__buf_2
 * The operating point leaves the set-reset latch metastable, so q starts low.
 .ic v(q_pos)=0 v(q_neg)=0
 
-* Bisection steps of each threshold, 6 uV after 15
+* Bisection of each threshold: 15 steps over 0.1 to 0.3 V end 6 uV apart
 .param bisect_steps=15
+.param bisect_low=0.1
+.param bisect_high=0.3
 .csparam bisect_steps={bisect_steps}
+.csparam bisect_low={bisect_low}
+.csparam bisect_high={bisect_high}
 
 .control
 set num_threads=1
 save v(clk_pos) v(clk_neg) v(q_pos) v(qb_pos) v(q_neg) v(qb_neg) v(vdda_pos) i(vdda_pos) i(vdda_neg) v(inp_pos) v(inn_pos) v(inp_src_pos) v(inn_src_pos)
 
 * bisect both thresholds from a low preset
-set low_pos = 0.1
-set high_pos = 0.3
-set low_neg = -0.3
-set high_neg = -0.1
+set low_pos = "$&bisect_low"
+set high_pos = "$&bisect_high"
+let bisect_neg_low = -bisect_high
+let bisect_neg_high = -bisect_low
+set low_neg = "$&bisect_neg_low"
+set high_neg = "$&bisect_neg_high"
 let step = 0
 while step < bisect_steps
   let mid_pos = ($low_pos + $high_pos)/2

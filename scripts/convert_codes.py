@@ -10,10 +10,20 @@ ZERO, LOW_END, HIGH_END, ABOVE_TOP, BELOW_BOTTOM, MINUS_095, PLUS_095 = range(7)
 IDEAL = {LOW_END: 15, HIGH_END: 1008, ABOVE_TOP: 641, BELOW_BOTTOM: 382}
 
 # Conversion plan: the first code, its input again for the settled code, then the other three DC
-# inputs. The settled conversion is also the DC input near the top, so that no conversion is run twice.
-PLAN = [HIGH_END, HIGH_END, LOW_END, ABOVE_TOP, BELOW_BOTTOM]
-FIRST, SETTLED = 0, 1
+# inputs and the forced zero of the trim search. The settled conversion is also the DC input near
+# the top, so that no conversion is run twice.
+PLAN = [HIGH_END, HIGH_END, LOW_END, ABOVE_TOP, BELOW_BOTTOM, ZERO]
+FIRST, SETTLED, FORCED_ZERO = 0, 1, 5
 DC_INPUTS = range(1, 5)
+
+LSB = 1.6 / 1024
+
+
+def volts(selection):
+    """Differential input of a selection, as benches/convert.sp applies it."""
+    if selection == ZERO:
+        return 0.0
+    return -0.8 + (IDEAL[selection] + 0.5) * LSB
 
 
 class LogError(Exception):
@@ -59,7 +69,15 @@ def figures(rows):
         "first_code": rows[FIRST][0],
         "settled_code": rows[SETTLED][0],
         **{f"code_{IDEAL[PLAN[index]]}": rows[index][0] for index in DC_INPUTS},
+        "forced_zero_code": rows[FORCED_ZERO][0],
     }
+
+
+def model_difference(rows, model_codes):
+    """Worst difference in LSB between the model's codes and the transistors' on the DC inputs."""
+    if len(model_codes) != len(rows):
+        raise LogError(f"{len(model_codes)} model codes for {len(rows)} conversions")
+    return max(abs(model_codes[index] - rows[index][0]) for index in DC_INPUTS)
 
 
 def main(argv):

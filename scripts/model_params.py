@@ -19,8 +19,9 @@ CP_RATIO = 0.15
 # 4 (1 - 1/32) times at the input in the model's equations.
 OFFSET_WEIGHT = 4 * (1 - 1 / 32)
 
-# Comparator bisection for the model: 0.8 mV steps, against a redundancy of 200 mV
-COMPARATOR_STEPS = 8
+# Comparator bisection for the model: 0.8 mV steps over the whole residue range, so that a
+# threshold beyond the redundancy's reach is read as it is
+COMPARATOR_BISECTION = {"bisect_steps": 10, "bisect_low": 0.0, "bisect_high": 0.8}
 
 NEEDED = {
     "mdac": ("residue_gain", "ref_level_v", "ota_gain_db"),
@@ -53,22 +54,25 @@ def checked(found, bench, tag):
     return values
 
 
-def measure(folder, header, netlist, tag, root, step=True, offset_deck="benches/model_offset.sp"):
-    """Run the block benches that the model reads, and return their figures."""
+def measure(folder, header, netlist, tag, root, step=True, noise=True, offset_deck="benches/model_offset.sp"):
+    """Run the block benches that the model reads, and return their figures.
+
+    Without noise, the noise figures are zero, for codes compared with a transient, which is silent."""
     folder = Path(folder)
-    figures = {}
+    figures = {} if noise else {"noise_track_uv": 0.0, "noise_residue_uv": 0.0}
     runs = [("mdac", "benches/mdac.sp", None, None),
-            ("comparator", "benches/comparator.sp", {"bisect_steps": COMPARATOR_STEPS}, None),
+            ("comparator", "benches/comparator.sp", COMPARATOR_BISECTION, None),
             ("offset", offset_deck, {"step_run": int(step)} if offset_deck.endswith("model_offset.sp") else None,
              None),
             ("noise", "benches/model_noise.sp", None, "xcore")]
     for bench, deck, overrides, core in runs:
+        if bench == "noise" and not noise:
+            continue
         text = spice_deck.compose(deck, root, header, netlist, overrides=overrides, core=core)
         found = spice_deck.figures(spice_deck.run(text, folder, f"{tag}_{bench}"))
+        if bench == "offset":
+            figures.update(found)
         figures.update(checked(found, bench, tag))
-        for name in ("offset0_lsb", "trim_step_lsb", "offset16_lsb", "search_vdd16", "search_temp16"):
-            if bench == "offset" and name in found:
-                figures[name] = found[name]
     return figures
 
 

@@ -27,6 +27,7 @@ def test_known_answer():
     assert result["code_1008"] == 1005
     assert result["code_15"] == 16
     assert result["code_382"] == 382
+    assert result["forced_zero_code"] == 512
 
 
 def test_worst_taken_in_either_order():
@@ -54,7 +55,22 @@ def test_moved_trim_fails():
 def test_other_plan_is_checked():
     text = (CASES / "convert_known.txt").read_text()
     with pytest.raises(convert_codes.LogError):
-        convert_codes.read_log(text, plan=[convert_codes.ZERO] * 5)
+        convert_codes.read_log(text, plan=[convert_codes.ZERO] * 6)
+
+
+def test_model_difference_takes_the_worst_dc_input():
+    rows = convert_codes.read_log((CASES / "convert_known.txt").read_text())
+    # the first code and the forced zero are left out; 1005 against 1008 is the worst
+    assert convert_codes.model_difference(rows, [900, 1008, 16, 641, 382, 400]) == 3
+    assert convert_codes.model_difference(rows, [1006, 1005, 16, 639, 382, 512]) == 2
+    with pytest.raises(convert_codes.LogError):
+        convert_codes.model_difference(rows, [1006, 1005, 16, 641, 382])
+
+
+def test_volts_of_the_inputs():
+    assert convert_codes.volts(convert_codes.HIGH_END) == pytest.approx(0.77578125, abs=1e-12)
+    assert convert_codes.volts(convert_codes.BELOW_BOTTOM) == pytest.approx(-0.20234375, abs=1e-12)
+    assert convert_codes.volts(convert_codes.ZERO) == 0.0
 
 
 def test_missing_log_exits_nonzero(tmp_path):
