@@ -39,6 +39,8 @@ save v(xana.outp) v(xana.outn) v(xana.xp) v(xana.xn)
 tran 0.5n 5u 0 5n
 echo "mdac: transistors, MDAC core as cells.spice gives it"
 let residue = v(xana.outp) - v(xana.outn)
+* Keep the residue for the datasheet's settling plot
+wrdata residue.txt residue
 * Residue at the end of each D phase
 meas tran r_low find residue at=1.795u
 meas tran r_high find residue at=2.595u

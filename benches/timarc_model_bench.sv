@@ -30,6 +30,7 @@ module timarc_model_bench;
   integer bit_index;
   integer total;
   real    average;
+  real    next_average;
   real    value;
 
   timarc_model dut (.clk, .rst_n, .en, .trim, .vin, .code, .valid);
@@ -108,7 +109,17 @@ module timarc_model_bench;
         $fdisplay(codes_file, "step %0d %0.4f", found | (5'd1 << bit_index), average);
         if (average <= 511.5) found = found | (5'd1 << bit_index);
       end
+
+      // Round: keep the next code up where its average lies nearer the transition
       average_zero(found, average);
+      if (found != 5'd31) begin
+        average_zero(found + 5'd1, next_average);
+        $fdisplay(codes_file, "step %0d %0.4f", found + 5'd1, next_average);
+        if (next_average - 511.5 < 511.5 - average) begin
+          found = found + 5'd1;
+          average = next_average;
+        end
+      end
       $fdisplay(codes_file, "found %0d %0.4f", found, average);
     end else begin
       // Convert each input once, in order

@@ -33,9 +33,9 @@ NEEDED = {
 
 def at_27c(header_text):
     """A corner header moved to 27 C and 1.8 V, keeping its process, resistors and capacitors."""
-    rules = [(r"^\.temp\s+\S+\s*$", ".temp 27"),
-             (r"^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=1.8"),
-             (r"^\.param\s+vddd\s*=\s*\S+\s*$", ".param vddd=1.8")]
+    rules = [(r"^\.temp[ \t]+\S+[ \t]*$", ".temp 27"),
+             (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", ".param vdd=1.8"),
+             (r"^\.param[ \t]+vddd[ \t]*=[ \t]*\S+[ \t]*$", ".param vddd=1.8")]
     text = header_text
     for pattern, line in rules:
         text, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)

@@ -97,8 +97,9 @@ def read_search(lines):
             steps.append(entry)
         else:
             found = entry
-    if found is None or len(steps) != 5 or not 0 <= found[0] <= 31:
-        raise ModelError("the search log holds no five steps and a code found")
+    # Five binary steps, and one more that rounds unless the code found is 31
+    if found is None or len(steps) not in (5, 6) or not 0 <= found[0] <= 31:
+        raise ModelError("the search log holds no five or six steps and a code found")
     return found, steps
 
 

@@ -142,3 +142,8 @@ def test_model_offset_moves_the_search(tmp_path):
     assert 11 <= found[0] <= 13
     found, _ = model_sim.read_search(model_sim.run(command, tmp_path, "search", "search", {"ota_offset": -5e-4}))
     assert 18 <= found[0] <= 20
+
+
+def test_header_at_27c_is_left_as_it_is():
+    text = (CASES / "header_tt.spice").read_text()
+    assert model_params.at_27c(text) == text
