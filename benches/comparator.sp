@@ -46,15 +46,19 @@ Xload_qb_neg qb_neg 0 0 vddd vddd load_qb_neg sky130_fd_sc_hd__buf_2
 .ic v(q_pos)=0 v(q_neg)=0
 
 * Bisection of each threshold: 15 steps over 0.1 to 0.3 V end 6 uV apart
+* Steps of 40 ps already misread the latch, so every run keeps 20 ps.
 .param bisect_steps=15
 .param bisect_low=0.1
 .param bisect_high=0.3
+.param timing_runs=1
+.csparam timing_runs={timing_runs}
 .csparam bisect_steps={bisect_steps}
 .csparam bisect_low={bisect_low}
 .csparam bisect_high={bisect_high}
 
 .control
 set num_threads=1
+set timing_wanted = "$&timing_runs"
 save v(clk_pos) v(clk_neg) v(q_pos) v(qb_pos) v(q_neg) v(qb_neg) v(vdda_pos) i(vdda_pos) i(vdda_neg) v(inp_pos) v(inn_pos) v(inp_src_pos) v(inn_src_pos)
 
 * bisect both thresholds from a low preset
@@ -91,73 +95,77 @@ end
 let threshold_pos = ($low_pos + $high_pos)/2
 let threshold_neg = ($low_neg + $high_neg)/2
 
-* decide 1 mV beyond each threshold, q rising after a low preset
-let over_pos = threshold_pos + 1m
-let over_neg = threshold_neg + 1m
-alter vtest_pos $&over_pos
-alter vtest_neg $&over_neg
-alter vpreset -0.4
-tran 20p 200n
-meas tran vsupply find v(vdda_pos) at=1n
-let half = vsupply/2
-let tq_pos = 1
-let tq_neg = 1
-meas tran tclk_pos when v(clk_pos)=$&half rise=2
-meas tran tclk_neg when v(clk_neg)=$&half rise=2
-meas tran tq_pos when v(q_pos)=$&half rise=1 td=120n
-meas tran tq_neg when v(q_neg)=$&half rise=1 td=120n
-meas tran idle_low_pos avg i(vdda_pos) from=135n to=148n
-meas tran idle_low_neg avg i(vdda_neg) from=135n to=148n
-meas tran idle_high_pos avg i(vdda_pos) from=185n to=198n
-meas tran idle_high_neg avg i(vdda_neg) from=185n to=198n
-let kick = v(inp_pos) - v(inn_pos) - v(inp_src_pos) + v(inn_src_pos)
-meas tran kick_max max kick from=149n to=170n
-meas tran kick_min min kick from=149n to=170n
-let rise_pos = tq_pos - tclk_pos
-let rise_neg = tq_neg - tclk_neg
-let idle_a = max(max(abs(idle_low_pos), abs(idle_low_neg)), max(abs(idle_high_pos), abs(idle_high_neg)))
-let kickback = max(abs(kick_max), abs(kick_min))
-echo "rise: pos $&rise_pos neg $&rise_neg, idle $&idle_a"
-set rise_pos = "$&rise_pos"
-set rise_neg = "$&rise_neg"
-set idle_a = "$&idle_a"
-set kickback = "$&kickback"
-set half = "$&half"
-destroy all
-
-* decide 1 mV short of each threshold, qb rising after a high preset
-let under_pos = threshold_pos - 1m
-let under_neg = threshold_neg - 1m
-alter vtest_pos $&under_pos
-alter vtest_neg $&under_neg
-alter vpreset 0.4
-tran 20p 200n
-let tqb_pos = 1
-let tqb_neg = 1
-meas tran tclk_pos when v(clk_pos)=$half rise=2
-meas tran tclk_neg when v(clk_neg)=$half rise=2
-meas tran tqb_pos when v(qb_pos)=$half rise=1 td=120n
-meas tran tqb_neg when v(qb_neg)=$half rise=1 td=120n
-meas tran idle_low_pos avg i(vdda_pos) from=135n to=148n
-meas tran idle_low_neg avg i(vdda_neg) from=135n to=148n
-meas tran idle_high_pos avg i(vdda_pos) from=185n to=198n
-meas tran idle_high_neg avg i(vdda_neg) from=185n to=198n
-let fall_pos = tqb_pos - tclk_pos
-let fall_neg = tqb_neg - tclk_neg
-let idle_b = max(max(abs(idle_low_pos), abs(idle_low_neg)), max(abs(idle_high_pos), abs(idle_high_neg)))
-echo "fall: pos $&fall_pos neg $&fall_neg, idle $&idle_b"
-
 echo "figures from the schematic netlist of timarc_comparator"
 let threshold_mv = threshold_pos*1000
 let threshold_neg_mv = threshold_neg*1000
-let decision_ns = max(max($rise_pos, $rise_neg), max(fall_pos, fall_neg))*1e9
-let static_ua = max($idle_a, idle_b)*1e6
-let kickback_mv = $kickback*1000
 echo "threshold_mv = $&threshold_mv"
 echo "threshold_neg_mv = $&threshold_neg_mv"
-echo "decision_ns = $&decision_ns"
-echo "static_ua = $&static_ua"
-echo "kickback_mv = $&kickback_mv"
+
+* Decision time, static current and kickback, which the model does not need
+if $timing_wanted > 0
+  * decide 1 mV beyond each threshold, q rising after a low preset
+  let over_pos = threshold_pos + 1m
+  let over_neg = threshold_neg + 1m
+  alter vtest_pos $&over_pos
+  alter vtest_neg $&over_neg
+  alter vpreset -0.4
+  tran 20p 200n
+  meas tran vsupply find v(vdda_pos) at=1n
+  let half = vsupply/2
+  let tq_pos = 1
+  let tq_neg = 1
+  meas tran tclk_pos when v(clk_pos)=$&half rise=2
+  meas tran tclk_neg when v(clk_neg)=$&half rise=2
+  meas tran tq_pos when v(q_pos)=$&half rise=1 td=120n
+  meas tran tq_neg when v(q_neg)=$&half rise=1 td=120n
+  meas tran idle_low_pos avg i(vdda_pos) from=135n to=148n
+  meas tran idle_low_neg avg i(vdda_neg) from=135n to=148n
+  meas tran idle_high_pos avg i(vdda_pos) from=185n to=198n
+  meas tran idle_high_neg avg i(vdda_neg) from=185n to=198n
+  let kick = v(inp_pos) - v(inn_pos) - v(inp_src_pos) + v(inn_src_pos)
+  meas tran kick_max max kick from=149n to=170n
+  meas tran kick_min min kick from=149n to=170n
+  let rise_pos = tq_pos - tclk_pos
+  let rise_neg = tq_neg - tclk_neg
+  let idle_a = max(max(abs(idle_low_pos), abs(idle_low_neg)), max(abs(idle_high_pos), abs(idle_high_neg)))
+  let kickback = max(abs(kick_max), abs(kick_min))
+  echo "rise: pos $&rise_pos neg $&rise_neg, idle $&idle_a"
+  set rise_pos = "$&rise_pos"
+  set rise_neg = "$&rise_neg"
+  set idle_a = "$&idle_a"
+  set kickback = "$&kickback"
+  set half = "$&half"
+  destroy all
+
+  * decide 1 mV short of each threshold, qb rising after a high preset
+  let under_pos = threshold_pos - 1m
+  let under_neg = threshold_neg - 1m
+  alter vtest_pos $&under_pos
+  alter vtest_neg $&under_neg
+  alter vpreset 0.4
+  tran 20p 200n
+  let tqb_pos = 1
+  let tqb_neg = 1
+  meas tran tclk_pos when v(clk_pos)=$half rise=2
+  meas tran tclk_neg when v(clk_neg)=$half rise=2
+  meas tran tqb_pos when v(qb_pos)=$half rise=1 td=120n
+  meas tran tqb_neg when v(qb_neg)=$half rise=1 td=120n
+  meas tran idle_low_pos avg i(vdda_pos) from=135n to=148n
+  meas tran idle_low_neg avg i(vdda_neg) from=135n to=148n
+  meas tran idle_high_pos avg i(vdda_pos) from=185n to=198n
+  meas tran idle_high_neg avg i(vdda_neg) from=185n to=198n
+  let fall_pos = tqb_pos - tclk_pos
+  let fall_neg = tqb_neg - tclk_neg
+  let idle_b = max(max(abs(idle_low_pos), abs(idle_low_neg)), max(abs(idle_high_pos), abs(idle_high_neg)))
+  echo "fall: pos $&fall_pos neg $&fall_neg, idle $&idle_b"
+
+  let decision_ns = max(max($rise_pos, $rise_neg), max(fall_pos, fall_neg))*1e9
+  let static_ua = max($idle_a, idle_b)*1e6
+  let kickback_mv = $kickback*1000
+  echo "decision_ns = $&decision_ns"
+  echo "static_ua = $&static_ua"
+  echo "kickback_mv = $&kickback_mv"
+end
 .endc
 
 .end

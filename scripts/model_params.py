@@ -19,9 +19,9 @@ CP_RATIO = 0.15
 # 4 (1 - 1/32) times at the input in the model's equations.
 OFFSET_WEIGHT = 4 * (1 - 1 / 32)
 
-# Comparator bisection for the model: 0.8 mV steps over the whole residue range, so that a
-# threshold beyond the redundancy's reach is read as it is
-COMPARATOR_BISECTION = {"bisect_steps": 10, "bisect_low": 0.0, "bisect_high": 0.8}
+# Comparator bisection for the model: 3 mV steps over the whole residue range, so that a threshold
+# beyond the redundancy's reach is read as it is, and no decision-time runs
+COMPARATOR_BISECTION = {"bisect_steps": 8, "bisect_low": 0.0, "bisect_high": 0.8, "timing_runs": 0}
 
 NEEDED = {
     "mdac": ("residue_gain", "ref_level_v", "ota_gain_db"),
