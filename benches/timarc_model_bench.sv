@@ -20,6 +20,7 @@ module timarc_model_bench;
   string  codes_path;
   string  inputs_path;
   integer count;
+  integer stop;
   integer cycles;
   integer trim_given;
   real    amplitude;
@@ -75,6 +76,7 @@ module timarc_model_bench;
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "model bench: no +codes");
     if (!$value$plusargs("count=%d", count)) count = 0;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 0;
+    if (!$value$plusargs("stop=%d", stop)) stop = 0;
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
     if ($value$plusargs("trim=%d", trim_given)) trim = trim_given[4:0];
 
@@ -122,8 +124,9 @@ module timarc_model_bench;
       end
       $fdisplay(codes_file, "found %0d %0.4f", found, average);
     end else begin
-      // Convert each input once, in order
-      for (index = 0; index < count; index++) begin
+      // Convert each input once, in order, or the first ones of the record
+      if (stop < 1 || stop > count) stop = count;
+      for (index = 0; index < stop; index++) begin
         next_code(input_of(index + 1), total);
         $fdisplay(codes_file, "%0d", total);
       end

@@ -43,7 +43,7 @@ def transfer_and_dnl(run, out):
 
 def spectrum(run, out):
     """Spectrum of the model's 50 kHz sine at tt."""
-    codes = read_codes(run / "spec/model/tt/icarus_sine.txt").astype(float)
+    codes = read_codes(run / "spec/model/tt/verilator_sine.txt").astype(float)
     count = codes.size
     window = numpy.ones(count)
     power = numpy.abs(numpy.fft.rfft((codes - codes.mean()) * window)) ** 2

@@ -121,8 +121,13 @@ def main(argv):
         if at_27c and params27 is not None:
             params = params27
         else:
+            # The redundancy makes the DC codes independent of the thresholds, so the search's are kept
             figures = model_params.measure(folder, header, netlist, "corner", ROOT, step=params27 is None,
-                                           noise=False)
+                                           noise=False, comparator=params27 is None)
+            if params27 is not None:
+                figures.update(threshold_mv=1000 * params27["threshold_high"],
+                               threshold_neg_mv=1000 * params27["threshold_low"])
+                print("convert: the model at this corner takes the comparator thresholds of the 27 C runs")
             params = model_params.plusargs(figures, None if params27 is None else params27["trim_step_lsb"])
 
         # Convert at the corner with the code held, on the transistors and on the model

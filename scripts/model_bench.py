@@ -19,6 +19,9 @@ SINE_COUNT = 8192
 SINE_CYCLES = 1637
 SINE_AMPLITUDE = 0.78
 
+# Icarus runs the first quarter of the sine, about 40 times slower than Verilator
+ICARUS_COUNT = 2048
+
 # Ramp 4 LSB past each end, 32 samples a code
 RAMP_AMPLITUDE = 0.8 + 4 * LSB
 RAMP_COUNT = 32 * 1032
@@ -36,25 +39,26 @@ def main():
         for name, value in params.items():
             print(f"model parameter {name} = {value:.6g}")
 
-        # Sine with the noise draws in both simulators
+        # Sine with the noise draws, whole in Verilator and its first part in Icarus
         noisy = dict(params, seed=seed)
-        records = {}
-        for simulator in ("icarus", "verilator"):
-            command = model_sim.build(simulator, folder)
-            lines = model_sim.run(command, folder, f"{simulator}_sine", "sine", noisy, count=SINE_COUNT,
-                                  cycles=SINE_CYCLES, amplitude=SINE_AMPLITUDE)
-            records[simulator] = model_sim.read_codes(lines, SINE_COUNT)
-        differing = sum(a != b for a, b in zip(records["icarus"], records["verilator"]))
-        print(f"model: Icarus and Verilator differ on {differing} of {SINE_COUNT} sine codes")
+        command = model_sim.build("verilator", folder)
+        lines = model_sim.run(command, folder, "verilator_sine", "sine", noisy, count=SINE_COUNT,
+                              cycles=SINE_CYCLES, amplitude=SINE_AMPLITUDE)
+        record = model_sim.read_codes(lines, SINE_COUNT)
+        icarus = model_sim.build("icarus", folder)
+        lines = model_sim.run(icarus, folder, "icarus_sine", "sine", noisy, count=SINE_COUNT,
+                              cycles=SINE_CYCLES, amplitude=SINE_AMPLITUDE, stop=ICARUS_COUNT)
+        differing = sum(a != b for a, b in zip(model_sim.read_codes(lines, ICARUS_COUNT), record))
+        print(f"model: Icarus and Verilator differ on {differing} of the first {ICARUS_COUNT} sine codes")
         if differing:
             raise model_sim.ModelError("the two simulators gave different codes")
 
-        # Ramp without the noise draws, in Verilator only
+        # Ramp without the noise draws
         quiet = dict(params, noise_input=0.0, noise_residue=0.0, seed=seed)
         lines = model_sim.run(command, folder, "verilator_ramp", "ramp", quiet, count=RAMP_COUNT,
                               amplitude=RAMP_AMPLITUDE)
         ramp = model_sim.read_codes(lines, RAMP_COUNT)
-        sndr = model_sim.sndr_db(records["icarus"], SINE_CYCLES)
+        sndr = model_sim.sndr_db(record, SINE_CYCLES)
         dnl, inl, density = model_sim.linearity(ramp)
     except (spice_deck.DeckError, model_sim.ModelError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

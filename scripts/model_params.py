@@ -54,7 +54,8 @@ def checked(found, bench, tag):
     return values
 
 
-def measure(folder, header, netlist, tag, root, step=True, noise=True, offset_deck="benches/model_offset.sp"):
+def measure(folder, header, netlist, tag, root, step=True, noise=True, comparator=True,
+            offset_deck="benches/model_offset.sp"):
     """Run the block benches that the model reads, and return their figures.
 
     Without noise, the noise figures are zero, for codes compared with a transient, which is silent."""
@@ -66,7 +67,7 @@ def measure(folder, header, netlist, tag, root, step=True, noise=True, offset_de
              None),
             ("noise", "benches/model_noise.sp", None, "xcore")]
     for bench, deck, overrides, core in runs:
-        if bench == "noise" and not noise:
+        if (bench == "noise" and not noise) or (bench == "comparator" and not comparator):
             continue
         text = spice_deck.compose(deck, root, header, netlist, overrides=overrides, core=core)
         found = spice_deck.figures(spice_deck.run(text, folder, f"{tag}_{bench}"))
