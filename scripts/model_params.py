@@ -19,6 +19,9 @@ CP_RATIO = 0.15
 # 4 (1 - 1/32) times at the input in the model's equations.
 OFFSET_WEIGHT = 4 * (1 - 1 / 32)
 
+# The bench's 1 kohm source on the 1 pF of C1 and C3 a side, ahead of the switches' own time constant
+SOURCE_TAU_NS = 1.0
+
 # Comparator bisection for the model: 3 mV steps over the whole residue range, so that a threshold
 # beyond the redundancy's reach is read as it is, and no decision-time runs
 COMPARATOR_BISECTION = {"bisect_steps": 8, "bisect_low": 0.0, "bisect_high": 0.8, "timing_runs": 0}
@@ -27,7 +30,7 @@ NEEDED = {
     "mdac": ("residue_gain", "ref_level_v", "ota_gain_db"),
     "comparator": ("threshold_mv", "threshold_neg_mv"),
     "offset": ("offset16_lsb",),
-    "noise": ("noise_track_uv", "noise_residue_uv"),
+    "sampling": ("noise_track_uv", "noise_residue_uv", "track_switch_ns"),
 }
 
 
@@ -60,14 +63,14 @@ def measure(folder, header, netlist, tag, root, step=True, noise=True, comparato
 
     Without noise, the noise figures are zero, for codes compared with a transient, which is silent."""
     folder = Path(folder)
-    figures = {} if noise else {"noise_track_uv": 0.0, "noise_residue_uv": 0.0}
+    figures = {} if noise else {"noise_track_uv": 0.0, "noise_residue_uv": 0.0, "track_switch_ns": 0.0}
     runs = [("mdac", "benches/mdac.sp", None, None),
             ("comparator", "benches/comparator.sp", COMPARATOR_BISECTION, None),
             ("offset", offset_deck, {"step_run": int(step)} if offset_deck.endswith("model_offset.sp") else None,
              None),
-            ("noise", "benches/model_noise.sp", None, "xcore")]
+            ("sampling", "benches/model_sampling.sp", None, "xcore")]
     for bench, deck, overrides, core in runs:
-        if (bench == "noise" and not noise) or (bench == "comparator" and not comparator):
+        if (bench == "sampling" and not noise) or (bench == "comparator" and not comparator):
             continue
         text = spice_deck.compose(deck, root, header, netlist, overrides=overrides, core=core)
         found = spice_deck.figures(spice_deck.run(text, folder, f"{tag}_{bench}"))
@@ -102,6 +105,7 @@ def plusargs(figures, step_lsb=None):
         "trim_step_lsb": step_lsb,
         "threshold_high": high,
         "threshold_low": low,
+        "track_tau_ns": SOURCE_TAU_NS + figures["track_switch_ns"],
         "noise_input": figures["noise_track_uv"] * 1e-6,
         "noise_residue": figures["noise_residue_uv"] * 1e-6,
     }

@@ -20,7 +20,7 @@ LSB = 1.6 / 1024
 def bench_figures(**changes):
     figures = {"residue_gain": 2.0, "ref_level_v": 0.8, "ota_gain_db": 80.0, "threshold_mv": 190.0,
                "threshold_neg_mv": -185.0, "offset16_lsb": 3.875, "offset0_lsb": -4.125,
-               "noise_track_uv": 200.0, "noise_residue_uv": 300.0}
+               "noise_track_uv": 200.0, "noise_residue_uv": 300.0, "track_switch_ns": 0.5}
     figures.update(changes)
     return figures
 
