@@ -113,6 +113,18 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 
 **OTA.** Swapped pfet pins in the first netlist put the bias diode's source on ibias. The gain was 64 dB until the pair cascodes and longer mirrors were added. The offset-storage loop had 25 degrees of margin at ss because of an 83 kohm switch at 1.7 V and -20 C, now wider with degeneration (63.5 degrees).
 
+## Model
+
+**The transfer is a quarter LSB off the plan's.** With every parameter ideal, the model gave codes one above floor((vin + Vref)/LSB) for a quarter of a ramp. The last decision takes the final residue to within Vref/4 of zero either way, so the sum of the decisions is round(2 vin/LSB), and the code (sum + 1024) >> 1 spans -Vref + (c - 0.25) LSB to -Vref + (c + 0.75) LSB. The plan's centres, -Vref + (c + 0.5) LSB, lie a quarter LSB from the upper edge. The production search aims at an average forced-zero code of 511.5, which puts the 511/512 transition on zero and moves the whole transfer by that quarter, so that each code is centred where the plan puts it. The transistor search it replaces nulled the analog offset and left the quarter in.
+
+**A binary search leaves half a step.** The plain search keeps the highest code whose average is at most 511.5, which leaves up to one step (0.5 LSB) below the target: at tt it stopped at trim 15 (average 511.06) where trim 16 gave 511.75 (convert, tt, extracted core). The search now ends by comparing the code found with the next one up and keeping the nearer average.
+
+**The noise deck on the extracted core.** The .noise run of the track and D phases solved no operating point inside the model bench, while the same deck ran as a plain deck bench. signoff renames inner nets such as xcore.xota.hp onto the extracted core for its own decks, but not for the decks that a command bench composes, so the hold and common-mode servos hung on new, floating nodes. The command benches now rename them the way Magic writes the flat core (xcore.xota_hp).
+
+**Comparator steps for the model.** The model needs only the thresholds, so it bisects over the whole residue range (0 to 0.8 V, 3 mV steps) and skips the decision-time runs. A 40 ps step cap, tried to make those runs shorter, misread the latch and put the threshold at the top of the range (tt, nominal); 100 ps read 218 mV against 189 mV at 20 ps. Every run keeps 20 ps.
+
+**Header at 27 C.** The convert bench writes the corner's header at 27 C and 1.8 V for the search's block runs, and compares it with the original to see whether the corner is already there. A pattern that ended in \s* took the header's last newline with it, so the two never compared equal and the tt corner ran its block benches twice. The pattern now stops at the end of the line.
+
 ## Attempts at missed rows
 
 **ota_pm (55 degrees in every feedback phase).**
