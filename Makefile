@@ -77,6 +77,11 @@ build/synth/timarc_sequencer.spice: rtl/timarc_sequencer.sv synth/timarc_sequenc
 	yosys -q -l build/synth/yosys.log build/synth/timarc_sequencer.ys
 	python3 synth/netlist_spice.py build/synth/timarc_sequencer.json $(KIT_CELLS) $@
 
+# Take the sequencer through the stock OpenROAD flow, into build/flow
+.PHONY: seq-flow
+seq-flow:
+	python3 flow/seq_flow.py
+
 # Run the tests of the scripts and the sequencer
 test: all
 	python3 -m pytest -q tests

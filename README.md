@@ -29,11 +29,11 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
 | active_power | at most 2 mW at tt | 0.662 mW (analog 0.620, references 0.002, phase driver 0.022, synthesized sequencer 0.018 mW) | met |
 | pd_current | at most 1 uA at ff | 0.036 uA | met |
-| pd_logic_leakage | reported at ff | 0.035 uA | reported |
+| pd_logic_leakage | reported at ff | 0.035 uA (the kit's ff_100C_1v95 Liberty gives the same netlist 1.734 uA, see doc/design_notes.md) | reported |
 | model_match | within 1 LSB | model not built | pending |
 | model_sndr, model_dnl | 56 dB, 0.9 LSB (stretch) | model not built | pending |
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | not built | pending |
-| seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | flow not run | pending |
+| seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 7.708 ns (ss_n40C_1v60), hold 0.178 ns (ff_n40C_1v95), 5% derate (`signoff sim signoff/timarc.toml seq_flow --corner tt`, not yet in a whole run) | met |
 
 The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 63.2 degrees at ss (row core_ota_pm, same .ci/run). The core is 245.5 um by 460.7 um (1.131e5 um2, the GDS's bounding box).
 
@@ -82,7 +82,7 @@ Build everything and run the tests:
     make all
     make test
 
-`make sim BENCH=NAME CORNER=tt|ss|ff` runs any bench at one corner, and `make signoff` runs the sign-off of signoff/timarc.toml; .ci/run runs `signoff run` on every configuration in signoff/ as CI does. `make doc/timarc_mdac_core_layout.png` redraws the layout picture from the GDS with KLayout's Python. Two make targets run outside CI, from review/timarc_review.toml, and their results are recorded in doc/design_notes.md: `make review-r2` converts a forced zero at trim 0, 16 and 31 and alternates -0.95 FS and +0.95 FS at ff, and `make crossings` runs each block's shortest bench at ss 85 C, ff -20 C, ff 1.7 V 85 C and tt with slow and with fast passives.
+`make sim BENCH=NAME CORNER=tt|ss|ff` runs any bench at one corner, and `make signoff` runs the sign-off of signoff/timarc.toml; .ci/run runs `signoff run` on every configuration in signoff/ as CI does. `make doc/timarc_mdac_core_layout.png` redraws the layout picture from the GDS with KLayout's Python. Two make targets run outside CI, from review/timarc_review.toml, and their results are recorded in doc/design_notes.md: `make review-r2` converts a forced zero at trim 0, 16 and 31 and alternates -0.95 FS and +0.95 FS at ff, and `make crossings` runs each block's shortest bench at ss 85 C, ff -20 C, ff 1.7 V 85 C and tt with slow and with fast passives. The same file holds the cell_leakage bench, which compares the leakage of kit cells in ngspice with the kit's Liberty at the Liberty's own corners (`signoff sim review/timarc_review.toml cell_leakage --corner ff_lib_hot`, results in doc/design_notes.md).
 
 | Path | Contents |
 |---|---|
@@ -92,6 +92,7 @@ Build everything and run the tests:
 | benches/ | ngspice testbenches, the d_cosim wrapper of the sequencer and the convert bench's tester |
 | scripts/ | the command benches (convert, power), their deck helpers and code-log reader, the R2 runs and the switch-gate stimulus of the MDAC benches |
 | synth/ | Yosys script and the netlist writer for the transistor-level sequencer |
+| flow/ | the sequencer's configuration and SDC for the stock OpenROAD flow, and the script that runs and judges it |
 | signoff/ | the sign-off configurations (the converter, and the drawn MDAC core), the specification's limits (a locked copy) and the pending list |
 | review/ | the configuration of the runs outside CI (crossing corners, R2) |
 | doc/ | design notes, the design review and the layout picture |
@@ -104,8 +105,10 @@ The convert bench is a command bench of two ngspice processes a corner (scripts/
 
 The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load.
 
-The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch and is solved with the converter's sources at 0 V. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
+The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch and is solved with the converter's sources at 0 V. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells.
+
+The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands through the stock OpenROAD-flow-scripts of $FLOW_HOME on sky130hd, from synthesis to finish, on one thread. The flow's own folders go under the run folder (or build/flow by hand), so nothing is written into $FLOW_HOME. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.2 ns. On the routed design with its SPEF, OpenSTA then reads each of those two Liberty files alone with a 5% early and late derate, and the bench prints the worst setup and hold slack over both, with routing violations as the detailed router's DRC count plus the nets that check_antennas flags. It also synthesizes the sequencer as synth/timarc_sequencer.ys does and prints the kit Liberty's leakage of that netlist in power-down (liberty_leakage_ua at ff_100C_1v95, liberty_leakage_cold_na at ff_n40C_1v95). The flow's `make lvs` fails as installed, so it is left out, and the routed sequencer gets no LVS or DRC of its own. A run takes about 200 CPU seconds, more than half of it in the router's pin access, which runs once in global and once in detailed routing. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
 
 ## CPU time of CI
 
-The .ci/run of commit d794f5c on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF OPEN for signoff/timarc.toml, whose failed rows are all in signoff/pending, and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 40.0 minutes of wall time and 162.6 CPU-minutes summed over every process it ran (161.8 minutes user and 0.8 minutes system, from `times` at the end of the log), within the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 2327 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 63 s. The long benches, read from the same run's command logs: convert 68.3 CPU-minutes (the converter runs 1254.9, 1384.5 and 1302.1 CPU seconds at tt, ss and ff, the trim searches 41.9, 56.9 and 54.7 s), power 23.6 CPU-minutes (analog part 377.9 s, the synthesized sequencer's replay 1039.7 s). The remaining 70.7 CPU-minutes are mostly the 24 offset and 24 mdac runs, whose logs carry no CPU time; they ran from the first mdac log to the last offset log in 12 minutes of wall time. The .ci/run of commit e1e51a6, the same tree but for the offset bench's stand-alone OTA operating point, took 227.7 CPU-minutes, because that operating point alone took up to 796 s a seed at ss (doc/design_notes.md); the run before, of commit 3f8f16e, took 205.2.
+The .ci/run of commit d794f5c on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF OPEN for signoff/timarc.toml, whose failed rows are all in signoff/pending, and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 40.0 minutes of wall time and 162.6 CPU-minutes summed over every process it ran (161.8 minutes user and 0.8 minutes system, from `times` at the end of the log), within the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 2327 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 63 s. The long benches, read from the same run's command logs: convert 68.3 CPU-minutes (the converter runs 1254.9, 1384.5 and 1302.1 CPU seconds at tt, ss and ff, the trim searches 41.9, 56.9 and 54.7 s), power 23.6 CPU-minutes (analog part 377.9 s, the synthesized sequencer's replay 1039.7 s). The remaining 70.7 CPU-minutes are mostly the 24 offset and 24 mdac runs, whose logs carry no CPU time; they ran from the first mdac log to the last offset log in 12 minutes of wall time. The .ci/run of commit e1e51a6, the same tree but for the offset bench's stand-alone OTA operating point, took 227.7 CPU-minutes, because that operating point alone took up to 796 s a seed at ss (doc/design_notes.md); the run before, of commit 3f8f16e, took 205.2. The seq_flow bench was added after these runs: two runs of `signoff sim signoff/timarc.toml seq_flow --corner tt` took 200 and 177 CPU seconds in their tools (3 minutes 20 seconds and 2 minutes 57 seconds of wall time), and the bench allows 15 minutes.

@@ -105,6 +105,41 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 
 **Hand-run decks need the sign-off's ngspice init file.** Copies of the convert deck run by hand had given yet other codes (959, then 767). Those runs lacked the init file that signoff hands ngspice (`set ngbehavior=hsa` among others): without it ngspice does not apply the option scale of 1e-6 that the kit's standard-cell netlists rely on (the sign-off log prints "option SCALE: Scale is set to 1e-06", the hand run does not), so the clock gate and the sequencer's cells were drawn a million times too large. With the init file copied beside the deck the hand run reads the sign-off run's codes exactly (991, 1005). The earlier finding that `xtrtol=14` misread a code came from such a hand run.
 
+## Sequencer flow
+
+**Sign-off Liberty.** The flow repairs and the script judges at ss_n40C_1v60 and ff_n40C_1v95. At 1.6 V the kit's cells are slower cold than hot (an inv_1 takes 0.092 ns cold and 0.075 ns hot at the same slew and load), and at 1.95 V the flops are fastest cold (dfrtp_1 clock to Q 0.200 ns cold and 0.213 ns hot), which sets the short paths. The routed sequencer, read with the project's SDC, its SPEF and a 5% derate, confirms the choice. The figures come from OpenSTA on the 6_final.odb of `signoff sim signoff/timarc.toml seq_flow --corner tt`, with each Liberty read alone:
+
+| Liberty | Worst setup slack | Worst hold slack |
+|---|---|---|
+| ss_n40C_1v60 | 7.708 ns | 0.505 ns |
+| ss_100C_1v60 | 8.201 ns | 0.556 ns |
+| ff_n40C_1v95 | 9.320 ns | 0.178 ns |
+| ff_100C_1v95 | 9.330 ns | 0.195 ns |
+
+The worst setup slack is the 10 ns bound that the SDC puts on the release of the asynchronous clears (en through its input buffer to the set pin of a level register). The tightest clocked path, from cmp_high to code[9], has 35.7 ns of slack at ss_n40C_1v60.
+
+**Slow pin access.** Pin access on sky130hd takes 57 s of the 59 s of global routing, and again 57 s of the 91 s of detailed routing, for 89 unique instances. The flow is left stock, so the whole bench takes about 200 CPU seconds.
+
+## Logic leakage against the kit's Liberty
+
+The pdown bench reads 0.035 uA on vddd (ff, 1.9 V, 85 C), which feeds the synthesized sequencer and the phase driver. The kit's ff_100C_1v95 Liberty gives the same 280-cell netlist 1.734 uA in the power-down state, and ff_n40C_1v95 gives it 0.995 nA (seq_flow, OpenSTA's report_power on the project's own Yosys netlist). The gap is already there in single cells. One dfrtp_1 in reset and two inv_1 leak 0.35 nA in ngspice at ff, 1.95 V and 85 C, while the ff_100C_1v95 Liberty gives them 25.9 nA.
+
+To find the cause, benches/cell_leakage.sp holds one dfrtp_1 in reset, one holding a 1, and an inv_1 with its input low and one with it high, each on its own supply, and takes the currents from a transient. It runs from review/timarc_review.toml at four corners that match the kit's Liberty, for example `signoff sim review/timarc_review.toml cell_leakage --corner ff_lib_hot`. The table gives the supply power in nW (the current times the supply), with the Liberty's leakage_power entry of the same state beside it:
+
+| Corner | Reset flop, ngspice | Reset flop, Liberty | Flop holding 1, ngspice | Flop holding 1, Liberty | inv_1 input high, ngspice | inv_1 input high, Liberty | inv_1 input low, ngspice | inv_1 input low, Liberty |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 0.062 | 0.0138 | 0.075 | 0.0057 | 0.0060 | 0.0105 | 0.0035 | 0.00020 |
+| ff, 1.95 V, -40 C | 0.096 | 0.0167 | 0.105 | 0.0089 | 0.0133 | 0.0063 | 0.0038 | 0.000017 |
+| ff, 1.95 V, 85 C | 0.506 | | 0.397 | | 0.137 | | 0.043 | |
+| ff, 1.95 V, 100 C | 1.205 | 35.3 | 0.817 | 26.3 | 0.374 | 14.6 | 0.079 | 0.70 |
+
+Two effects were then tested by hand, on copies of the bench's run.sp with the sign-off's .spiceinit beside them:
+
+- ngspice's default gmin of 1e-12 S sets a floor at 25 C and below. With `.option gmin=1e-15` the reset flop reads 0.0105 nA at tt and 25 C (0.019 nW against the Liberty's 0.0138 nW) and 0.0232 nA at ff and -40 C, while at ff and 100 C it moves only from 0.618 nA to 0.591 nA.
+- The kit's cell netlists carry no junction areas. With ad, as, pd and ps drawn for a 0.29 um diffusion on every device, the reset flop reads 0.635 nA instead of 0.618 nA at ff and 100 C, so junction leakage is not the cause.
+
+Once gmin is lowered, ngspice and the Liberty agree within a factor of 6 either way at 25 C and -40 C (1.2 to 5.7 over the four states and both corners). At ff and 100 C the Liberty is 9 times (inv_1, input low) to 39 times (inv_1, input high) above ngspice, and 29 times for the reset flop. At tt and 100 C, with gmin lowered, the gap is 64 times and 178 times (0.063 nW against the tt_100C_1v80 Liberty's 4.05 nW, and 0.013 nW against 2.30 nW). From -40 C to 100 C at ff, the Liberty's reset flop grows 2100 times, while ngspice grows 25 times. The gap is therefore in the temperature dependence of the kit's hot Liberty corners, against the kit's ngspice models as signoff sets them up (libs.tech/combined, continuous models with the corner's parameters). What the hot corners were characterized with stays unexplained. The Liberty files do not record their models or netlists, and their headers differ only in name and operating conditions. The pd_logic_leakage row reports the transistor figure, and the Liberty figure is printed beside it by seq_flow only for comparison.
+
 ## Block notes
 
 **Comparator.** A NAND latch loaded the StrongARM outputs according to its state and gave 17 mV of hysteresis; inverters and a NOR latch now isolate it. The quarter-width reference pair gave a 238 mV threshold because the refn device sits near its threshold, so the pairs are 5 fingers to 1. Minimum-length precharge devices leaked 0.22 uA at ff and are now 0.25 um long.
