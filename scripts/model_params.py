@@ -15,9 +15,10 @@ LSB = 1.6 / 1024
 # Summing-node parasitic over one 0.5 pF capacitor, from the core's sizing
 CP_RATIO = 0.15
 
-# The offset benches read the residue after hold and five cycles, which carry the OTA offset
-# 4 (1 - 1/32) times at the input in the model's equations.
-OFFSET_WEIGHT = 4 * (1 - 1 / 32)
+# The mdac bench's residue at Vk = 0 and Dk = 0 is one cycle inside back-to-back conversions, which
+# carries the OTA offset four times in the model's equations. The offset bench's forced zero, held
+# after ten idle periods, read twice that at ff and 85 C, and the converter agreed with the former.
+CYCLE_OFFSET_WEIGHT = 4
 
 # The bench's 1 kohm source on the 1 pF of C1 and C3 a side, ahead of the switches' own time constant
 SOURCE_TAU_NS = 1.0
@@ -27,9 +28,9 @@ SOURCE_TAU_NS = 1.0
 COMPARATOR_BISECTION = {"bisect_steps": 8, "bisect_low": 0.0, "bisect_high": 0.8, "timing_runs": 0}
 
 NEEDED = {
-    "mdac": ("residue_gain", "ref_level_v", "ota_gain_db"),
+    "mdac": ("residue_gain", "ref_level_v", "ota_gain_db", "zero_residue_mv"),
     "comparator": ("threshold_mv", "threshold_neg_mv"),
-    "offset": ("offset16_lsb",),
+    "offset": ("offset16_lsb", "offset0_lsb"),
     "sampling": ("noise_track_uv", "noise_residue_uv", "track_switch_ns"),
 }
 
@@ -61,16 +62,17 @@ def measure(folder, header, netlist, tag, root, step=True, noise=True, comparato
             offset_deck="benches/model_offset.sp"):
     """Run the block benches that the model reads, and return their figures.
 
-    Without noise, the noise figures are zero, for codes compared with a transient, which is silent."""
+    Without noise, the noise figures are zero, for codes compared with a transient, which is silent.
+    Without step, the offset runs that give the trim step are left out."""
     folder = Path(folder)
     figures = {} if noise else {"noise_track_uv": 0.0, "noise_residue_uv": 0.0, "track_switch_ns": 0.0}
     runs = [("mdac", "benches/mdac.sp", None, None),
             ("comparator", "benches/comparator.sp", COMPARATOR_BISECTION, None),
-            ("offset", offset_deck, {"step_run": int(step)} if offset_deck.endswith("model_offset.sp") else None,
-             None),
+            ("offset", offset_deck, None, None),
             ("sampling", "benches/model_sampling.sp", None, "xcore")]
     for bench, deck, overrides, core in runs:
-        if (bench == "sampling" and not noise) or (bench == "comparator" and not comparator):
+        if ((bench == "sampling" and not noise) or (bench == "comparator" and not comparator)
+                or (bench == "offset" and not step)):
             continue
         text = spice_deck.compose(deck, root, header, netlist, overrides=overrides, core=core)
         found = spice_deck.figures(spice_deck.run(text, folder, f"{tag}_{bench}"))
@@ -101,7 +103,7 @@ def plusargs(figures, step_lsb=None):
         "cp_ratio": CP_RATIO,
         "gain_excess": excess,
         "ref_level": figures["ref_level_v"],
-        "ota_offset": figures["offset16_lsb"] * LSB / OFFSET_WEIGHT,
+        "ota_offset": figures["zero_residue_mv"] * 1e-3 / CYCLE_OFFSET_WEIGHT,
         "trim_step_lsb": step_lsb,
         "threshold_high": high,
         "threshold_low": low,

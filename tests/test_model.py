@@ -18,7 +18,8 @@ LSB = 1.6 / 1024
 
 
 def bench_figures(**changes):
-    figures = {"residue_gain": 2.0, "ref_level_v": 0.8, "ota_gain_db": 80.0, "threshold_mv": 190.0,
+    figures = {"residue_gain": 2.0, "ref_level_v": 0.8, "ota_gain_db": 80.0, "zero_residue_mv": 6.25,
+               "threshold_mv": 190.0,
                "threshold_neg_mv": -185.0, "offset16_lsb": 3.875, "offset0_lsb": -4.125,
                "noise_track_uv": 200.0, "noise_residue_uv": 300.0, "track_switch_ns": 0.5}
     figures.update(changes)
@@ -45,7 +46,7 @@ def test_garbled_header_fails():
 
 def test_parameters_known_answer():
     args = model_params.plusargs(bench_figures())
-    # 3.875 LSB at the input after five cycles is 1 LSB of OTA offset; a step of 0.5 LSB
+    # a one-cycle residue of 4 LSB at a zero input is 1 LSB of OTA offset; a step of 0.5 LSB
     assert args["ota_offset"] == pytest.approx(LSB, rel=1e-9)
     assert args["trim_step_lsb"] == pytest.approx(0.5, rel=1e-9)
     # a gain of exactly two leaves minus the finite-gain part to the excess
@@ -55,7 +56,7 @@ def test_parameters_known_answer():
 
 
 def test_negative_offset_keeps_its_sign():
-    args = model_params.plusargs(bench_figures(offset16_lsb=-3.875, offset0_lsb=-11.875))
+    args = model_params.plusargs(bench_figures(zero_residue_mv=-6.25))
     assert args["ota_offset"] == pytest.approx(-LSB, rel=1e-9)
 
 

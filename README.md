@@ -101,7 +101,9 @@ Build products go under build/. The xschem netlists, the sequencer images, the M
 
 ## Benches
 
-The convert bench is a command bench of two ngspice processes a corner (scripts/convert_bench.py). The first finds the trim code at 27 C and 1.8 V with the corner's process from short bench-driven MDAC runs at trim 16 and trim 0, as the offset bench does. The second runs the whole converter at the corner's supply and temperature with that code held: every analog block as transistors (the MDAC core extracted), the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts the centre of code 1008 (+0.97 FS) twice, for the first code and the settled code, which is also that input's DC conversion, then the centres of codes 15, 641 and 382. The input is driven through 1 kohm with 1 ns edges, the references through 50 ohm and the clock through a kit cell.
+The model of model/ is a real-number SystemVerilog model of the MDAC, the comparators and the trim DAC, timed on the 10 MHz clock, with the sequencer RTL at its top. It decodes each period's phase from the switches that the sequencer closes and settles the output at mid-period, where the comparators strobe. Each cycle's residue is (1 - epsilon)(2 Vk - Dk Vr), with epsilon = (3.5 + Cp/2C)/A plus the gain error that the finite gain leaves unexplained, Vr the reference level, and the OTA offset added in each of the four phases (four times a cycle at the input, as in the charge equations). The hold adds the trim DAC's charge on C3, the input is tracked through the switches' time constant, and kT/C and OTA noise are seeded Gaussian draws whose rms comes from a .noise run of the core at the track and D phases' operating points (an estimate, since ngspice has no periodic noise analysis). The model bench (scripts/model_bench.py) runs mdac, the comparator bench (thresholds only, over 0 to 0.8 V), the offset at trim 16 and trim 0, and the noise and track bandwidth (benches/model_sampling.sp) at the corner, derives the model's parameters from them (scripts/model_params.py), and prints them. Verilator then converts a coherent 49.96 kHz sine of 8192 samples for sndr_db, from a sine fit at the known frequency, and a ramp 4 LSB past each end at 32 samples a code without the noise draws for dnl_lsb and inl_lsb (end-point line). Icarus converts the first 2048 samples of the same sine, and any code that differs between the two simulators fails the bench.
+
+The convert bench is a command bench (scripts/convert_bench.py). It first runs the model's block benches at 27 C and 1.8 V with the corner's process, and the production trim search on the model with those parameters: a forced zero, 32 codes averaged, the five trim pins searched from the top bit for an average of at most 511.5, then the nearer of the code found and the next one up. Then the whole converter runs on the transistors at the corner's supply and temperature with that code held: every analog block as transistors (the MDAC core extracted), the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts the centre of code 1008 (+0.97 FS) twice, for the first code and the settled code, which is also that input's DC conversion, then the centres of codes 15, 641 and 382, and last the forced zero, whose code confirms the search. The input is driven through 1 kohm with 1 ns edges, the references through 50 ohm and the clock through a kit cell. The model then converts the same six inputs at the same code, its parameters from the mdac and offset runs at the corner (at tt, the search's own runs) and the search's comparator thresholds, without noise draws, and model_diff_lsb is the worst difference from the transistors' codes over the four DC inputs.
 
 The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load.
 
