@@ -154,6 +154,8 @@ Once gmin is lowered, ngspice and the Liberty agree within a factor of 6 either 
 
 **A binary search leaves half a step.** The plain search keeps the highest code whose average is at most 511.5, which leaves up to one step (0.5 LSB) below the target: at tt it stopped at trim 15 (average 511.06) where trim 16 gave 511.75 (convert, tt, extracted core). The search now ends by comparing the code found with the next one up and keeping the nearer average.
 
+**The model's offset at ff.** With its OTA offset taken from the offset bench (a forced zero held after ten idle periods, five cycles at Dk = 0), the model read the four DC codes 1 to 2 LSB below the transistors at ff (14, 640, 381 against 16, 642, 383 at trim 17, model_diff_lsb 2; `signoff sim` of convert at ff, extracted core). The offset bench read -1.30 LSB there at trim 16, while the mdac bench's residue at Vk = 0 and Dk = 0, one cycle inside back-to-back conversions, gave -0.97 mV, which is -0.62 LSB at the input by the model's weights. At tt the two agree within 4% (-0.122 LSB against -0.19 mV). So at ff and 85 C the offset after a long idle differs from the offset inside back-to-back conversions, which is how the converter runs. The model now takes its OTA offset from the mdac bench's one-cycle residue, and the offset bench gives only the trim step. Replayed on the logs of the same runs, the model then reads 15, 641, 382 and 512 at trim 17 (model_diff_lsb 1) and its search gives trim 16 at ff; tt and ss are unchanged. The cause of the difference after idle is not found yet, and offset_trimmed, which the offset bench holds, is read under that idle history.
+
 **The noise deck on the extracted core.** The .noise run of the track and D phases solved no operating point inside the model bench, while the same deck ran as a plain deck bench. signoff renames inner nets such as xcore.xota.hp onto the extracted core for its own decks, but not for the decks that a command bench composes, so the hold and common-mode servos hung on new, floating nodes. The command benches now rename them the way Magic writes the flat core (xcore.xota_hp).
 
 **Comparator steps for the model.** The model needs only the thresholds, so it bisects over the whole residue range (0 to 0.8 V, 3 mV steps) and skips the decision-time runs. A 40 ps step cap, tried to make those runs shorter, misread the latch and put the threshold at the top of the range (tt, nominal); 100 ps read 218 mV against 189 mV at 20 ps. Every run keeps 20 ps.
