@@ -61,6 +61,7 @@ module timarc_sequencer (
   logic signed [11:0] rounded;
   /* verilator lint_on UNUSEDSIGNAL */
   logic [17:0] next_level;
+  logic [4:0]  trim_held;
 
   // Clear at once on en low or reset, clock or not
   assign clear_n = rst_n & en;
@@ -172,6 +173,14 @@ module timarc_sequencer (
     else if (enable_sync[1]) cm_clock <= !cm_clock;
   end
 
+  // Register the trim pins as each track phase starts
+  // A change on the pins during a conversion reaches the DAC only at the next hold, so no charge
+  // lands on x once the input has been sampled.
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n)                              trim_held <= TRIM_REST;
+    else if (next_running && next_phase == '0) trim_held <= trim;
+  end
+
   // Strobe in hold and in every D phase, and step the trim DAC at hold
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
@@ -179,7 +188,7 @@ module timarc_sequencer (
       trim_dac  <= TRIM_REST;
     end else begin
       strobe_en <= next_running && next_phase[1:0] == 2'd3;
-      trim_dac  <= (next_running && next_phase >= 6'd3) ? trim : TRIM_REST;
+      trim_dac  <= (next_running && next_phase >= 6'd3) ? trim_held : TRIM_REST;
     end
   end
 

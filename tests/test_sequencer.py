@@ -21,3 +21,11 @@ def test_restart_from_stopped_clock(tmp_path):
     lines = run.stdout.splitlines()
     assert "0 failures" in lines
     assert "PASS" in lines
+
+
+def test_trim_register_moves_the_dac_only_at_hold(tmp_path):
+    run = run_bench("tb_trim.sv", tmp_path)
+    assert run.returncode == 0
+    lines = run.stdout.splitlines()
+    assert any(line.endswith(", 0 failures") for line in lines)
+    assert "PASS" in lines
