@@ -40,19 +40,34 @@ PYTHON_EXE ?= python3
 doc/timarc_mdac_core_layout.png: build/layout/timarc_mdac_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
-# Write the switch-gate stimulus of the MDAC block benches
+# Write the switch-gate stimulus of the MDAC block benches from the sequencer's own levels
+PHASE_STIMULUS := build/rtl/timarc_phase_stimulus.vvp
 
-build/benches/mdac_phases.spice: scripts/phase_pwl.py
-	@mkdir -p build/benches
-	python3 scripts/phase_pwl.py mdac > $@
+$(PHASE_STIMULUS): rtl/timarc_sequencer.sv benches/timarc_phase_stimulus.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s timarc_phase_stimulus -o $@ $^
 
-build/benches/static_phases.spice: scripts/phase_pwl.py
+build/benches/mdac_levels.txt: $(PHASE_STIMULUS)
 	@mkdir -p build/benches
-	python3 scripts/phase_pwl.py static > $@
+	vvp -n $< +decisions=00+0- +idle=10 +cycles=1 > $@.tmp && mv $@.tmp $@
 
-build/benches/offset_phases.spice: scripts/phase_pwl.py
+build/benches/static_levels.txt: $(PHASE_STIMULUS)
 	@mkdir -p build/benches
-	python3 scripts/phase_pwl.py offset --cycles 5 --trim-param > $@
+	vvp -n $< +decisions=+ +cycles=1 > $@.tmp && mv $@.tmp $@
+
+# Run at trim 15, whose every bit differs from the rest code, so that each bit marks where the code applies
+build/benches/offset_levels.txt: $(PHASE_STIMULUS)
+	@mkdir -p build/benches
+	vvp -n $< +decisions=0 +idle=10 +cycles=5 +trim=15 > $@.tmp && mv $@.tmp $@
+
+build/benches/mdac_phases.spice: build/benches/mdac_levels.txt scripts/phase_pwl.py
+	python3 scripts/phase_pwl.py mdac $< > $@.tmp && mv $@.tmp $@
+
+build/benches/static_phases.spice: build/benches/static_levels.txt scripts/phase_pwl.py
+	python3 scripts/phase_pwl.py static $< > $@.tmp && mv $@.tmp $@
+
+build/benches/offset_phases.spice: build/benches/offset_levels.txt scripts/phase_pwl.py
+	python3 scripts/phase_pwl.py offset $< --trim-param > $@.tmp && mv $@.tmp $@
 
 clean:
 	rm -rf build
