@@ -86,11 +86,10 @@ build/rtl/timarc_harness.vvp: rtl/timarc_sequencer.sv benches/timarc_tester.sv b
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-build/synth/timarc_sequencer.spice: rtl/timarc_sequencer.sv synth/timarc_sequencer.ys synth/netlist_spice.py
+build/synth/timarc_sequencer.spice: rtl/timarc_sequencer.sv synth/timarc_sequencer.tcl synth/timarc_sequencer_pins.spice
 	@mkdir -p build/synth
-	sed 's#@LIBERTY@#$(LIBERTY)#g' synth/timarc_sequencer.ys > build/synth/timarc_sequencer.ys
-	yosys -q -l build/synth/yosys.log build/synth/timarc_sequencer.ys
-	python3 synth/netlist_spice.py build/synth/timarc_sequencer.json $(KIT_CELLS) $@
+	LIBERTY=$(LIBERTY) KIT_CELLS=$(KIT_CELLS) SYNTH_DIR=build/synth yosys -q -l build/synth/yosys.log -c synth/timarc_sequencer.tcl
+	cat build/synth/timarc_sequencer_cells.spice synth/timarc_sequencer_pins.spice > $@
 
 # Run the tests of the scripts and the sequencer
 test: all
