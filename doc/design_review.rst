@@ -34,7 +34,7 @@ First review
      - A sequencer that samples en on clk never idles when clk stops first.
      - High
      - en clears the sequencer at once, its rise passes a two-flop synchronizer, idle values are defined.
-     - tests/sequencer/tb_restart.sv stops clk, lowers en, restarts clk and raises en on one edge: first valid after 2 + 20 + 40 periods, idle levels checked, pass. The convert bench starts from a stopped clock.
+     - tests/sequencer/tb_restart.sv stops clk, lowers en, restarts clk and raises en on one edge: first valid after 2 + 20 + 40 periods, idle levels checked, pass. The convert bench starts from a stopped clock. seq_bench around the real-number model, in Icarus and in Verilator: restart_stopped_clock stops the clock low in the middle of a conversion, lowers en, checks the idle levels, and restarts the clock and en on one edge (en 1 ns ahead), and en_low_mid_conversion lowers en in the middle of a conversion with the clock running. In both the first valid comes 62 periods after en rises, no valid comes from the interrupted conversion, and the first code is the ideal code. seq_reset clears the sequencer by rst_n and by en, with the clock running and stopped, and finds no unknown output. Both ran with 0 failures and 0 unknown outputs (`signoff sim` at tt, model of commit e7e0a66). The fault seq_sync_bypassed, which starts the count from the synchronizer's first flop, makes seq_bench report the first valid at 61 periods.
    * - R5
      - A plain folded cascode at 66 dB gives 0.18% gain error at the swing ends.
      - High
@@ -152,8 +152,8 @@ Third review
    * - R13
      - The sequencer passes trim to the DAC in every period, so a tester changing the pins mid-conversion moves charge onto x.
      - Medium
-     - Register trim at the start of each track phase.
-     - Not built yet; it belongs with the sequencer bench (signoff/pending).
+     - The sequencer registers trim[4:0] at the start of each track phase (the first one after the start-up wait included) and drives the DAC from that register from hold to the last D phase. Reset and en low clear the register to 16.
+     - tests/sequencer/tb_trim.sv (Icarus, in make test) moves the pins in the start-up wait, mid-conversion, one period after and one period before a track start, and across an en restart, and checks trim_dac in every period: pass, and the sequencer before the change fails it. seq_bench's trim_register case moves the pins from 16 to 31 and from 31 to 0 in the middle of conversions and from 0 to 16 one period after a track start: each code equals the ideal code at the trim registered at its own track start, and the DAC changes only at the next hold, in Icarus and in Verilator (0 failures, `signoff sim` at tt, model of commit e7e0a66).
    * - R14
      - The references are ideal sources, which hides any reference-settling error.
      - Medium

@@ -32,7 +32,7 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | pd_logic_leakage | reported at ff | 0.035 uA | reported |
 | model_match | within 1 LSB | model not built | pending |
 | model_sndr, model_dnl | 56 dB, 0.9 LSB (stretch) | model not built | pending |
-| seq_bench, seq_reset | 0 failures, 0 unknown outputs | not built | pending |
+| seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 failures over 40 conversions in Icarus and in Verilator, 0 unknown output bits at 164 points (`signoff sim` of seq_bench and seq_reset at tt, outside the run above, with the model of commit e7e0a66) | met |
 | seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | flow not run | pending |
 
 The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 63.2 degrees at ss (row core_ota_pm, same .ci/run). The core is 245.5 um by 460.7 um (1.131e5 um2, the GDS's bounding box).
@@ -89,14 +89,14 @@ Build everything and run the tests:
 | cells/ | xschem leaf schematics and the SPICE levels above them (MDAC core, phase driver, analog wiring, top) |
 | layout/ | the Magic script that draws the MDAC core, and the picture writer |
 | rtl/ | the sequencer |
-| benches/ | ngspice testbenches, the d_cosim wrapper of the sequencer and the convert bench's tester |
-| scripts/ | the command benches (convert, power), their deck helpers and code-log reader, the R2 runs and the switch-gate stimulus of the MDAC benches |
-| synth/ | Yosys script and the netlist writer for the transistor-level sequencer |
+| benches/ | ngspice testbenches, the d_cosim wrapper of the sequencer, the convert bench's tester, and the sequencer's own benches (switch-level log, reset test, bench around the model) |
+| scripts/ | the command benches (convert, power, seq_reset, seq_bench), their deck helpers and code-log reader, the R2 runs and the switch-gate stimulus of the MDAC benches |
+| synth/ | the Yosys script that writes the sequencer as kit cells, and the pin wrapper of that netlist |
 | signoff/ | the sign-off configurations (the converter, and the drawn MDAC core), the specification's limits (a locked copy) and the pending list |
 | review/ | the configuration of the runs outside CI (crossing corners, R2) |
 | doc/ | design notes, the design review and the layout picture |
 
-Build products go under build/. The xschem netlists, the sequencer images, the MDAC bench stimulus (written by scripts/phase_pwl.py), the synthesized sequencer netlist (written by synth/netlist_spice.py) and the core's .mag and GDS (written by layout/timarc_mdac_core.tcl) are all made there by `make all` and never committed.
+Build products go under build/. The xschem netlists, the sequencer images, the MDAC bench stimulus (the sequencer's switch levels logged by benches/timarc_phase_stimulus.sv and written as PWL sources by scripts/phase_pwl.py), the synthesized sequencer netlist (written by Yosys's write_spice from synth/timarc_sequencer.tcl and joined to the hand-written pin wrapper synth/timarc_sequencer_pins.spice) and the core's .mag and GDS (written by layout/timarc_mdac_core.tcl) are all made there by `make all` and never committed.
 
 ## Benches
 
@@ -104,7 +104,19 @@ The convert bench is a command bench of two ngspice processes a corner (scripts/
 
 The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load.
 
-The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench (scripts/phase_pwl.py), with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch and is solved with the converter's sources at 0 V. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
+The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench, with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The switch levels of each period come from the sequencer RTL itself: an Icarus bench (benches/timarc_phase_stimulus.sv) runs timarc_sequencer with forced comparator decisions and logs its level, cm_clock, strobe_en and trim_dac outputs, and scripts/phase_pwl.py writes them as PWL sources. The phase table therefore exists only in the RTL. The offset stimulus is logged at trim 15, whose every bit differs from the rest code 16, so that each DAC bit shows where the deck's trim parameters apply. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch and is solved with the converter's sources at 0 V. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
+
+The seq_reset bench (scripts/seq_reset.py) compiles the sequencer RTL with benches/timarc_seq_reset.sv in Icarus. Four copies of the sequencer start from power-up with every register unknown. Each is cleared by rst_n low or by en low, with its clock running or stopped, released, and then cleared again in the middle of a conversion. The 36 output bits (level, cm_clock, strobe_en, trim_dac, code and valid) are read at 40 or 42 points of each copy, while the clear is held and up to 110 periods after its release, and the bench prints the number of bits that are x or z as unknown_outputs.
+
+The seq_bench bench (scripts/seq_bench.py) runs benches/timarc_seq_bench.sv around the real-number model (model/timarc_model.sv with its ideal default parameters, which holds the sequencer RTL) in Icarus and in Verilator, and prints the sum of both simulators' failures. Each failure is printed with its case, what was seen and the time. A monitor checks every period: valid is high for one period, 40 periods after the one before and 62 periods (2 synchronizer, 20 start-up and 40 conversion periods) after en rises, the code holds between valids, the switch levels are idle through the start-up wait, and the trim DAC holds the trim pins registered at the last track start from hold to the last D phase and rests at 16 otherwise. The cases are listed below. With ideal parameters code c spans -0.8 V + (c - 0.25) LSB to -0.8 V + (c + 0.75) LSB, because the last 1.5-bit decision rounds, and each trim step adds 0.5 LSB at the input.
+
+| Case | What it checks |
+|---|---|
+| dc_codes | 20 DC inputs back to back: beyond and near both ends of the range, at and 0.1 mV and 1 mV either side of both comparator thresholds, and around zero |
+| back_to_back | 12 conversions of changing inputs, each at the middle of a code drawn from a fixed seed |
+| trim_register | trim pins moved mid-conversion (16 to 31, 31 to 0) and one period after a track start (0 to 16): each code and the DAC follow the pins registered at the track start |
+| en_low_mid_conversion | en low 25 periods into a conversion with the clock running: idle outputs at once and for 30 periods, no valid from that conversion, and a correct first code 62 periods after en rises again |
+| restart_stopped_clock | clock stopped low mid-conversion, then en low: idle outputs; then the clock and en back on one edge (en 1 ns ahead of it), the first valid after 62 periods and its code correct |
 
 ## CPU time of CI
 

@@ -12,6 +12,8 @@ Each entry is a failure met while building the converter, with its cause and its
 
 **Transient speed.** XSPICE devices lower the truncation-error tolerance to 1. With `.options xtrtol=7` the first 7.5 us of the convert bench took 3.3 minutes instead of 9.5 and gave the same first code (1011).
 
+**Port order of the synthesized sequencer.** Yosys's write_spice connects each cell by the port order of its module. The cells that dfflibmap and abc place have no module in the design, so write_spice would guess their order, and the kit's Verilog models list the pins in another order than its SPICE subcircuits. synth/timarc_sequencer.tcl therefore declares every kit cell as a blackbox with the pin order of its .subckt line, ties VPWR and VPB of every cell to a vddd port and VGND and VNB to a vssd port, and buffers the output ports that share a net (c2s_x with c1s_x, store with x_tie and c3o_in with c1o_in), because write_spice would join them with a 0 V source. write_spice writes every bus in one order, while the d_cosim wrapper takes level from bit 0 and trim, trim_dac and code from the top bit, so the hand-written wrapper synth/timarc_sequencer_pins.spice gives the netlist the wrapper's pin order. The pdown bench at ff reads the same currents as with the netlist writer that this replaced (analog 0.03612 uA, logic 0.037485 uA, `signoff sim` of pdown before and after).
+
 ## Phase driver
 
 **Kit delay cells are short.** dlygate4sd3_1 gave only 0.38 ns at tt (0.53 ns at ss, 0.30 ns at ff) with a buf_2 load. The blanking windows use chains of 7 and 14 such gates.
@@ -79,6 +81,8 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 **A seed that rings at full swing.** In one of the 8 seeds at ss (sample 5 of the mdac run), the last D phase, which drives the residue to +0.8 V with outn at 0.455 V, overshot to +0.93 V and was still 10 mV high at the sample, with x 4 mV off (mdac, extracted core, read again from that seed's deck with a waveform dump). The output common mode had sagged to 0.86 V, which takes outn below the 0.5 V swing end, where the NMOS cascode leaves saturation and its booster rails before it recovers. The gain rows, taken at +-0.78 V, do not see it, but the reference level of that seed reads 0.84% high. It is not mended yet (signoff/pending).
 
 **Offset drift to the hot fast corner.** In the sign-off run of the first drawn core with the gain-boosted OTA, the forced-zero offset at trim 16 was -1.2 to -2.1 LSB at 27 C and 1.8 V with the ff process and -5.1 to -5.8 LSB at ff (1.9 V, 85 C), in every one of the 8 seeds, so the code found at 27 C left 3.3 to 4.7 LSB at ff against the 2 LSB of offset_trimmed (offset, extracted core). The nominal circuit shows it alone: -1.60 LSB at 27 C and -4.96 LSB at 85 C and 1.8 V on the extracted core, 0.00 LSB at 27 C and at 85 C and 1.9 V on the core's schematic (offset deck of `signoff sim`, ff, no mismatch, run again by hand at each temperature; the 85 C figures below are magnitudes, as the bench prints them). Deleting groups of the extracted capacitors from that deck isolated it: without the capacitors that touch a switch gate or clock the offset was 0.09 and 0.41 LSB, without those of the gates that switch at the end of track (x tie, the three summing-side reference switches, az) 0.14 and 0.34 LSB, and without those of the x tie's gate alone -1.02 and 2.63 LSB; the hold nodes' own capacitors did not matter. The x tie's gate ran beside one drain of the input pair for the width of the row, 8.15 fF against 0.38 fF to the other drain. Its edge, which comes with the opening of the offset storage, kicked one side of the OTA, and the storage kept part of the kick, more at 85 C where the OTA is slower. The fix is in the layout: the input pair's drains and the tail now lie nearest their row, so that the summing-side gates cross both drains alike, and the drains and the x tie's gate keep two empty tracks from other wires. The same nominal decks then give 0.005 LSB at 27 C and 0.54 LSB at 85 C and 1.8 V, and `signoff sim` of the offset bench with 8 seeds gives at most 1.03 LSB trimmed at ff and 0.23 LSB at ss (extracted core). The x tie's gate now couples 0.53 fF and less to each drain, and the largest gate-to-signal asymmetries left in the extraction are on the output side (g_c1o_out onto the C3 plates, 4.37 fF against 1.35 fF; g_c3o_out onto outn and outp, 3.75 fF against 2.11 fF), where the OTA drives the nodes.
+
+**Common-mode clock phase of the bench-driven stimulus.** The MDAC benches' switch gates were written from a copy of the phase table in Python, which toggled the common-mode clocks from the first idle period, so that cm1 was closed in the first track period. The sequencer toggles cm_clock from the synchronizer output on, and cm_clock (which cm1 follows in the phase driver) is low in every track start. The stimulus is now the sequencer's own levels, logged in Icarus, and every gate source is unchanged except that cm1 and cm2 are exchanged in every period. At tt the mdac bench then reads a residue gain error of 0.005% to 0.024% and a reference level of +0.001% to +0.032% over 8 seeds, against 0.015% to 0.025% and -0.020% to +0.025% before. The offset bench reads an untrimmed offset of 0.22 and 0.20 LSB for seeds 1 and 2, against 0.41 and 0.54 LSB before, so the trim code found at 27 C and 1.8 V is 16 instead of 17 (`signoff sim` of mdac and offset at tt before and after the change, MDAC core as `signoff sim` supplies it). The convert bench finds its trim code with the same stimulus and was not run again.
 
 **Settling of the offset bench.** The offset bench idles 10 periods before its track phase. With 3 idle periods the nominal offset at trim 16 read -0.96 LSB instead of 0.01 LSB, and with 20 it read 0.06 LSB and the trimmed offset at ff 0.28 LSB instead of 0.62 LSB (offset, ff, nominal, extracted core, decks edited by hand). The common-mode and storage loops are still settling after 1 us from the operating point, so the bench's figure at ff is about 0.3 LSB pessimistic; the converter itself runs its conversions back to back after 20 start-up periods.
 
