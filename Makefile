@@ -86,7 +86,7 @@ build/rtl/timarc_harness.vvp: rtl/timarc_sequencer.sv benches/timarc_tester.sv b
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-build/synth/timarc_sequencer.spice: rtl/timarc_sequencer.sv synth/timarc_sequencer.tcl synth/timarc_sequencer_pins.spice
+build/synth/timarc_sequencer.spice: rtl/timarc_sequencer.sv synth/timarc_sequencer.ys synth/timarc_sequencer.tcl synth/timarc_sequencer_pins.spice
 	@mkdir -p build/synth
 	LIBERTY=$(LIBERTY) KIT_CELLS=$(KIT_CELLS) SYNTH_DIR=build/synth yosys -q -l build/synth/yosys.log -c synth/timarc_sequencer.tcl
 	cat build/synth/timarc_sequencer_cells.spice synth/timarc_sequencer_pins.spice > $@

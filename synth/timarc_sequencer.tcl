@@ -1,15 +1,17 @@
-# Timarc sequencer synthesis to sky130_fd_sc_hd
+# Timarc sequencer as a kit-cell SPICE netlist
 
 set liberty $::env(LIBERTY)
 set kit_cells $::env(KIT_CELLS)
 set out $::env(SYNTH_DIR)
 
-# Map the RTL to kit cells
-yosys read_slang rtl/timarc_sequencer.sv
-yosys synth -top timarc_sequencer -flatten
-yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
-yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+# Map the RTL to kit cells with the project's synthesis script
+set source [open synth/timarc_sequencer.ys r]
+set script [string map [list @LIBERTY@ $liberty] [read $source]]
+close $source
+set mapping [open $out/timarc_sequencer.ys w]
+puts -nonewline $mapping $script
+close $mapping
+yosys script $out/timarc_sequencer.ys
 
 # Drop aliases between bits of internal nets
 yosys splitnets
@@ -59,4 +61,4 @@ puts "timarc_sequencer.tcl: supplies tied on $count cells"
 yosys cd
 yosys rename timarc_sequencer timarc_sequencer_cells
 yosys setattr -mod -unset top timarc_sequencer_cells
-yosys write_spice -big_endian -neg vssd -pos vddd $out/timarc_sequencer_cells.spice
+yosys write_spice -neg vssd -pos vddd $out/timarc_sequencer_cells.spice

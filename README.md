@@ -75,7 +75,7 @@ The summing-side switches open at least 0.89 ns before the output-side switches 
 
 ## Building and testing
 
-The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT. Check the project out under a path in lower case: ngspice lowers the case of the deck, the d_cosim image's path included (doc/design_notes.md).
+The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Verilator (5.046 here, for seq_bench), Yosys, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT. Check the project out under a path in lower case: ngspice lowers the case of the deck, the d_cosim image's path included (doc/design_notes.md).
 
 Build everything and run the tests:
 
@@ -91,12 +91,12 @@ Build everything and run the tests:
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches, the d_cosim wrapper of the sequencer, the convert bench's tester, and the sequencer's own benches (switch-level log, reset test, bench around the model) |
 | scripts/ | the command benches (convert, power, seq_reset, seq_bench), their deck helpers and code-log reader, the R2 runs and the switch-gate stimulus of the MDAC benches |
-| synth/ | the Yosys script that writes the sequencer as kit cells, and the pin wrapper of that netlist |
+| synth/ | the Yosys synthesis script, the script that writes its result as kit cells with write_spice, and the pin wrapper of that netlist |
 | signoff/ | the sign-off configurations (the converter, and the drawn MDAC core), the specification's limits (a locked copy) and the pending list |
 | review/ | the configuration of the runs outside CI (crossing corners, R2) |
 | doc/ | design notes, the design review and the layout picture |
 
-Build products go under build/. The xschem netlists, the sequencer images, the MDAC bench stimulus (the sequencer's switch levels logged by benches/timarc_phase_stimulus.sv and written as PWL sources by scripts/phase_pwl.py), the synthesized sequencer netlist (written by Yosys's write_spice from synth/timarc_sequencer.tcl and joined to the hand-written pin wrapper synth/timarc_sequencer_pins.spice) and the core's .mag and GDS (written by layout/timarc_mdac_core.tcl) are all made there by `make all` and never committed.
+Build products go under build/. The xschem netlists, the sequencer images, the MDAC bench stimulus (the sequencer's switch levels logged by benches/timarc_phase_stimulus.sv and written as PWL sources by scripts/phase_pwl.py), the synthesized sequencer netlist (synthesized by synth/timarc_sequencer.ys, written by Yosys's write_spice from synth/timarc_sequencer.tcl and joined to the hand-written pin wrapper synth/timarc_sequencer_pins.spice) and the core's .mag and GDS (written by layout/timarc_mdac_core.tcl) are all made there by `make all` and never committed.
 
 ## Benches
 
