@@ -108,7 +108,7 @@ The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the
 
 The seq_reset bench (scripts/seq_reset.py) compiles the sequencer RTL with benches/timarc_seq_reset.sv in Icarus. Four copies of the sequencer start from power-up with every register unknown. Each is cleared by rst_n low or by en low, with its clock running or stopped, released, and then cleared again in the middle of a conversion. The 36 output bits (level, cm_clock, strobe_en, trim_dac, code and valid) are read at 40 or 42 points of each copy, while the clear is held and up to 110 periods after its release, and the bench prints the number of bits that are x or z as unknown_outputs.
 
-The seq_bench bench (scripts/seq_bench.py) runs benches/timarc_seq_bench.sv around the real-number model (model/timarc_model.sv with its ideal default parameters, which holds the sequencer RTL) in Icarus and in Verilator, and prints the sum of both simulators' failures. Each failure is printed with its case, what was seen and the time. A monitor checks every period: valid is high for one period, 40 periods after the one before and 62 periods (2 synchronizer, 20 start-up and 40 conversion periods) after en rises, the code holds between valids, the switch levels are idle through the start-up wait, and the trim DAC holds the trim pins registered at the last track start from hold to the last D phase and rests at 16 otherwise. The cases are listed below. With ideal parameters code c spans -0.8 V + (c - 0.25) LSB to -0.8 V + (c + 0.75) LSB, because the last 1.5-bit decision rounds, and each trim step adds 0.5 LSB at the input.
+The seq_bench bench (scripts/seq_bench.py) runs benches/timarc_seq_bench.sv around the real-number model (model/timarc_model.sv with its ideal default parameters, which holds the sequencer RTL) in Icarus and in Verilator, and prints the sum of both simulators' failures. Each failure is printed with its case, what was seen and the time. A monitor checks every period: valid is high for one period, 40 periods after the one before and 62 periods (2 synchronizer, 20 start-up and 40 conversion periods) after en rises, the code holds between valids, the switch levels are idle through the start-up wait, and the trim DAC holds the trim pins registered at the last track start from hold to the last D phase and rests at 16 otherwise. With ideal parameters code c spans -0.8 V + (c - 0.25) LSB to -0.8 V + (c + 0.75) LSB, because the last 1.5-bit decision rounds, and each trim step adds 0.5 LSB at the input.
 
 | Case | What it checks |
 |---|---|

@@ -12,7 +12,7 @@ Each entry is a failure met while building the converter, with its cause and its
 
 **Transient speed.** XSPICE devices lower the truncation-error tolerance to 1. With `.options xtrtol=7` the first 7.5 us of the convert bench took 3.3 minutes instead of 9.5 and gave the same first code (1011).
 
-**Port order of the synthesized sequencer.** Yosys's write_spice connects each cell by the port order of its module. The cells that dfflibmap and abc place have no module in the design, so write_spice would guess their order, and the kit's Verilog models list the pins in another order than its SPICE subcircuits. synth/timarc_sequencer.tcl therefore runs the synthesis script synth/timarc_sequencer.ys, declares every kit cell as a blackbox with the pin order of its .subckt line, ties VPWR and VPB of every cell to a vddd port and VGND and VNB to a vssd port, and buffers the output ports that share a net, because write_spice would join them with a 0 V source. The synthesis script splits every bus into bits and write_spice lists them from bit 0, while the d_cosim wrapper takes trim, trim_dac and code from the top bit, so the hand-written wrapper synth/timarc_sequencer_pins.spice gives the netlist the wrapper's pin order. Compared cell by cell with the netlist of the writer that this replaced, the circuit is the same except for one pair of outputs: the register now drives c3o_in and the port buffer drives c1o_in, where before it was the other way round (c2s_x and store are still the buffered ones). The pdown bench at ff reads the same currents with both netlists (analog 0.03612 uA, logic 0.037485 uA, `signoff sim` of pdown before and after).
+**Port order of the synthesized sequencer.** Yosys's write_spice connects each cell by the port order of its module. The cells that dfflibmap and abc place have no module in the design, so write_spice would guess their order, and the kit's Verilog models list the pins in another order than its SPICE subcircuits. synth/timarc_sequencer.tcl therefore runs the synthesis script synth/timarc_sequencer.ys, declares every kit cell as a blackbox with the pin order of its .subckt line, ties VPWR and VPB of every cell to a vddd port and VGND and VNB to a vssd port, and buffers the output ports that share a net, because write_spice would join them with a 0 V source. The synthesis script splits every bus into bits and write_spice lists them from bit 0, while the d_cosim wrapper takes trim, trim_dac and code from the top bit, so the hand-written wrapper synth/timarc_sequencer_pins.spice gives the netlist the wrapper's pin order. Compared cell by cell with the netlist of the writer that this replaced, the circuit is the same except for one pair of outputs: the register now drives c3o_in and the port buffer drives c1o_in, where before it was the other way round (c2s_x and store are still the buffered ones). The pdown bench at ff reads the same currents with both netlists (analog 0.03612 uA, logic 0.037485 uA, `signoff sim` of pdown before and after). The power bench at tt, run once with the write_spice netlist of commit c529351 (the same cells, with the register on c1o_in as before), reads 0.6624 mW in all and 0.0185 mW for the sequencer, and the replay's code equals the analog part's (768), against 0.662 mW and 0.018 mW in the .ci/run of commit d794f5c, before the trim register. It took 23.1 CPU-minutes.
 
 ## Phase driver
 
