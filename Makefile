@@ -40,19 +40,34 @@ PYTHON_EXE ?= python3
 doc/timarc_mdac_core_layout.png: build/layout/timarc_mdac_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
-# Write the switch-gate stimulus of the MDAC block benches
+# Write the switch-gate stimulus of the MDAC block benches from the sequencer's own levels
+PHASE_STIMULUS := build/rtl/timarc_phase_stimulus.vvp
 
-build/benches/mdac_phases.spice: scripts/phase_pwl.py
-	@mkdir -p build/benches
-	python3 scripts/phase_pwl.py mdac > $@
+$(PHASE_STIMULUS): rtl/timarc_sequencer.sv benches/timarc_phase_stimulus.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s timarc_phase_stimulus -o $@ $^
 
-build/benches/static_phases.spice: scripts/phase_pwl.py
+build/benches/mdac_levels.txt: $(PHASE_STIMULUS)
 	@mkdir -p build/benches
-	python3 scripts/phase_pwl.py static > $@
+	vvp -n $< +decisions=00+0- +idle=10 +cycles=1 > $@.tmp && mv $@.tmp $@
 
-build/benches/offset_phases.spice: scripts/phase_pwl.py
+build/benches/static_levels.txt: $(PHASE_STIMULUS)
 	@mkdir -p build/benches
-	python3 scripts/phase_pwl.py offset --cycles 5 --trim-param > $@
+	vvp -n $< +decisions=+ +cycles=1 > $@.tmp && mv $@.tmp $@
+
+# Run at trim 15, whose every bit differs from the rest code, so that each bit marks where the code applies
+build/benches/offset_levels.txt: $(PHASE_STIMULUS)
+	@mkdir -p build/benches
+	vvp -n $< +decisions=0 +idle=10 +cycles=5 +trim=15 > $@.tmp && mv $@.tmp $@
+
+build/benches/mdac_phases.spice: build/benches/mdac_levels.txt scripts/phase_pwl.py
+	python3 scripts/phase_pwl.py mdac $< > $@.tmp && mv $@.tmp $@
+
+build/benches/static_phases.spice: build/benches/static_levels.txt scripts/phase_pwl.py
+	python3 scripts/phase_pwl.py static $< > $@.tmp && mv $@.tmp $@
+
+build/benches/offset_phases.spice: build/benches/offset_levels.txt scripts/phase_pwl.py
+	python3 scripts/phase_pwl.py offset $< --trim-param > $@.tmp && mv $@.tmp $@
 
 clean:
 	rm -rf build
@@ -71,11 +86,10 @@ build/rtl/timarc_harness.vvp: rtl/timarc_sequencer.sv benches/timarc_tester.sv b
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-build/synth/timarc_sequencer.spice: rtl/timarc_sequencer.sv synth/timarc_sequencer.ys synth/netlist_spice.py
+build/synth/timarc_sequencer.spice: rtl/timarc_sequencer.sv synth/timarc_sequencer.ys synth/timarc_sequencer.tcl synth/timarc_sequencer_pins.spice
 	@mkdir -p build/synth
-	sed 's#@LIBERTY@#$(LIBERTY)#g' synth/timarc_sequencer.ys > build/synth/timarc_sequencer.ys
-	yosys -q -l build/synth/yosys.log build/synth/timarc_sequencer.ys
-	python3 synth/netlist_spice.py build/synth/timarc_sequencer.json $(KIT_CELLS) $@
+	LIBERTY=$(LIBERTY) KIT_CELLS=$(KIT_CELLS) SYNTH_DIR=build/synth yosys -q -l build/synth/yosys.log -c synth/timarc_sequencer.tcl
+	cat build/synth/timarc_sequencer_cells.spice synth/timarc_sequencer_pins.spice > $@
 
 # Take the sequencer through the stock OpenROAD flow, into build/flow
 .PHONY: seq-flow
