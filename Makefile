@@ -40,6 +40,13 @@ PYTHON_EXE ?= python3
 doc/timarc_mdac_core_layout.png: build/layout/timarc_mdac_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
+# Plot the datasheet's curves from the last sign-off run (needs matplotlib and numpy)
+SIGNOFF_RUN ?= build/signoff/timarc
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 doc/plots.py $(SIGNOFF_RUN) --out doc
+
 # Write the switch-gate stimulus of the MDAC block benches from the sequencer's own levels
 PHASE_STIMULUS := build/rtl/timarc_phase_stimulus.vvp
 
