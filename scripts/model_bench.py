@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model command bench"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -27,9 +28,32 @@ RAMP_AMPLITUDE = 0.8 + 4 * LSB
 RAMP_COUNT = 32 * 1032
 
 
-def main():
+def thresholds_only(folder, header, netlist):
+    """DNL of the model with the comparators' thresholds and every other parameter ideal."""
+    found = model_params.thresholds(folder, header, netlist, "corner", ROOT)
+    params = {"threshold_high": found["threshold_mv"] / 1000, "threshold_low": found["threshold_neg_mv"] / 1000}
+    for name, value in params.items():
+        print(f"model parameter {name} = {value:.6g}")
+    command = model_sim.build("verilator", folder)
+    lines = model_sim.run(command, folder, "verilator_ramp", "ramp", params, count=RAMP_COUNT,
+                          amplitude=RAMP_AMPLITUDE)
+    dnl, inl, density = model_sim.linearity(model_sim.read_codes(lines, RAMP_COUNT))
+    print(f"model: ramp of {density:.1f} samples a code, comparator thresholds from the comparator bench, "
+          f"every other parameter ideal")
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    return 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--thresholds-only", action="store_true",
+                        help="run the comparator bench alone and the ramp with its thresholds")
+    args = parser.parse_args(argv)
     try:
         folder, header, netlist = spice_deck.signoff_paths()
+        if args.thresholds_only:
+            return thresholds_only(folder, header, netlist)
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         print(f"model: parameters from the block benches on {spice_deck.source(netlist)}", flush=True)
 
@@ -75,4 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -23,9 +23,10 @@ CYCLE_OFFSET_WEIGHT = 4
 # The bench's 1 kohm source on the 1 pF of C1 and C3 a side, ahead of the switches' own time constant
 SOURCE_TAU_NS = 1.0
 
-# Comparator bisection for the model: 3 mV steps over the whole residue range, so that a threshold
-# beyond the redundancy's reach is read as it is, and no decision-time runs
-COMPARATOR_BISECTION = {"bisect_steps": 8, "bisect_low": 0.0, "bisect_high": 0.8, "timing_runs": 0}
+# Comparator bisection for the model: 12.5 mV steps over the whole residue range, so that a threshold
+# beyond the redundancy's reach is read as it is, and no decision-time runs. The redundancy absorbs
+# errors up to 200 mV, so the step moves no code.
+COMPARATOR_BISECTION = {"bisect_steps": 6, "bisect_low": 0.0, "bisect_high": 0.8, "timing_runs": 0}
 
 NEEDED = {
     "mdac": ("residue_gain", "ref_level_v", "ota_gain_db", "zero_residue_mv"),
@@ -56,6 +57,13 @@ def checked(found, bench, tag):
             raise spice_deck.DeckError(f"{tag} {bench}: no {name} printed")
         values[name] = value
     return values
+
+
+def thresholds(folder, header, netlist, tag, root):
+    """The comparator thresholds alone, in mV."""
+    text = spice_deck.compose("benches/comparator.sp", root, header, netlist, overrides=COMPARATOR_BISECTION)
+    found = spice_deck.figures(spice_deck.run(text, Path(folder), f"{tag}_comparator"))
+    return checked(found, "comparator", tag)
 
 
 def measure(folder, header, netlist, tag, root, step=True, noise=True, comparator=True,
