@@ -148,3 +148,14 @@ def test_model_offset_moves_the_search(tmp_path):
 def test_header_at_27c_is_left_as_it_is():
     text = (CASES / "header_tt.spice").read_text()
     assert model_params.at_27c(text) == text
+
+
+def test_dnl_check_reads_the_limit_and_the_figure():
+    import model_dnl_check
+    assert model_dnl_check.dnl_limit((ROOT / "signoff" / "timarc.limits.toml").read_text()) == 0.9
+    output = "model_comparator tt: dnl_lsb=250.52, inl_lsb=251.04\nNot a sign-off.\n"
+    assert model_dnl_check.dnl_of(output) == 250.52
+    with pytest.raises(ValueError):
+        model_dnl_check.dnl_of("model_comparator tt: the command of bench model_comparator exited with 1\n")
+    with pytest.raises(ValueError):
+        model_dnl_check.dnl_limit('[[spec]]\nname = "model_dnl"\nfigure = "model.dnl_lsb"\n')
