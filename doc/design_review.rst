@@ -29,7 +29,7 @@ First review
      - About five times the OTA offset reaches the input, 15 mV against a 12.5 mV trim span.
      - High
      - Offset storage in every track phase with an auxiliary pair and hold capacitors.
-     - offset bench prints the untrimmed and trimmed offsets for 8 seeds at each corner. ota_offset prints the residual of a 3 mV input offset (0.17 mV at tt). The offset bench now prints, for each seed, the offset of a stand-alone copy of the OTA beside the converter's offsets (-6.8 to +2.5 mV at tt, -6.8 to +2.7 mV at ss, -6.7 to +2.2 mV at ff, .ci/run of commit d794f5c; one ss copy had read 31.5 mV and 59 mV in earlier runs, an operating point found with the converter powered beside it, which the bench no longer does). That copy draws its own mismatch, not the one of the OTA inside the core, so the two are compared over the spread of the seeds and not seed by seed (signoff/pending).
+     - offset bench prints the untrimmed and trimmed offsets for 8 seeds at each corner. ota_offset prints the residual of a 3 mV input offset (0.17 mV at tt). The offset bench now prints, for each seed, the offset of a stand-alone copy of the OTA beside the converter's offsets (-6.8 to +2.5 mV at tt, -6.8 to +2.7 mV at ss, -6.7 to +2.2 mV at ff, .ci/run of commit 694a45a, against trimmed offsets of at most 0.22, 0.50 and 1.40 LSB; one ss copy had read 31.5 mV and 59 mV in earlier runs, an operating point found with the converter powered beside it, which the bench no longer does). That copy draws its own mismatch, not the one of the OTA inside the core, so the two are compared over the spread of the seeds and not seed by seed (signoff/pending). The real-number model adds the OTA offset in each of the four phases, four times a cycle at the input; its value comes from the mdac bench's one-cycle residue at Vk = 0 inside back-to-back conversions, and with it the model's four DC codes equal the transistors' at every corner (model_match, same run).
    * - R4
      - A sequencer that samples en on clk never idles when clk stops first.
      - High
@@ -137,13 +137,13 @@ Third review
    * - R10
      - The convert bench searched its trim code at the corner's own supply and temperature, not at 27 C and 1.8 V as the specification sets it.
      - High
-     - convert is a command bench of two ngspice processes a corner: short bench-driven MDAC runs at 27 C and 1.8 V with the corner's process find the code, and the converter runs at the corner with it held.
-     - convert on the extracted core (.ci/run of commit d794f5c): trim codes 16, 16 and 17 found at 27 C and 1.8 V at tt, ss and ff, then 0, 0 and 1 LSB of worst error over the four DC inputs at the corner, and the first code equal to the settled code (1008) at every corner. The .ci/run of commit 34de27f had read the first code 14 LSB low at ff (991 against 1005); the cause was the layout's common-mode wiring (doc/design_notes.md).
+     - convert runs the model's block benches at 27 C and 1.8 V with the corner's process, then the production search on the model (a forced zero, 32 codes averaged, the five trim pins searched, then the nearer of two codes), and converts on the transistors at the corner with that code held, the forced zero last.
+     - convert on the extracted core (.ci/run of commit 694a45a): trim codes 16, 15 and 16 from the model's search at tt, ss and ff, forced-zero codes 512, 511 and 512 on the transistors, 0 LSB of worst error over the four DC inputs at every corner, and the first code equal to the settled code (1008). The search on short transistor MDAC runs that it replaced gave codes 16, 16 and 17 (.ci/run of commit d794f5c). The .ci/run of commit 34de27f had read the first code 14 LSB low at ff (991 against 1005); the cause was the layout's common-mode wiring (doc/design_notes.md).
    * - R11
      - convert, power, the extracted core and the faults would need well over 120 minutes on a 2-core machine.
      - High
-     - Power is two parts summed; convert searches its code on short MDAC runs; the circuit fault is a power-down slip that needs one pdown run at ff.
-     - .ci/run of commit d794f5c: 162.6 CPU-minutes over the whole run, of which convert 68.3 and power 23.6 (the sequencer's replay alone 17.3), within 200 (README). On the way: step caps raised from the print step to 5 ns, five conversions instead of six in convert, KLU instead of the default Sparse solver in the long benches (the replay about twice as fast), the offset bench's trimmed run reused when the code held is 16, and the stand-alone OTA's operating point solved with the converter's sources at 0 V (up to 796 s a seed at ss before); the runs of commits 3f8f16e and e1e51a6 took 205.2 and 227.7 CPU-minutes (doc/design_notes.md).
+     - Power is two parts summed; convert searches its code on short MDAC runs and now on the model; the faults aim at short benches or own checks.
+     - .ci/run of commit 694a45a: 206.9 CPU-minutes over the whole run, over the 200 of the budget (signoff/pending, cpu_budget), of which convert 89.3 (six conversions and the model's block runs at each corner) and power 26.9; the run of commit 429cd23, the same work less one own check, took 191.4, with every long bench about 9% quicker. The run of commit d794f5c, before the model, took 162.6. On the way: step caps raised to 5 ns, KLU in the long benches, the offset bench's trimmed run reused at code 16, the stand-alone OTA's operating point with the converter's sources at 0 V, and for the model a comparator bisection of 6 steps without the decision-time runs, a quarter of the sine in Icarus, and no corner offset or comparator run in convert (doc/design_notes.md).
    * - R12
      - A layout fault such as a unit without its via moves the ratio-free gain by far less than 0.01%, so a fault entry on mdac_gain is never caught.
      - Medium

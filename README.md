@@ -14,26 +14,29 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit d794f5c on a clean clone, 2026-12-24), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. The model is not built yet. Rows that are not met or not built stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples.
+Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 694a45a on a clean clone, 2026-12-24), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
 | convert_typ | at most 2 LSB at tt | 0 LSB (codes 1008, 15, 641, 382 for 1008, 15, 641, 382, trim code 16) | met |
-| convert_all | at most 4 LSB at every corner | 0, 0, 1 LSB (trim codes 16, 16, 17, each found at 27 C and 1.8 V with the corner's process) | met |
-| mdac_gain | within 0.15% of two, 8 seeds | 0.025, 0.016, 0.093 % (worst of 8 seeds) | met |
-| offset_trimmed | at most 2 LSB, 8 seeds | 0.14, 0.36, 1.22 LSB | met |
-| offset_untrimmed | reported, 8 seeds | 0.54, 0.44, 2.46 LSB | reported |
+| convert_all | at most 4 LSB at every corner | 0, 0, 0 LSB (trim codes 16, 15, 16 from the production search on the model at 27 C and 1.8 V with the corner's process; forced zero 512, 511, 512) | met |
+| mdac_gain | within 0.15% of two, 8 seeds | 0.024, 0.034, 0.049 % (worst of 8 seeds) | met |
+| offset_trimmed | at most 2 LSB, 8 seeds | 0.22, 0.50, 1.40 LSB (worst of 8 seeds) | met |
+| offset_untrimmed | reported, 8 seeds | 0.52, 0.50, 1.85 LSB (worst of 8 seeds) | reported |
 | ota_pm | at least 55 degrees in every phase | 77.8, 63.2, 77.3 degrees | met |
 | ota_cm_pm | at least 55 degrees | 83.9, 81.2, 86.2 degrees | met |
 | first_code | at most 2 LSB from the settled code | 0, 0, 0 LSB (first and settled code 1008 at each corner) | met |
 | bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
-| active_power | at most 2 mW at tt | 0.662 mW (analog 0.620, references 0.002, phase driver 0.022, synthesized sequencer 0.018 mW) | met |
+| active_power | at most 2 mW at tt | 0.663 mW (analog 0.620, references 0.002, phase driver 0.022, synthesized sequencer 0.019 mW) | met |
 | pd_current | at most 1 uA at ff | 0.036 uA | met |
-| pd_logic_leakage | reported at ff | 0.035 uA (the kit's ff_100C_1v95 Liberty gives the same netlist 1.734 uA, see doc/design_notes.md) | reported |
-| model_match | within 1 LSB | model not built | pending |
-| model_sndr, model_dnl | 56 dB, 0.9 LSB (stretch) | model not built | pending |
-| seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 failures over 40 conversions in Icarus and in Verilator, 0 unknown output bits at 164 points (`signoff sim` of seq_bench and seq_reset at tt, outside the run above, with the model of commit e7e0a66) | met |
-| seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 7.708 ns (ss_n40C_1v60), hold 0.178 ns (ff_n40C_1v95), 5% derate (`signoff sim signoff/timarc.toml seq_flow --corner tt`, not yet in a whole run) | met |
+| pd_logic_leakage | reported at ff | 0.037 uA (the kit's ff_100C_1v95 Liberty gives the same 295-cell netlist 1.832 uA, see doc/design_notes.md) | reported |
+| model_match | within 1 LSB of the transistors on the four DC codes | 0, 0, 0 LSB (model and transistors give the same four codes at every corner) | met |
+| model_sndr | at least 56 dB at 50 kHz (stretch) | 59.1, 59.6, 58.8 dB (model) | met |
+| model_dnl | within 0.9 LSB (stretch) | 0.031, 0.031, 0.094 LSB (model; INL 0.021, 0.031, 0.118 LSB) | met |
+| seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 failures over 40 conversions in Icarus and in Verilator, 0 unknown output bits at 164 points | met |
+| seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 8.745 ns (ss_n40C_1v60), hold 0.175 ns (ff_n40C_1v95), 5% derate | met |
+
+Four planted faults are caught in the same run: pd_buffers_exchanged (the phase driver's power-down buffers exchanged, pd_current fails), seq_sync_bypassed (the start-up count taken from the synchronizer's first flop, seq_bench fails), comparator_reference_pair (each comparator's reference pair placed as a copy of the main pair, which moves the thresholds to the top of the residue range and the model's DNL from 0 to 250.52 LSB) and, in signoff/timarc_mdac_core.toml, array_unit_side (a sampling unit's plates exchanged in the layout script, lvs fails). signoff judges no stretch row in a fault run (the first try, with fails = "spec:model_dnl", ended in "the check judged nothing"), and model_match, the one binding row of the model, is judged by the convert bench, which would cost about 80 CPU-minutes more as a fault. The comparator fault is therefore caught by an own check, scripts/model_dnl_check.py, which runs the model_comparator bench (the comparator bench's thresholds, every other model parameter ideal, a ramp of 32 samples a code in Verilator) and fails where the model's DNL exceeds model_dnl's limit.
 
 The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 63.2 degrees at ss (row core_ota_pm, same .ci/run). The core is 245.5 um by 460.7 um (1.131e5 um2, the GDS's bounding box).
 
@@ -75,35 +78,36 @@ The summing-side switches open at least 0.89 ns before the output-side switches 
 
 ## Building and testing
 
-The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Verilator (5.046 here, for seq_bench), Yosys, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT. Check the project out under a path in lower case: ngspice lowers the case of the deck, the d_cosim image's path included (doc/design_notes.md).
+The project needs signoff (installed at /opt/signoff), the project's sign-off command. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim for Icarus Verilog, xschem, Icarus Verilog, Verilator (5.046 here, for the model and seq_bench), Yosys, Magic, netgen, KLayout, OpenROAD with OpenSTA and the stock OpenROAD-flow-scripts under $FLOW_HOME (for seq_flow), and the sky130A PDK under $PDK_ROOT. The datasheet's plots also need Python's matplotlib and numpy, which CI does not use. Check the project out under a path in lower case: ngspice lowers the case of the deck, the d_cosim image's path included (doc/design_notes.md).
 
 Build everything and run the tests:
 
     make all
     make test
 
-`make sim BENCH=NAME CORNER=tt|ss|ff` runs any bench at one corner, and `make signoff` runs the sign-off of signoff/timarc.toml; .ci/run runs `signoff run` on every configuration in signoff/ as CI does. `make doc/timarc_mdac_core_layout.png` redraws the layout picture from the GDS with KLayout's Python. Two make targets run outside CI, from review/timarc_review.toml, and their results are recorded in doc/design_notes.md: `make review-r2` converts a forced zero at trim 0, 16 and 31 and alternates -0.95 FS and +0.95 FS at ff, and `make crossings` runs each block's shortest bench at ss 85 C, ff -20 C, ff 1.7 V 85 C and tt with slow and with fast passives. The same file holds the cell_leakage bench, which compares the leakage of kit cells in ngspice with the kit's Liberty at the Liberty's own corners (`signoff sim review/timarc_review.toml cell_leakage --corner ff_lib_hot`, results in doc/design_notes.md).
+`make sim BENCH=NAME CORNER=tt|ss|ff` runs any bench at one corner, and `make signoff` runs the sign-off of signoff/timarc.toml; .ci/run runs `signoff run` on every configuration in signoff/ as CI does. `make doc/timarc_mdac_core_layout.png` redraws the layout picture from the GDS with KLayout's Python, and `make datasheet-plots` redraws the datasheet's curves (doc/timarc_*.png) with doc/plots.py from the run folders of the last `signoff run` (SIGNOFF_RUN=build/signoff/timarc). Two make targets run outside CI, from review/timarc_review.toml, and their results are recorded in doc/design_notes.md: `make review-r2` converts a forced zero at trim 0, 16 and 31 and alternates -0.95 FS and +0.95 FS at ff, and `make crossings` runs each block's shortest bench at ss 85 C, ff -20 C, ff 1.7 V 85 C and tt with slow and with fast passives. The same file holds the cell_leakage bench, which compares the leakage of kit cells in ngspice with the kit's Liberty at the Liberty's own corners (`signoff sim review/timarc_review.toml cell_leakage --corner ff_lib_hot`, results in doc/design_notes.md).
 
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf schematics and the SPICE levels above them (MDAC core, phase driver, analog wiring, top) |
 | layout/ | the Magic script that draws the MDAC core, and the picture writer |
 | rtl/ | the sequencer |
+| model/ | the real-number model of the MDAC, comparators and trim DAC, with the sequencer at its top |
 | benches/ | ngspice testbenches, the d_cosim wrapper of the sequencer, the convert bench's tester, and the sequencer's own benches (switch-level log, reset test, bench around the model) |
-| scripts/ | the command benches (convert, power, seq_reset, seq_bench), their deck helpers and code-log reader, the R2 runs and the switch-gate stimulus of the MDAC benches |
+| scripts/ | the command benches (convert, model, power, seq_reset, seq_bench), their deck helpers, the model's parameters and runs, the code-log reader, the model's DNL check of the comparator fault, the R2 runs and the switch-gate stimulus of the MDAC benches |
 | synth/ | the Yosys synthesis script, the script that writes its result as kit cells with write_spice, and the pin wrapper of that netlist |
 | flow/ | the sequencer's configuration and SDC for the stock OpenROAD flow, and the script that runs and judges it |
 | signoff/ | the sign-off configurations (the converter, and the drawn MDAC core), the specification's limits (a locked copy) and the pending list |
 | review/ | the configuration of the runs outside CI (crossing corners, R2) |
-| doc/ | design notes, the design review and the layout picture |
+| doc/ | the datasheet, design notes, the design review, the plots and their generator |
 
 Build products go under build/. The xschem netlists, the sequencer images, the MDAC bench stimulus (the sequencer's switch levels logged by benches/timarc_phase_stimulus.sv and written as PWL sources by scripts/phase_pwl.py), the synthesized sequencer netlist (synthesized by synth/timarc_sequencer.ys, written by Yosys's write_spice from synth/timarc_sequencer.tcl and joined to the hand-written pin wrapper synth/timarc_sequencer_pins.spice) and the core's .mag and GDS (written by layout/timarc_mdac_core.tcl) are all made there by `make all` and never committed.
 
 ## Benches
 
-The model of model/ is a real-number SystemVerilog model of the MDAC, the comparators and the trim DAC, timed on the 10 MHz clock, with the sequencer RTL at its top. It decodes each period's phase from the switches that the sequencer closes and settles the output at mid-period, where the comparators strobe. Each cycle's residue is (1 - epsilon)(2 Vk - Dk Vr), with epsilon = (3.5 + Cp/2C)/A plus the gain error that the finite gain leaves unexplained, Vr the reference level, and the OTA offset added in each of the four phases (four times a cycle at the input, as in the charge equations). The hold adds the trim DAC's charge on C3, the input is tracked through the switches' time constant, and kT/C and OTA noise are seeded Gaussian draws whose rms comes from a .noise run of the core at the track and D phases' operating points (an estimate, since ngspice has no periodic noise analysis). The model bench (scripts/model_bench.py) runs mdac, the comparator bench (thresholds only, over 0 to 0.8 V), the offset at trim 16 and trim 0, and the noise and track bandwidth (benches/model_sampling.sp) at the corner, derives the model's parameters from them (scripts/model_params.py), and prints them. Verilator then converts a coherent 49.96 kHz sine of 8192 samples for sndr_db, from a sine fit at the known frequency, and a ramp 4 LSB past each end at 32 samples a code without the noise draws for dnl_lsb and inl_lsb (end-point line). Icarus converts the first 2048 samples of the same sine, and any code that differs between the two simulators fails the bench.
+The model of model/ is a real-number SystemVerilog model of the MDAC, the comparators and the trim DAC, timed on the 10 MHz clock, with the sequencer RTL at its top. It decodes each period's phase from the switches that the sequencer closes and settles the output at mid-period, where the comparators strobe. Each cycle's residue is (1 - epsilon)(2 Vk - Dk Vr), with epsilon = (3.5 + Cp/2C)/A plus the gain error that the finite gain leaves unexplained, Vr the reference level, and the OTA offset added in each of the four phases (four times a cycle at the input, as in the charge equations). The hold adds the trim DAC's charge on C3, the input is tracked through the switches' time constant, and kT/C and OTA noise are seeded Gaussian draws whose rms comes from a .noise run of the core at the track and D phases' operating points (an estimate, since ngspice has no periodic noise analysis). The model bench (scripts/model_bench.py) runs mdac, the comparator bench (thresholds only, bisected over 0 to 0.8 V in 12.5 mV steps), the forced-zero offset at trim 16 and trim 0 (benches/model_offset.sp) and the noise and track bandwidth (benches/model_sampling.sp) at the corner, derives the model's parameters from them (scripts/model_params.py), and prints them. The OTA offset is a quarter of mdac's one-cycle residue at Vk = 0 and Dk = 0, inside back-to-back conversions as in the converter, and the two offset runs give only the trim step (doc/design_notes.md, Model). Verilator then converts a coherent 49.96 kHz sine of 8192 samples for sndr_db, from a sine fit at the known frequency, and a ramp 4 LSB past each end at 32 samples a code without the noise draws for dnl_lsb and inl_lsb (end-point line). Icarus converts the first 2048 samples of the same sine, and any code that differs between the two simulators fails the bench.
 
-The convert bench is a command bench (scripts/convert_bench.py). It first runs the model's block benches at 27 C and 1.8 V with the corner's process, and the production trim search on the model with those parameters: a forced zero, 32 codes averaged, the five trim pins searched from the top bit for an average of at most 511.5, then the nearer of the code found and the next one up. Then the whole converter runs on the transistors at the corner's supply and temperature with that code held: every analog block as transistors (the MDAC core extracted), the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts the centre of code 1008 (+0.97 FS) twice, for the first code and the settled code, which is also that input's DC conversion, then the centres of codes 15, 641 and 382, and last the forced zero, whose code confirms the search. The input is driven through 1 kohm with 1 ns edges, the references through 50 ohm and the clock through a kit cell. The model then converts the same six inputs at the same code, its parameters from the mdac and offset runs at the corner (at tt, the search's own runs) and the search's comparator thresholds, without noise draws, and model_diff_lsb is the worst difference from the transistors' codes over the four DC inputs.
+The convert bench is a command bench (scripts/convert_bench.py). It first runs the model's block benches at 27 C and 1.8 V with the corner's process, and the production trim search on the model with those parameters: a forced zero, 32 codes averaged, the five trim pins searched from the top bit for an average of at most 511.5, then the nearer of the code found and the next one up. Then the whole converter runs on the transistors at the corner's supply and temperature with that code held: every analog block as transistors (the MDAC core extracted), the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts the centre of code 1008 (+0.97 FS) twice, for the first code and the settled code, which is also that input's DC conversion, then the centres of codes 15, 641 and 382, and last the forced zero, whose code confirms the search. The input is driven through 1 kohm with 1 ns edges, the references through 50 ohm and the clock through a kit cell. The model then converts the same six inputs at the same code, its parameters from an mdac run at the corner (at tt, the search's own runs) with the search's trim step and comparator thresholds, without noise draws, and model_diff_lsb is the worst difference from the transistors' codes over the four DC inputs.
 
 The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load.
 
@@ -125,4 +129,6 @@ The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands
 
 ## CPU time of CI
 
-The .ci/run of commit d794f5c on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF OPEN for signoff/timarc.toml, whose failed rows are all in signoff/pending, and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 40.0 minutes of wall time and 162.6 CPU-minutes summed over every process it ran (161.8 minutes user and 0.8 minutes system, from `times` at the end of the log), within the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 2327 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 63 s. The long benches, read from the same run's command logs: convert 68.3 CPU-minutes (the converter runs 1254.9, 1384.5 and 1302.1 CPU seconds at tt, ss and ff, the trim searches 41.9, 56.9 and 54.7 s), power 23.6 CPU-minutes (analog part 377.9 s, the synthesized sequencer's replay 1039.7 s). The remaining 70.7 CPU-minutes are mostly the 24 offset and 24 mdac runs, whose logs carry no CPU time; they ran from the first mdac log to the last offset log in 12 minutes of wall time. The .ci/run of commit e1e51a6, the same tree but for the offset bench's stand-alone OTA operating point, took 227.7 CPU-minutes, because that operating point alone took up to 796 s a seed at ss (doc/design_notes.md); the run before, of commit 3f8f16e, took 205.2. The seq_flow bench was added after these runs: two runs of `signoff sim signoff/timarc.toml seq_flow --corner tt` took 200 and 177 CPU seconds in their tools (3 minutes 20 seconds and 2 minutes 57 seconds of wall time), and the bench allows 15 minutes.
+The .ci/run of commit 694a45a on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml, whose pending rows are all the project's own, and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 44.9 minutes of wall time and 206.9 CPU-minutes summed over every process it ran (205.7 minutes user and 1.3 minutes system, from `times` at the end of the log), which is over the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes (signoff/pending, cpu_budget). `signoff run signoff/timarc.toml` took 2592 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 83 s. The long benches, read from the same run's command logs: convert 89.3 CPU-minutes (1750.7, 1875.0 and 1730.3 CPU seconds at tt, ss and ff, each with the block runs of the model and six conversions on the transistors), power 26.9 CPU-minutes (analog part 381.4 s, the synthesized sequencer's replay 1230.3 s), model 7.3 CPU-minutes (138.9, 158.1 and 138.5 s), seq_flow 234 s and the faults 158 s of wall time. The remaining CPU-minutes are mostly the 24 offset and 24 mdac runs, whose logs carry no CPU time.
+
+The .ci/run of commit 429cd23, the same work but for the comparator fault's check (which then ended in an error) and two bisection steps more in each model comparator run, took 191.4 CPU-minutes, and each long bench took about 9% less than in the run of 694a45a (convert 1590.1, 1694.2 and 1553.7 s, the replay 1106.2 s, seq_flow 198 s). Runs of the same work on this machine therefore vary by about a tenth, and the whole run now sits at the budget either way. The .ci/run of commit d794f5c, before the model, the forced-zero conversion, the flow and the sequencer benches, took 162.6 CPU-minutes.

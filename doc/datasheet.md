@@ -54,12 +54,64 @@ The tester forces a differential zero (both inputs at 0.9 V), averages 32 codes,
 
 ## Performance
 
-TABLE
+Each figure names its source: transistors with the MDAC core extracted from its drawn layout and the other blocks as schematics with estimated wire loads, or the real-number model with parameters from block benches on those netlists at the same corner. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 694a45a on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
+
+| Quantity | Condition | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|---|
+| DC error after trim, worst of four inputs | codes 15, 382, 641, 1008 | 0 LSB | 0 LSB | 0 LSB | 2 LSB at tt, 4 LSB | transistors, nominal |
+| First code after en against the settled code | clock started with en | 0 LSB | 0 LSB | 0 LSB | 2 LSB | transistors, nominal |
+| Trim code found by the production search | 27 C, 1.8 V, the corner's process | 16 | 15 | 16 | | model search, confirmed on transistors |
+| Forced-zero code at that trim code | at the corner | 512 | 511 | 512 | 511 or 512 | transistors, nominal |
+| Model against transistors, four DC codes | | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and transistors |
+| Residue gain error, worst of 8 seeds | one cycle, +-0.39 V | 0.024% | 0.034% | 0.049% | 0.15% | transistors |
+| Offset after trim, worst of 8 seeds | code found at 27 C and held | 0.22 LSB | 0.50 LSB | 1.40 LSB | 2 LSB | transistors |
+| Offset before trim, worst of 8 seeds | trim code 16 | 0.52 LSB | 0.50 LSB | 1.85 LSB | reported | transistors |
+| OTA phase margin, worst feedback phase | loop broken at the pins | 77.8 deg | 63.2 deg | 77.3 deg | 55 deg | transistors |
+| OTA common-mode phase margin | | 83.9 deg | 81.2 deg | 86.2 deg | 55 deg | transistors |
+| Bias settling after en and after a supply ramp | | 1.00 us | 1.00 us | 1.00 us | 2 us | transistors (schematic) |
+| SNDR | 49.96 kHz, -0.22 dBFS, 8192 samples | 59.1 dB | 59.6 dB | 58.8 dB | 56 dB (goal) | model, noise estimated from .noise |
+| Peak DNL | ramp, 32 samples a code | 0.031 LSB | 0.031 LSB | 0.094 LSB | 0.9 LSB (goal) | model, noise draws off |
+| Peak INL, end-point line | same ramp | 0.021 LSB | 0.031 LSB | 0.118 LSB | | model, noise draws off |
+| Active power | one conversion, sequencer included | 0.663 mW | | | 2 mW | transistors |
+| Analog supply current in power-down | en low, clock stopped | | | 0.036 uA | 1 uA | transistors |
+| Logic supply leakage in power-down | en low, clock stopped | | | 0.037 uA | reported | transistors (the kit's ff_100C_1v95 Liberty gives 1.832 uA) |
+
+Active power at tt splits into 0.620 mW of analog supply (the OTA, bias, comparators and switches), 0.002 mW from the references, 0.022 mW in the phase driver and 0.019 mW in the synthesized sequencer. The MDAC core measures 245.5 um by 460.7 um.
+
+The sequencer, taken through the kit's stock OpenROAD flow on sky130hd, routes with no violation and has 8.745 ns of setup slack (ss_n40C_1v60) and 0.175 ns of hold slack (ff_n40C_1v95) with a 5% derate.
 
 ## Curves
 
-PLOTS
+The curves are drawn by doc/plots.py (`make datasheet-plots`) from the run folders of the same sign-off run.
+
+![DNL and INL](timarc_dnl.png)
+
+DNL and INL of the model at tt, from the code density of a ramp with the noise draws off. The comparator thresholds and the residue gain come from the block benches at tt. At tt the peaks are one sample in 32, the ramp's own resolution, and the INL's sawtooth is the ramp's rounding of its sample count to whole samples a code.
+
+![Spectrum](timarc_spectrum.png)
+
+Spectrum of 8192 codes of the model at tt with a 49.96 kHz input, with the seeded noise draws whose size comes from .noise runs of the core. The SNDR is from a sine fit at the known frequency.
+
+![Residue gain](timarc_residue_gain.png)
+
+Residue gain error of the MDAC, 8 mismatch seeds at each corner, on the extracted core. The multiply-by-two does not depend on a capacitor ratio, so the seeds spread by a few hundredths of a percent.
+
+![Settling](timarc_settling.png)
+
+One cycle of the residue on the transistors at tt (seed 1, extracted core): hold, then A, B, C and D with Vk = 0 and Dk = +1, which drive the residue to -0.8 V. The comparators strobe at mid-period of hold and D.
+
+![MDAC core layout](timarc_mdac_core_layout.png)
+
+The drawn MDAC core, 245.5 um by 460.7 um.
 
 ## What was not run
 
-NOTRUN
+- SNDR, DNL and INL come from the model only. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model's noise is an estimate from .noise runs of the core at the track and D phases' operating points, and no transistor run shows noise.
+- Only the MDAC core is drawn and extracted. The bootstrapped input switches, comparators, bias, trim DAC and phase driver are schematics with estimated wire loads, and there is no layout of the whole macro.
+- The converter runs on transistors at the nominal circuit only. Mismatch is run on the mdac and offset benches (8 seeds at each corner), not on the whole converter.
+- The crossings outside CI (ss at 85 C, ff at -20 C, ff at 1.7 V and 85 C, tt with slow and with fast passives) were run on the block benches of an earlier layout, and bias settling at ff, 1.7 V and 85 C read 3.33 us there. They are listed in signoff/pending.
+- The output-side bootstrapped switch's gate cascode sees up to 2.13 V across drain and source at ss, 25% over the 1.7 V supply, against a 10% budget (signoff/pending).
+- The reference level (half the residue step between Dk = +1 and -1) stays within 0.05% of 0.8 V at tt and ff, and one ss seed of 8 reads 0.055% low. At ss, 1.7 V and 85 C the full-swing D phases overshoot and the level read 0.26% high on the earlier stimulus (signoff/pending).
+- The offset bench reads its forced zero after ten idle periods. At ff and 85 C that read about twice the offset that one cycle inside back-to-back conversions shows, so the offset rows may be pessimistic there, and the cause is not found yet.
+- The routed sequencer gets no LVS or DRC of its own, because the flow's make lvs fails as installed.
+- The kit's Liberty gives the sequencer about 50 times the power-down leakage that ngspice gives it at ff, and the difference is not explained (doc/design_notes.md).

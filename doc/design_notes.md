@@ -126,7 +126,7 @@ The worst setup slack is the 10 ns bound that the SDC puts on the release of the
 
 ## Logic leakage against the kit's Liberty
 
-The pdown bench reads 0.035 uA on vddd (ff, 1.9 V, 85 C), which feeds the synthesized sequencer and the phase driver. The kit's ff_100C_1v95 Liberty gives the same 280-cell netlist 1.734 uA in the power-down state, and ff_n40C_1v95 gives it 0.995 nA (seq_flow, OpenSTA's report_power on the project's own Yosys netlist). The gap is already there in single cells. One dfrtp_1 in reset and two inv_1 leak 0.35 nA in ngspice at ff, 1.95 V and 85 C, while the ff_100C_1v95 Liberty gives them 25.9 nA.
+The pdown bench reads 0.035 uA on vddd (ff, 1.9 V, 85 C), which feeds the synthesized sequencer and the phase driver. The kit's ff_100C_1v95 Liberty gives the same 280-cell netlist 1.734 uA in the power-down state, and ff_n40C_1v95 gives it 0.995 nA (seq_flow, OpenSTA's report_power on the project's own Yosys netlist, before the trim register). With the trim register the netlist has 295 cells, and the .ci/run of commit 694a45a reads 0.037 uA in pdown against 1.832 uA and 1.06 nA from the two Liberty files. The gap is already there in single cells. One dfrtp_1 in reset and two inv_1 leak 0.35 nA in ngspice at ff, 1.95 V and 85 C, while the ff_100C_1v95 Liberty gives them 25.9 nA.
 
 To find the cause, benches/cell_leakage.sp holds one dfrtp_1 in reset, one holding a 1, and an inv_1 with its input low and one with it high, each on its own supply, and takes the currents from a transient. It runs from review/timarc_review.toml at four corners that match the kit's Liberty, for example `signoff sim review/timarc_review.toml cell_leakage --corner ff_lib_hot`. The table gives the supply power in nW (the current times the supply), with the Liberty's leakage_power entry of the same state beside it:
 
@@ -160,6 +160,8 @@ Once gmin is lowered, ngspice and the Liberty agree within a factor of 6 either 
 
 **The model's offset at ff.** With its OTA offset taken from the offset bench (a forced zero held after ten idle periods, five cycles at Dk = 0), the model read the four DC codes 1 to 2 LSB below the transistors at ff (14, 640, 381 against 16, 642, 383 at trim 17, model_diff_lsb 2; `signoff sim` of convert at ff, extracted core). The offset bench read -1.30 LSB there at trim 16, while the mdac bench's residue at Vk = 0 and Dk = 0, one cycle inside back-to-back conversions, gave -0.97 mV, which is -0.62 LSB at the input by the model's weights. At tt the two agree within 4% (-0.122 LSB against -0.19 mV). So at ff and 85 C the offset after a long idle differs from the offset inside back-to-back conversions, which is how the converter runs. The model now takes its OTA offset from the mdac bench's one-cycle residue, and the offset bench gives only the trim step. Replayed on the logs of the same runs, the model then reads 15, 641, 382 and 512 at trim 17 (model_diff_lsb 1) and its search gives trim 16 at ff; tt and ss are unchanged. The cause of the difference after idle is not found yet, and offset_trimmed, which the offset bench holds, is read under that idle history.
 
+**A fault on a stretch row.** The comparator reference-pair fault first named spec:model_dnl. In the .ci/run of commit 429cd23 its faulted run ended in 0 s with "the check judged nothing", because signoff judges no stretch row in a fault run, and the faults check failed. The one binding row of the model, model_match, is judged by the convert bench, whose three corners would add about 80 CPU-minutes as a fault. The fault now names an own check, scripts/model_dnl_check.py, which runs the model_comparator bench (the comparator bench's thresholds in the model, every other parameter ideal, a Verilator ramp of 32 samples a code) and fails where the DNL exceeds model_dnl's limit. By hand on a patched copy it read 250.52 LSB, against 0 LSB on the clean tree, in 42 CPU seconds each.
+
 **The noise deck on the extracted core.** The .noise run of the track and D phases solved no operating point inside the model bench, while the same deck ran as a plain deck bench. signoff renames inner nets such as xcore.xota.hp onto the extracted core for its own decks, but not for the decks that a command bench composes, so the hold and common-mode servos hung on new, floating nodes. The command benches now rename them the way Magic writes the flat core (xcore.xota_hp).
 
 **Comparator steps for the model.** The model needs only the thresholds, so it bisects over the whole residue range (0 to 0.8 V, 3 mV steps) and skips the decision-time runs. A 40 ps step cap, tried to make those runs shorter, misread the latch and put the threshold at the top of the range (tt, nominal); 100 ps read 218 mV against 189 mV at 20 ps. Every run keeps 20 ps.
@@ -191,3 +193,4 @@ Once gmin is lowered, ngspice and the Liberty agree within a factor of 6 either 
 3. Gear integration, the Sparse solver, trtol=14, itl4=30, and abstol=1e-10 with vntol=1e-5 on the first 3 us of the convert bench. Result: 1.9 times, 1.14 times, 1.0 times, 1.0 times and 1.0 times the time of the default; none kept. Still left: the synthesized sequencer's replay in the power bench takes 31 CPU-minutes for 7 us (tt) whatever the step cap, and the 8 seeds of offset at ss and ff run four transients each. These runs also lacked the sign-off's init file, and ngspice's own default is Sparse, so the 1.14 is not a comparison with KLU.
 4. KLU in the benches with long transients (Time steps, above), and the offset bench's trimmed run left out where the code held is 16, since that run is then the untrimmed run at the same corner. Result: the .ci/run of commit e1e51a6 took 227.7 CPU-minutes, more than before, because three of the 8 offset seeds at ss spent up to 796 s each on the stand-alone OTA's operating point (Benches, above); convert took 77.4 and power 23.7 CPU-minutes there.
 5. The stand-alone OTA's operating point solved with the converter's sources at 0 V. Result: met, the .ci/run of commit d794f5c took 162.6 CPU-minutes and 40.0 minutes of wall time (README).
+6. The model and the rest of the specification added the model bench at three corners, the model's block runs in convert (mdac, the comparator, the forced-zero search runs and the .noise runs at 27 C, and an mdac run at ss and ff), a sixth conversion for the forced zero, the flow, the sequencer benches and two faults. The model's comparator runs bisect in 6 steps (12.5 mV, which the redundancy makes harmless) and skip the decision-time runs (47 s to about 25 s at tt); Icarus converts only the first quarter of the sine; the convert bench keeps the search's comparator thresholds at the corner and runs no offset run there; a 40 ps step cap on the comparator misread the latch and a 10 ns cap on the sequencer's replay was only 7% quicker with sequencer_mw 2% off, and neither was kept. Result: not met. The .ci/run of commit 429cd23 took 191.4 CPU-minutes and that of commit 694a45a, the same work with the model fault's own check, 206.9; every long bench ran about 9% longer in the second, so the machine's own spread is about a tenth. Still left to try: the ten idle periods at the start of the mdac and offset stimulus (20% and 29% of those runs, which together take over 40 CPU-minutes), the phase driver in the replay, and the offset bench's untrimmed run at ss and ff.
