@@ -46,7 +46,7 @@ en is taken through a two-flop synchronizer, then a start-up count of 20 periods
 
 ## Transfer function
 
-The code is (sum of Dk·2^(10-k) + 1024) >> 1 over the ten decisions Dk in {-1, 0, +1}. After the production trim, code c is centred on the differential input -Vref + (c + 0.5) LSB, with Vref = 0.8 V and LSB = 1.5625 mV. A decision error of up to Vref/4 in any cycle is absorbed by the redundancy, which is why the comparator thresholds (at about +-Vref/4) need no trim.
+The code is (sum of Dk·2^(10-k) + 1024) >> 1 over the ten decisions Dk in {-1, 0, +1}. After the production trim, code c is centred on the differential input -Vref + (c + 0.5) LSB to within about half a trim step, with Vref = 0.8 V and LSB = 1.5625 mV. A decision error of up to Vref/4 in any cycle is absorbed by the redundancy, which is why the comparator thresholds (at about +-Vref/4) need no trim.
 
 ## Offset trim
 
