@@ -143,7 +143,7 @@ Third review
      - convert, power, the extracted core and the faults would need well over 120 minutes on a 2-core machine.
      - High
      - Power is two parts summed; convert searches its code on short MDAC runs and now on the model; the faults aim at short benches or own checks.
-     - .ci/run of commit 694a45a: 206.9 CPU-minutes over the whole run, over the 200 of the budget (signoff/pending, cpu_budget), of which convert 89.3 (six conversions and the model's block runs at each corner) and power 26.9; the run of commit 429cd23, the same work less one own check, took 191.4, with every long bench about 9% quicker. The run of commit d794f5c, before the model, took 162.6. On the way: step caps raised to 5 ns, KLU in the long benches, the offset bench's trimmed run reused at code 16, the stand-alone OTA's operating point with the converter's sources at 0 V, and for the model a comparator bisection of 6 steps without the decision-time runs, a quarter of the sine in Icarus, and no corner offset or comparator run in convert (doc/design_notes.md).
+     - .ci/run of commit 694a45a: 206.9 CPU-minutes over the whole run, over the 200 of the budget, and 179.9 for the same work in the run of commit ec4a612 (signoff/pending, cpu_budget), of which convert 89.3 (six conversions and the model's block runs at each corner) and power 26.9; the run of commit 429cd23, the same work less one own check, took 191.4, with every long bench about 9% quicker. The run of commit d794f5c, before the model, took 162.6. On the way: step caps raised to 5 ns, KLU in the long benches, the offset bench's trimmed run reused at code 16, the stand-alone OTA's operating point with the converter's sources at 0 V, and for the model a comparator bisection of 6 steps without the decision-time runs, a quarter of the sine in Icarus, and no corner offset or comparator run in convert (doc/design_notes.md).
    * - R12
      - A layout fault such as a unit without its via moves the ratio-free gain by far less than 0.01%, so a fault entry on mdac_gain is never caught.
      - Medium

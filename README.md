@@ -131,4 +131,6 @@ The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands
 
 The .ci/run of commit 694a45a on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml, whose pending rows are all the project's own, and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 44.9 minutes of wall time and 206.9 CPU-minutes summed over every process it ran (205.7 minutes user and 1.3 minutes system, from `times` at the end of the log), which is over the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes (signoff/pending, cpu_budget). `signoff run signoff/timarc.toml` took 2592 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 83 s. The long benches, read from the same run's command logs: convert 89.3 CPU-minutes (1750.7, 1875.0 and 1730.3 CPU seconds at tt, ss and ff, each with the block runs of the model and six conversions on the transistors), power 26.9 CPU-minutes (analog part 381.4 s, the synthesized sequencer's replay 1230.3 s), model 7.3 CPU-minutes (138.9, 158.1 and 138.5 s), seq_flow 234 s and the faults 158 s of wall time. The remaining CPU-minutes are mostly the 24 offset and 24 mdac runs, whose logs carry no CPU time.
 
-The .ci/run of commit 429cd23, the same work but for the comparator fault's check (which then ended in an error) and two bisection steps more in each model comparator run, took 191.4 CPU-minutes, and each long bench took about 9% less than in the run of 694a45a (convert 1590.1, 1694.2 and 1553.7 s, the replay 1106.2 s, seq_flow 198 s). Runs of the same work on this machine therefore vary by about a tenth, and the whole run now sits at the budget either way. The .ci/run of commit d794f5c, before the model, the forced-zero conversion, the flow and the sequencer benches, took 162.6 CPU-minutes.
+The .ci/run of commit ec4a612, the same circuits and benches with only the documents changed, ended with SIGNOFF PASS for both configurations and took 38.3 minutes of wall time and 179.9 CPU-minutes (178.8 user and 1.1 system), with convert at 1575.2, 1695.7 and 1564.6 CPU seconds and the replay at 1071.8 s.
+
+The .ci/run of commit 429cd23, the same work but for the comparator fault's check (which then ended in an error) and two bisection steps more in each model comparator run, took 191.4 CPU-minutes, and each long bench took about 9% less than in the run of 694a45a (convert 1590.1, 1694.2 and 1553.7 s, the replay 1106.2 s, seq_flow 198 s). Runs of the same work on this machine therefore vary by about 15% (179.9 to 206.9 CPU-minutes over three runs), so the whole run is not kept under the budget with any margin. The .ci/run of commit d794f5c, before the model, the forced-zero conversion, the flow and the sequencer benches, took 162.6 CPU-minutes.
