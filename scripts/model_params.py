@@ -59,31 +59,40 @@ def checked(found, bench, tag):
     return values
 
 
+# Deck, overrides and core instance of each block run
+RUNS = {
+    "mdac": ("benches/mdac.sp", None, None),
+    "comparator": ("benches/comparator.sp", COMPARATOR_BISECTION, None),
+    "offset": ("benches/model_offset.sp", None, None),
+    "sampling": ("benches/model_sampling.sp", None, "xcore"),
+}
+
+
+def run_block(folder, header, netlist, tag, root, bench, deck=None):
+    """Run one block bench of the model and return every figure that it printed."""
+    default, overrides, core = RUNS[bench]
+    text = spice_deck.compose(deck or default, root, header, netlist, overrides=overrides, core=core)
+    return spice_deck.figures(spice_deck.run(text, Path(folder), f"{tag}_{bench}"))
+
+
 def thresholds(folder, header, netlist, tag, root):
     """The comparator thresholds alone, in mV."""
-    text = spice_deck.compose("benches/comparator.sp", root, header, netlist, overrides=COMPARATOR_BISECTION)
-    found = spice_deck.figures(spice_deck.run(text, Path(folder), f"{tag}_comparator"))
-    return checked(found, "comparator", tag)
+    return checked(run_block(folder, header, netlist, tag, root, "comparator"), "comparator", tag)
 
 
 def measure(folder, header, netlist, tag, root, step=True, noise=True, comparator=True,
             offset_deck="benches/model_offset.sp"):
     """Run the block benches that the model reads, and return their figures.
 
-    Without noise, the noise figures are zero, for codes compared with a transient, which is silent.
+    Without noise, the sampling run is left out and its figures (the noise and the switches' own time
+    constant) are zero, for codes compared with a transient, which is silent and tracks fully in 300 ns.
     Without step, the offset runs that give the trim step are left out."""
-    folder = Path(folder)
     figures = {} if noise else {"noise_track_uv": 0.0, "noise_residue_uv": 0.0, "track_switch_ns": 0.0}
-    runs = [("mdac", "benches/mdac.sp", None, None),
-            ("comparator", "benches/comparator.sp", COMPARATOR_BISECTION, None),
-            ("offset", offset_deck, None, None),
-            ("sampling", "benches/model_sampling.sp", None, "xcore")]
-    for bench, deck, overrides, core in runs:
-        if ((bench == "sampling" and not noise) or (bench == "comparator" and not comparator)
-                or (bench == "offset" and not step)):
+    wanted = {"mdac": True, "comparator": comparator, "offset": step, "sampling": noise}
+    for bench, run in wanted.items():
+        if not run:
             continue
-        text = spice_deck.compose(deck, root, header, netlist, overrides=overrides, core=core)
-        found = spice_deck.figures(spice_deck.run(text, folder, f"{tag}_{bench}"))
+        found = run_block(folder, header, netlist, tag, root, bench, offset_deck if bench == "offset" else None)
         if bench == "offset":
             figures.update(found)
         figures.update(checked(found, bench, tag))
