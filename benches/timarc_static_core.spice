@@ -56,47 +56,62 @@ vgn gn 0 dc 0 ac 0
 * pole lies below 1 kHz, where 1e9 H would still act. The common-mode control is kept above
 * ground, since a negative cmfb would pull vbn down through the refresh switch and turn off the
 * folding sinks at the operating point.
-lxp vrefn xp 1e15
-lxn vrefn xn 1e15
-lhp mid xcore.xota.hp 1e15
-lhn mid xcore.xota.hn 1e15
+* lbig is lowered for a short transient, where 1e15 H makes the first step fail; 1 H still carries
+* under 0.1 uA of change in 60 ns.
+.param lbig=1e15
+
+* The differential servo holds the outputs at swing (0 V, or a swing end), as the charge on the
+* capacitors would; its 1 V/V on x against the OTA's gain leaves the outputs within 0.01% of it.
+.param swing=0
+bxd xd 0 v = v(op) - v(on) - {swing}
+bxp xp_set 0 v = v(vrefn) + 0.5*v(xd)
+bxn xn_set 0 v = v(vrefn) - 0.5*v(xd)
+lxp xp_set xp {lbig}
+lxn xn_set xn {lbig}
+lhp mid xcore.xota.hp {lbig}
+lhn mid xcore.xota.hn {lbig}
 bcm cm 0 v = max(0.5*(v(op) + v(on)) - 0.9 + v(xcore.xota.vbn), 0)
-lcm cm xcore.xota.cmfb 1e15
+lcm cm xcore.xota.cmfb {lbig}
 
 * Boosted gates of the closed bootstrapped switches
 * At DC a boot capacitor holds no charge and leakage parks the gate, so each closed switch's gate is
-* set to its source plus vdda, the level that the boot capacitor gives it in a transient.
+* set to its source plus the gate-source voltage that the cell reached in a transient of this deck
+* (vgs_NAME, set by the deck's control block; vdda until then).
 .param boot_on = {0.5*vddd}
-bgo1ap go1ap 0 v = v(g_c1o_out) > {boot_on} ? v(outp) + {vdd} : 0
-bgo1bp go1bp 0 v = v(g_c1o_out) > {boot_on} ? v(outp) + {vdd} : 0
-bgo2ap go2ap 0 v = v(g_c2o_out) > {boot_on} ? v(outp) + {vdd} : 0
-bgo2bp go2bp 0 v = v(g_c2o_out) > {boot_on} ? v(outp) + {vdd} : 0
-bgo3p go3p 0 v = v(g_c3o_out) > {boot_on} ? v(outp) + {vdd} : 0
-bgo1an go1an 0 v = v(g_c1o_out) > {boot_on} ? v(outn) + {vdd} : 0
-bgo1bn go1bn 0 v = v(g_c1o_out) > {boot_on} ? v(outn) + {vdd} : 0
-bgo2an go2an 0 v = v(g_c2o_out) > {boot_on} ? v(outn) + {vdd} : 0
-bgo2bn go2bn 0 v = v(g_c2o_out) > {boot_on} ? v(outn) + {vdd} : 0
-bgo3n go3n 0 v = v(g_c3o_out) > {boot_on} ? v(outn) + {vdd} : 0
-bgi1ap gi1ap 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vdd} : 0
-bgi1bp gi1bp 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vdd} : 0
-bgi3p gi3p 0 v = v(g_c3o_in) > {boot_on} ? v(in_src) + {vdd} : 0
-bgi1an gi1an 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vdd} : 0
-bgi1bn gi1bn 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vdd} : 0
-bgi3n gi3n 0 v = v(g_c3o_in) > {boot_on} ? v(in_src) + {vdd} : 0
-lgo1ap go1ap xcore.xsp.xb1a.gate 1e15
-lgo1bp go1bp xcore.xsp.xb1b.gate 1e15
-lgo2ap go2ap xcore.xsp.xb2a.gate 1e15
-lgo2bp go2bp xcore.xsp.xb2b.gate 1e15
-lgo3p go3p xcore.xsp.xb3.gate 1e15
-lgo1an go1an xcore.xsn.xb1a.gate 1e15
-lgo1bn go1bn xcore.xsn.xb1b.gate 1e15
-lgo2an go2an xcore.xsn.xb2a.gate 1e15
-lgo2bn go2bn xcore.xsn.xb2b.gate 1e15
-lgo3n go3n xcore.xsn.xb3.gate 1e15
-lgi1ap gi1ap xs1ap.gate 1e15
-lgi1bp gi1bp xs1bp.gate 1e15
-lgi3p gi3p xs3p.gate 1e15
-lgi1an gi1an xs1an.gate 1e15
-lgi1bn gi1bn xs1bn.gate 1e15
-lgi3n gi3n xs3n.gate 1e15
+.param boot_close = 10n
+.param vgs_o1ap={vdd} vgs_o1bp={vdd} vgs_o2ap={vdd} vgs_o2bp={vdd} vgs_o3p={vdd}
+.param vgs_o1an={vdd} vgs_o1bn={vdd} vgs_o2an={vdd} vgs_o2bn={vdd} vgs_o3n={vdd}
+.param vgs_i1ap={vdd} vgs_i1bp={vdd} vgs_i3p={vdd} vgs_i1an={vdd} vgs_i1bn={vdd} vgs_i3n={vdd}
+bgo1ap go1ap 0 v = v(g_c1o_out) > {boot_on} ? v(outp) + {vgs_o1ap} : 0
+bgo1bp go1bp 0 v = v(g_c1o_out) > {boot_on} ? v(outp) + {vgs_o1bp} : 0
+bgo2ap go2ap 0 v = v(g_c2o_out) > {boot_on} ? v(outp) + {vgs_o2ap} : 0
+bgo2bp go2bp 0 v = v(g_c2o_out) > {boot_on} ? v(outp) + {vgs_o2bp} : 0
+bgo3p go3p 0 v = v(g_c3o_out) > {boot_on} ? v(outp) + {vgs_o3p} : 0
+bgo1an go1an 0 v = v(g_c1o_out) > {boot_on} ? v(outn) + {vgs_o1an} : 0
+bgo1bn go1bn 0 v = v(g_c1o_out) > {boot_on} ? v(outn) + {vgs_o1bn} : 0
+bgo2an go2an 0 v = v(g_c2o_out) > {boot_on} ? v(outn) + {vgs_o2an} : 0
+bgo2bn go2bn 0 v = v(g_c2o_out) > {boot_on} ? v(outn) + {vgs_o2bn} : 0
+bgo3n go3n 0 v = v(g_c3o_out) > {boot_on} ? v(outn) + {vgs_o3n} : 0
+bgi1ap gi1ap 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vgs_i1ap} : 0
+bgi1bp gi1bp 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vgs_i1bp} : 0
+bgi3p gi3p 0 v = v(g_c3o_in) > {boot_on} ? v(in_src) + {vgs_i3p} : 0
+bgi1an gi1an 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vgs_i1an} : 0
+bgi1bn gi1bn 0 v = v(g_c1o_in) > {boot_on} ? v(in_src) + {vgs_i1bn} : 0
+bgi3n gi3n 0 v = v(g_c3o_in) > {boot_on} ? v(in_src) + {vgs_i3n} : 0
+lgo1ap go1ap xcore.xsp.xb1a.gate {lbig}
+lgo1bp go1bp xcore.xsp.xb1b.gate {lbig}
+lgo2ap go2ap xcore.xsp.xb2a.gate {lbig}
+lgo2bp go2bp xcore.xsp.xb2b.gate {lbig}
+lgo3p go3p xcore.xsp.xb3.gate {lbig}
+lgo1an go1an xcore.xsn.xb1a.gate {lbig}
+lgo1bn go1bn xcore.xsn.xb1b.gate {lbig}
+lgo2an go2an xcore.xsn.xb2a.gate {lbig}
+lgo2bn go2bn xcore.xsn.xb2b.gate {lbig}
+lgo3n go3n xcore.xsn.xb3.gate {lbig}
+lgi1ap gi1ap xs1ap.gate {lbig}
+lgi1bp gi1bp xs1bp.gate {lbig}
+lgi3p gi3p xs3p.gate {lbig}
+lgi1an gi1an xs1an.gate {lbig}
+lgi1bn gi1bn xs1bn.gate {lbig}
+lgi3n gi3n xs3n.gate {lbig}
 

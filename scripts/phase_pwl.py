@@ -172,6 +172,12 @@ def write_static(periods, out):
 
     for name in SUM_SIDE + BOOTSTRAPPED + TAPS:
         levels = [s[name] for s in states]
+        if name in BOOTSTRAPPED:
+            # Close the bootstrapped switches only at boot_close in a transient, so that their boot capacitors
+            # charge first; the operating point and the AC runs see them closed
+            out.write(f"vg_{name} g_{name} 0 dc {value(levels)} "
+                      f"pwl(0 0 {{boot_close}} 0 {{boot_close + 0.3n}} {value(levels)})\n")
+            continue
         out.write(f"vg_{name} g_{name} 0 {value(levels)}\n")
         if name in TAPS:
             out.write(f"vgb_{name} gb_{name} 0 {value([not level for level in levels])}\n")

@@ -91,6 +91,10 @@ def test_static_phase_b_needs_a_plus_decision():
     out = StringIO()
     phase_pwl.write_static(periods, out)
     assert "vg_c1b_refp g_c1b_refp 0 {stb_phase==3 ? vddd : 0}" in out.getvalue()
+    # A bootstrapped switch is closed at DC and in AC, and opens for a transient until boot_close
+    assert ("vg_c3o_out g_c3o_out 0 dc {stb_phase==1 ? vddd : stb_phase==2 ? vddd : stb_phase==4 ? vddd : stb_phase==5 ? vddd : 0} "
+            "pwl(0 0 {boot_close} 0 {boot_close + 0.3n} "
+            "{stb_phase==1 ? vddd : stb_phase==2 ? vddd : stb_phase==4 ? vddd : stb_phase==5 ? vddd : 0})") in out.getvalue()
     with pytest.raises(ValueError):
         phase_pwl.write_static(periods[10:], StringIO())
 
