@@ -78,8 +78,14 @@ Cln ln 0 40f
 * The summing nodes sit at vrefn, where the track phase left them, and the hold
 * nodes at 0.9 V. The common-mode control gets the level at which the refresh
 * capacitors move no charge. Each inductor opens its path at AC.
-Lxp vrefn xp 1e9
-Lxn vrefn xn 1e9
+* A differential servo on the summing nodes holds the outputs at swing, 0 V or a swing end; xp is
+* the amplifier's non-inverting input here.
+.param swing=0
+Bxd xd 0 v = v(op) - v(on) - {swing}
+Bxp xp_set 0 v = v(vrefn) - 0.5 * v(xd)
+Bxn xn_set 0 v = v(vrefn) + 0.5 * v(xd)
+Lxp xp_set xp 1e9
+Lxn xn_set xn 1e9
 Lhp mid xdut.hp 1e9
 Lhn mid xdut.hn 1e9
 Bcm cm 0 v = 0.5 * (v(op) + v(on)) - 0.5 * (v(vrefp) + v(vrefn)) + v(xdut.vbn)
@@ -265,7 +271,61 @@ foreach amplifier xdut xtrk
     set index = "$&next"
   end
 end
-echo "boost_pm_deg = $boost_min"
+echo "boost_balanced_pm_deg = $boost_min"
+
+* booster loops of the phase D amplifier at the swing ends
+set boost_swing = 180
+foreach swing 0.8 -0.8
+  alterparam swing = $swing
+  reset
+  op
+  let out_diff = v(op) - v(on)
+  echo "phase D amplifier held at $&out_diff V"
+  if abs(out_diff - $swing) > 0.01
+    echo "the outputs are not at the swing end"
+    set boost_swing = -1000
+  end
+  destroy all
+  alter @vboostn[acmag] = 1
+  ac dec 40 1e3 3e9
+  set nplot = $curplot
+  alter @vboostn[acmag] = 0
+  alter @vboostp[acmag] = 1
+  ac dec 40 1e3 3e9
+  set pplot = $curplot
+  alter @vboostp[acmag] = 0
+  set sweeps = ( $nplot $nplot $pplot $pplot )
+  set index = 1
+  foreach node fn fp tn tp
+    setplot $sweeps[$index]
+    set reference = $references[$index]
+    let boost = v(xdut.{$node}) / v(xdut.{$reference})
+    let boost = boost / (1 - boost)
+    let boost_db = db(boost)
+    let boost_ph = 180 / pi * cph(boost)
+    let boost_ugf = -1
+    let boost_phase = -1000
+    meas ac boost_dc find boost_db at = 1e3
+    meas ac boost_ugf when boost_db = 0
+    meas ac boost_phase find boost_ph at = boost_ugf
+    let boost_pm = 180 + boost_phase
+    if boost_ugf < 0
+      let boost_pm = -1000
+    end
+    let boost_mhz = boost_ugf / 1e6
+    echo "booster on xdut $node at $swing V: $&boost_dc dB at 1 kHz, crossing $&boost_mhz MHz, margin $&boost_pm deg"
+    let worst = $boost_swing
+    if boost_pm < worst
+      set boost_swing = "$&boost_pm"
+    end
+    let next = $index + 1
+    set index = "$&next"
+  end
+  destroy all
+end
+echo "boost_swing_pm_deg = $boost_swing"
+let worst = min($boost_min, $boost_swing)
+echo "boost_pm_deg = $&worst"
 .endc
 
 .end
