@@ -28,11 +28,18 @@ vmark mark 0 pwl(0 0 1.795u 0 1.796u 1 2.595u 1 2.596u 0 3.395u 0 3.396u 1 4.195
 * Analog blocks with bench-driven switch gates, comparator outputs loaded as in the macro
 .include benches/timarc_analog_bench.spice
 
+* Start of the transient, cmfb_ic set by benches/timarc_cm_start.spice
+.param cmfb_ic=0.7
+.ic v(xana.outp)=0.9 v(xana.outn)=0.9 v(xana.xcore.xota_cmfb)={cmfb_ic}
+btemp temperature 0 V = temper
+rtemp temperature 0 1meg
+
 * KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
 .options klu
 
 .control
 set num_threads=1
+.include benches/timarc_cm_start.spice
 save v(xana.outp) v(xana.outn) v(xana.xp) v(xana.xn)
 * Steps of at most 5 ns between the switch edges: 1 ns and 2 ns gave the same figures within 0.002% of
 * gain, and the default 0.5 ns took 2.6 times as long

@@ -9,6 +9,7 @@ echo "model_offset: transistors, MDAC core as cells.spice gives it, at the corne
 * Offset at trim 16, from five cycles at Dk = 0 that multiply it by 32
 alterparam trim_bit4 = 1
 reset
+.include benches/timarc_cm_start.spice
 save v(xana.outp) v(xana.outn)
 tran 0.5n 3.4u 0 5n
 let residue = v(xana.outp) - v(xana.outn)
@@ -20,6 +21,7 @@ destroy all
 * Offset at trim 0, for the step
 alterparam trim_bit4 = 0
 reset
+.include benches/timarc_cm_start.spice
 save v(xana.outp) v(xana.outn)
 tran 0.5n 3.4u 0 5n
 let residue = v(xana.outp) - v(xana.outn)

@@ -2,34 +2,26 @@ Timarc input-referred offset, trim found at 27 C and 1.8 V
 
 .include benches/timarc_trim_search.spice
 
-* OTA alone for its own offset, storage open, powered only in its own run
-* Its references are its own, so that its junctions load nothing while it is off. This copy is the OTA's
-* schematic and draws its own mismatch, not that of the OTA inside the core, so its offset is compared
-* with the converter's over the spread of the seeds and not seed by seed.
-.param ota_run=0
-vota_vdda ota_vdda 0 {ota_run*ota_vdd}
-.param ota_vdd=1.8
-vota_refp ota_vrefp 0 {ota_run*1.3}
-vota_refn ota_vrefn 0 {ota_run*0.5}
-iota_bias ota_ibias 0 {ota_run*10u}
-xota_dc ota_vdda 0 ota_inp ota_inn ota_outp ota_outn ota_ibias 0 ota_vdda 0 ota_vdda
-+ 0 ota_vdda ota_vdda 0 ota_vrefp ota_vrefn ota_outp ota_outn timarc_ota
-
-* Differential servo: the input difference that nulls the output is the offset
-bota_servo ota_servo 0 V = -(v(ota_outp) - v(ota_outn))
-bota_inp ota_inp 0 V = v(ota_vrefn) + 0.5*v(ota_servo)
-bota_inn ota_inn 0 V = v(ota_vrefn) - 0.5*v(ota_servo)
-
-* Common-mode control and hold nodes at the levels the switched loops would leave
-bota_cm ota_cm 0 V = 0.5*(v(ota_outp) + v(ota_outn)) - 0.5*(v(ota_vrefp) + v(ota_vrefn)) + v(xota_dc.vbn)
-rota_cm ota_cm xota_dc.cmfb 1
-bota_mid ota_mid 0 V = 0.5*(v(ota_vrefp) + v(ota_vrefn))
-rota_hp ota_mid xota_dc.hp 1
-rota_hn ota_mid xota_dc.hn 1
+* OTA offset inside the core, in the same mismatch draw
+* With servo_on = 1 the operating point holds the storage open, the hold nodes at 0.9 V and the
+* common-mode control at its no-charge level, and the summing nodes take the difference that nulls
+* the outputs; xp is the OTA's inverting input. With servo_on = 0 the 1e15 ohm ties do nothing.
+.param servo_on=0
+.param servo_r={servo_on > 0.5 ? 1 : 1e15}
+bservo_x servo_x 0 v = v(xana.outp) - v(xana.outn)
+bservo_xp servo_xp 0 v = v(vrefn) + 0.5*v(servo_x)
+bservo_xn servo_xn 0 v = v(vrefn) - 0.5*v(servo_x)
+rservo_xp servo_xp xana.xp {servo_r}
+rservo_xn servo_xn xana.xn {servo_r}
+bservo_mid servo_mid 0 v = 0.5*(v(vrefp) + v(vrefn))
+rservo_hp servo_mid xana.xcore.xota_hp {servo_r}
+rservo_hn servo_mid xana.xcore.xota_hn {servo_r}
+bservo_cm servo_cm 0 v = max(0.5*(v(xana.outp) + v(xana.outn)) - 0.9 + v(xana.xcore.xota_vbn), 0)
+rservo_cm servo_cm xana.xcore.xota_cmfb {servo_r}
 
 .control
 set num_threads=1
-echo "offset: transistors, MDAC core as cells.spice gives it, stand-alone OTA from its schematic"
+echo "offset: transistors, MDAC core as cells.spice gives it"
 .include benches/timarc_trim_search_steps.spice
 
 * Offset at the corner with the code held, and untrimmed
@@ -55,6 +47,7 @@ else
   alterparam trim_bit0 = 0
   reset
   option temp = $corner_temp
+  .include benches/timarc_cm_start.spice
   save v(xana.outp) v(xana.outn)
   tran 0.5n 3.4u 0 5n
   let residue = v(xana.outp)-v(xana.outn)
@@ -77,6 +70,7 @@ else
   alterparam trim_bit0 = $bit0
   reset
   option temp = $corner_temp
+  .include benches/timarc_cm_start.spice
   save v(xana.outp) v(xana.outn)
   tran 0.5n 3.4u 0 5n
   let residue = v(xana.outp)-v(xana.outn)
@@ -86,21 +80,19 @@ else
   destroy all
 end
 
-* OTA's own offset at the corner, from a DC run of the stand-alone copy
-* The converter's blocks are unpowered for it: with them on, the operating point of ss sample 2 in the
-* .ci/run of commit e1e51a6 took 796 s and read 59 mV; with them off it took 1.4 s and read 2.7 mV.
-alterparam ota_run = 1
-alterparam ota_vdd = $corner_vdd
-alterparam vdd = 0
-alterparam vddd = 0
-alterparam main_on = 0
+* OTA's own offset at the corner, inside the core with its storage open
+alterparam servo_on = 1
+alterparam vdd = $corner_vdd
+alterparam vddd = $corner_vdd
 reset
 option temp = $corner_temp
+alter vaz dc = 0
+alter vazb dc = $corner_vdd
 op
-let ota_offset = (v(ota_outp) - v(ota_outn))*1000
-let ota_cm = 0.5*(v(ota_outp) + v(ota_outn))
+let ota_offset = (v(xana.xn) - v(xana.xp))*1000
+let ota_out = v(xana.outp) - v(xana.outn)
 let ota_input_lsb = 5*ota_offset/1.5625
-echo "stand-alone OTA output common mode $&ota_cm V"
+echo "OTA inside the core: outputs $&ota_out V apart at the nulling input"
 
 echo "offset16_lsb = $offset16"
 echo "offset0_lsb = $offset0"

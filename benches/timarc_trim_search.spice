@@ -1,13 +1,10 @@
 * Timarc trim search circuit: a forced zero cycled with Dk = 0
 
 * Supplies, references through 50 ohm, bias on
-* main_on = 0 with vdd and vddd at 0 leaves every source of this circuit at 0 V, for a deck that solves
-* an operating point of something else beside it
-.param main_on=1
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrefp vrefp_src 0 {main_on*1.3}
-vrefn vrefn_src 0 {main_on*0.5}
+vrefp vrefp_src 0 1.3
+vrefn vrefn_src 0 0.5
 rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
 vpd pd 0 0
@@ -16,7 +13,7 @@ btemp temperature 0 V = temper
 rtemp temperature 0 1meg
 
 * Forced zero through 1 kohm
-vcm in_src 0 {main_on*0.9}
+vcm in_src 0 0.9
 rinp in_src vinp 1k
 rinn in_src vinn 1k
 
@@ -26,6 +23,10 @@ rinn in_src vinn 1k
 
 * KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
 .options klu
+
+* Start of each transient, cmfb_ic set by benches/timarc_cm_start.spice
+.param cmfb_ic=0.7
+.ic v(xana.outp)=0.9 v(xana.outn)=0.9 v(xana.xcore.xota_cmfb)={cmfb_ic}
 
 * Analog blocks with bench-driven switch gates, comparator outputs loaded as in the macro
 .include benches/timarc_analog_bench.spice

@@ -19,6 +19,7 @@ alterparam vddd = 1.8
 alterparam trim_bit4 = 1
 reset
 option temp = 27
+.include benches/timarc_cm_start.spice
 save v(xana.outp) v(xana.outn) v(vdda) v(temperature)
 tran 0.5n 3.4u 0 5n
 let residue = v(xana.outp)-v(xana.outn)
@@ -33,6 +34,7 @@ destroy all
 alterparam trim_bit4 = 0
 reset
 option temp = 27
+.include benches/timarc_cm_start.spice
 save v(xana.outp) v(xana.outn) v(vdda) v(temperature)
 tran 0.5n 3.4u 0 5n
 let residue = v(xana.outp)-v(xana.outn)
