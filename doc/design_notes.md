@@ -109,6 +109,14 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 
 **Hand-run decks need the sign-off's ngspice init file.** Copies of the convert deck run by hand had given yet other codes (959, then 767). Those runs lacked the init file that signoff hands ngspice (`set ngbehavior=hsa` among others): without it ngspice does not apply the option scale of 1e-6 that the kit's standard-cell netlists rely on (the sign-off log prints "option SCALE: Scale is set to 1e-06", the hand run does not), so the clock gate and the sequencer's cells were drawn a million times too large. With the init file copied beside the deck the hand run reads the sign-off run's codes exactly (991, 1005). The earlier finding that `xtrtol=14` misread a code came from such a hand run.
 
+**The MDAC benches started from a DC solution of a clocked loop.** The offset bench read its forced zero about twice as large at ff and 85 C as one cycle inside back-to-back conversions of the mdac bench (-1.30 LSB against -0.62 LSB, offset_idle_history). The bench's transient started from a DC operating point, where the switched-capacitor common-mode loop has no defined charge, so the outputs and the hold nodes sat far from the levels that the clocked loop keeps. A hand run of the offset deck at the ff process, 27 C and trim 16 (nominal, extracted core, five back-to-back forced-zero conversions of five cycles each) read the hold nodes' common mode at 0.262, 0.850, 0.887, 0.889 and 0.889 V at the end of each conversion, and the forced-zero residue at +0.0447, -0.0092, -0.0168, -0.0172 and -0.0172 V, so the first three conversions after the bench's start were still settling. The hold nodes take the output common mode at the end of each track, and the output common mode of a track settles over about three conversions from that start. The converter does not see this start: the tester averages 32 back-to-back codes, and a conversion after power-down starts from discharged loop capacitors and the 2 us wait, which the convert bench runs. Reading the offset after ten idle periods with the storage closed, after one leading conversion of one cycle, and after one and two leading conversions of five cycles gave -0.865, -0.894, -0.583 and -0.554 LSB at 85 C and 1.9 V, so the time since the start set the reading, not the history. The mdac, offset and trim-search benches now start each transient with the outputs at 0.9 V and cmfb at the bias level vbn (an .ic card, benches/timarc_cm_start.spice), the level at which the refresh capacitors move no charge, as ota_stb already holds it. The first conversion then reads -0.01734 V at 27 C against -0.01720 V after five conversions, and the hold nodes' common mode 0.890 V against 0.889 V. An .ic on cmfb alone put the outputs at 1.63 V at the start and read -0.0199 V, because the sense capacitors then start charged to the wrong level. With the new start the nominal offset at ff reads -0.347 LSB at 27 C and 0.553 LSB at 85 C and 1.9 V (trim code 17 held, 0.110 LSB after trim), and 8 seeds at ff read at most 0.417 LSB after trim and 1.304 LSB before it (`signoff sim` of offset, extracted core). Starting after two idle periods instead of ten, which would shorten each run, read 0.035 LSB further from the settled level, so the ten periods stay. These decks name the extracted core's inner nets as Magic writes them (xana.xcore.xota_cmfb), because signoff left xana.xcore.xota.cmfb unmapped in these decks (the run deck kept it, and the node was new and floating), while it maps xcore.xota.hp where the core is placed at the deck's top. The operating points of the offset bench now converge by gmin stepping, and none takes ngspice's transient fallback (8 seeds at ff).
+
+**The OTA offset inside the core.** The offset bench printed the offset of a stand-alone copy of the OTA, which drew its own mismatch. It now solves one more operating point of the same run and draw, with the storage switches held open (their sources' DC values set low), the hold nodes tied to 0.9 V, cmfb at its no-charge level and a servo on the summing nodes that nulls the outputs. The ties are resistors of 1 ohm in that run and 1e15 ohm in the transients. At ff the 8 seeds read -8.34 to +8.19 mV, against trimmed offsets of at most 0.42 LSB, so the storage removes about 99% of the OTA offset (offset, extracted core).
+
+**ota_stb set the boosted gates itself.** The stability bench set each closed bootstrapped switch's gate to its source plus vdda and then checked that level against the 90% floor, which could never fail. Each case now first runs a 60 ns transient of the same deck in which the bootstrapped switches close at 10 ns (their gate sources carry their DC level for the operating point and the AC runs, and a PWL that starts open for the transient), reads the gate-source voltage that each closed cell reaches, and sets the operating point's gate level from it. The 1e15 H inductors that hold the operating point made the transient's first step fail, so they are 1 H for the transient only. On the drawn core of commit 3a1409a the output-side cells reached only 1.616 to 1.650 V at tt (89.8 to 91.7% of vdda), 1.541 V at ss (90.6%) and 1.673 V at ff (88.1%), against 4.6% below vdda in the bootswitch bench's schematic cell, because the extracted gate wiring loads the boot capacitor. B and D at tt and most phases at ff failed the floor. The input cells reached 1.742 V at tt. The fix is a larger boot capacitor in timarc_bootswitch_out (below, Bootstrapped switch).
+
+**Stability at the swing ends.** ota_stb and ota_loop held the outputs at 0.9 V only. Both now hold the output difference with a servo on the summing-node inductors (the summing nodes take the difference that holds the outputs at 0, +0.8 or -0.8 V, within 0.01 V, which the bench checks), and ota_stb reads hold, A, B, C and D at both swing ends. On the drawn core of commit 3a1409a the swing ends read at least 77.3 degrees at tt and 78.1 degrees at ss, a degree or less from the balanced point (ota_stb, transient gate levels). ota_loop's booster loops read at least 66.2, 67.6 and 65.1 degrees at tt, ss and ff over the balanced point and both swing ends (OTA schematic), where the balanced point alone read 67.4, 69.2 and 66.3 degrees. The common-mode loop is read at the balanced point only.
+
 ## Sequencer flow
 
 **Sign-off Liberty.** The flow repairs and the script judges at ss_n40C_1v60 and ff_n40C_1v95. At 1.6 V the kit's cells are slower cold than hot (an inv_1 takes 0.092 ns cold and 0.075 ns hot at the same slew and load), and at 1.95 V the flops are fastest cold (dfrtp_1 clock to Q 0.200 ns cold and 0.213 ns hot), which sets the short paths. The routed sequencer, read with the project's SDC, its SPEF and a 5% derate, confirms the choice. The figures come from OpenSTA on the 6_final.odb of `signoff sim signoff/timarc.toml seq_flow --corner tt`, with each Liberty read alone:
@@ -185,6 +193,7 @@ Once gmin is lowered, ngspice and the Liberty agree within a factor of 6 either 
 **offset_trimmed at ff (at most 2 LSB).**
 
 1. Layout: the input pair's drains and the tail nearest their row, the drains and the x tie's gate spread from other wires (above). Result: met, at most 1.03 LSB at ff and 0.23 LSB at ss over 8 seeds (offset, extracted core, `signoff sim`), against 4.67 LSB at ff before; the sign-off run's figures are in the README.
+2. The offset bench's transients started from the common-mode loop's own levels (Benches, above). Result: met, at most 0.417 LSB after trim and 1.304 LSB before it at ff over 8 seeds (`signoff sim` of offset at ff, extracted core of commit 3a1409a), where the .ci/run of commit 694a45a read 1.40 and 1.85 LSB.
 
 **The whole CI run under 200 CPU-minutes.**
 
