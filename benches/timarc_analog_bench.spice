@@ -2,7 +2,10 @@
 
 .include build/cells/timarc_mdac_core.spice
 .include cells/timarc_analog.spice
-xana vinp vinn vrefp vrefn vdda 0 pd pdb strobe cm1 cm1b cm2 cm2b
+
+* Enable held high at the logic supply's level
+ven en 0 {vddd}
+xana vinp vinn vrefp vrefn vdda 0 en strobe cm1 cm1b cm2 cm2b
 + g_dac4 g_dac3 g_dac2 g_dac1 g_dac0
 + g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie az azb
 + g_c1o_in g_c3o_in

@@ -7,8 +7,7 @@ vddd vddd 0 {vddd}
 vrefp vrefp 0 1.3
 vrefn vrefn 0 0.5
 vmid mid 0 0.9
-vpd pd 0 0
-vpdb pdb 0 {vddd}
+ven en 0 {vddd}
 vcm1 cm1 0 0
 vcm1b cm1b 0 {vddd}
 vcm2 cm2 0 {vddd}
@@ -25,7 +24,7 @@ xcore vdda 0 vrefp vrefn ibias pd pdb az azb cm1 cm1b cm2 cm2b
 + g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
 + g_c2o_taps gb_c2o_taps g_c3o_out
 + c1a_op c1b_op c3_op c1a_on c1b_on c3_on xp xn outp outn op on timarc_mdac_core
-xbias vdda 0 pd pdb ibias timarc_bias
+xbias vdda 0 en pd pdb ibias timarc_bias
 
 * Input switches on the plates
 vin in_src 0 0.9

@@ -1,6 +1,6 @@
 * Timarc trim search circuit: a forced zero cycled with Dk = 0
 
-* Supplies, references through 50 ohm, bias on
+* Supplies and references through 50 ohm
 * main_on = 0 with vdd and vddd at 0 leaves every source of this circuit at 0 V, for a deck that solves
 * an operating point of something else beside it
 .param main_on=1
@@ -10,8 +10,6 @@ vrefp vrefp_src 0 {main_on*1.3}
 vrefn vrefn_src 0 {main_on*0.5}
 rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
-vpd pd 0 0
-vpdb pdb 0 {vddd}
 btemp temperature 0 V = temper
 rtemp temperature 0 1meg
 

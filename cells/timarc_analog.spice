@@ -1,6 +1,6 @@
 * Timarc analog blocks, wired for the top and for the block benches
 
-.subckt timarc_analog vinp vinn vrefp vrefn vdda vssa pd pdb strobe cm1 cm1b cm2 cm2b
+.subckt timarc_analog vinp vinn vrefp vrefn vdda vssa en strobe cm1 cm1b cm2 cm2b
 + g_dac4 g_dac3 g_dac2 g_dac1 g_dac0
 + g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie az azb
 + g_c1o_in g_c3o_in
@@ -28,8 +28,8 @@ xcore vdda vssa vrefp vrefn ibias pd pdb az azb cm1 cm1b cm2 cm2b
 * Trim DAC into the summing nodes
 xtrim vdda vssa vrefp vrefn xp xn g_x_tie g_dac4 g_dac3 g_dac2 g_dac1 g_dac0 timarc_trim
 
-* Bias
-xbias vdda vssa pd pdb ibias timarc_bias
+* Bias, with the power-down stage that takes en onto vdda
+xbias vdda vssa en pd pdb ibias timarc_bias
 
 * Comparators at +Vref/4 and -Vref/4
 xhigh vdda vssa strobe outp outn vrefp vrefn high high_b timarc_comparator

@@ -7,9 +7,10 @@ E {}
 T {Timarc bias} -300 -300 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=vssa}
-C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=pd}
-C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=pdb}
-C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=ibias}
+C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=en}
+C {devices/opin.sym} -400 -140 0 0 {name=p4 lab=pd}
+C {devices/opin.sym} -400 -120 0 0 {name=p5 lab=pdb}
+C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=ibias}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=n1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=n1}
@@ -27,7 +28,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=nr}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=pdb}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=vssa}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=vssa}
-T {triode resistor, about 20 kohm with its gate at vdda} 640 40 0 0 0.15 0.15 {}
+T {triode resistor, about 20 kohm with its gate on pdb at vdda} 640 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l13 lab=pg}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=pg}
@@ -100,3 +101,46 @@ C {devices/capa.sym} 900 400 0 0 {name=Cw3 m=1 value=20f footprint=1206 device="
 C {devices/lab_pin.sym} 900 370 0 1 {name=l57 lab=ibias}
 C {devices/lab_pin.sym} 900 430 0 1 {name=l58 lab=vssa}
 T {estimated wire load, run to the OTA} 940 440 0 0 0.15 0.15 {}
+T {Power-down stage on vdda: en at vddd levels in, pd and pdb on vdda rails out} -300 540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MEN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l59 lab=pd}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l60 lab=en}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l61 lab=vssa}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l62 lab=vssa}
+T {input pull-down, L 0.5 with MEP puts the threshold at 0.68 to 0.76 V at every corner and supply} 40 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=MEP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 570 0 1 {name=l63 lab=vdda}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l64 lab=en}
+C {devices/lab_pin.sym} 720 630 0 1 {name=l65 lab=pd}
+C {devices/lab_pin.sym} 720 600 0 1 {name=l66 lab=vdda}
+T {input pull-up, L 0.5 leaks under 10 pA with en at 1.7 V and vdda at 1.9 V (ff, 85 C)} 740 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MEK L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l67 lab=en}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l68 lab=pd}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l69 lab=vssa}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l70 lab=vssa}
+T {keeper, 6 to 8 uA at full gate drive, which any logic driver overrides, holds a floating en low once pd is high} 1440 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MON L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 570 0 1 {name=l71 lab=pdb}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l72 lab=pd}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l73 lab=vssa}
+C {devices/lab_pin.sym} 2120 600 0 1 {name=l74 lab=vssa}
+T {pdb pull-down, L 0.25 to cut its leakage while enabled} 2140 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MOP L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l75 lab=vdda}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l76 lab=pd}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l77 lab=pdb}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l78 lab=vdda}
+T {pdb pull-up, twice the nfet for equal edges, L 0.25 because at 0.15 it leaked 32 nA off at ff, 85 C} 2840 640 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 800 0 0 {name=Cw4 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 0 770 0 1 {name=l79 lab=pd}
+C {devices/lab_pin.sym} 0 830 0 1 {name=l80 lab=vssa}
+T {estimated wire load, run to the OTA} 40 840 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 800 0 0 {name=Cw5 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 700 770 0 1 {name=l81 lab=pdb}
+C {devices/lab_pin.sym} 700 830 0 1 {name=l82 lab=vssa}
+T {estimated wire load, run to the OTA} 740 840 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1400 800 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 770 0 1 {name=l83 lab=en}
+C {devices/lab_pin.sym} 1400 830 0 1 {name=l84 lab=vssa}
+T {estimated wire load from the pin} 1440 840 0 0 0.15 0.15 {}
