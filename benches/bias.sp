@@ -1,7 +1,8 @@
 Timarc bias start-up and power-down
 
-* Supplies: both ramp at 1 us, then vddd steps by 100 mV at 30 us and turns off at 40 us
-* vdda turns off at 50 us and comes back at 55 us with vddd still off.
+* Ramp both supplies at 1 us
+* vddd then steps by 100 mV at 30 us and turns off at 40 us, and vdda turns off at 50 us and comes
+* back at 55 us with vddd still off.
 .param vddd_step = {vddd > 1.75 ? -0.1 : 0.1}
 vdd vdda 0 pwl(0 0 1u 0 2u {vdd} 50u {vdd} 51u 0 55u 0 56u {vdd})
 vddd vddd 0 pwl(0 0 1u 0 2u {vddd} 30u {vddd} 30.1u {vddd + vddd_step} 40u {vddd + vddd_step} 41u 0)
@@ -17,9 +18,9 @@ xdut vdda 0 en pd pdb ibias timarc_bias
 vsense vdda sense 0
 xload ibias ibias sense sense sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Gear integration: the trapezoidal rule left the load's capacitive current alternating in sign from one
-* step to the next, about 1% of the current for 3 us after enable at ff, 1.7 V and 85 C, which the settling
-* measure read as a slow creep.
+* Integrate with Gear. The trapezoidal rule left the load's capacitive current alternating in sign from
+* one step to the next, about 1% of the current for 3 us after enable at ff, 1.7 V and 85 C, which the
+* settling measure read as a slow creep.
 .options method=gear
 
 .control
@@ -51,7 +52,11 @@ let s_en = (t_en - 20u)*1e6
 let settle_us = max(s_ramp, s_en)
 let out_ua = i_en*1e6
 let off_ua = abs(i_off)*1e6
-let vddd_pct = abs((i_step - i_en)/i_en*100*0.1/(vddd_moved - vddd_en))
+* meas rounds its results to seven digits, so the change is read from the deviation vector.
+let deviation = i(vsense) - i_en
+meas tran dev_en avg deviation from=29u to=29.9u
+meas tran dev_step avg deviation from=39u to=39.9u
+let vddd_pct = abs((dev_step - dev_en)/i_en*100*0.1/(vddd_moved - vddd_en))
 let dead_ua = max(abs(i_dead), abs(i_cold))*1e6
 let dead_supply_ua = max(abs(supply_dead), abs(supply_cold))*1e6
 echo "settle_ramp_us = $&s_ramp"

@@ -1,6 +1,6 @@
 Timarc bias with clock-rate ripple on the logic supply
 
-* Supplies: vddd carries 50 mV peak to peak at 10 MHz from 10 us on
+* Supplies, with 50 mV peak to peak at 10 MHz on vddd from 10 us on
 vdd vdda 0 {vdd}
 vddd vddd 0 sin({vddd} 0.025 10meg 10u)
 
@@ -14,7 +14,7 @@ xdut vdda 0 en pd pdb ibias timarc_bias
 vsense vdda sense 0
 xload ibias ibias sense sense sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Gear integration, as in the bias bench, so that the load's capacitive current does not alternate
+* Integrate with Gear, as the bias bench does
 * Device bypass is off and the tolerances are tight, because the ripple's effect lies below the defaults.
 .options method=gear bypass=0 reltol=1e-6 abstol=1e-15 vntol=1e-9
 
