@@ -109,6 +109,53 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 
 **Hand-run decks need the sign-off's ngspice init file.** Copies of the convert deck run by hand had given yet other codes (959, then 767). Those runs lacked the init file that signoff hands ngspice (`set ngbehavior=hsa` among others): without it ngspice does not apply the option scale of 1e-6 that the kit's standard-cell netlists rely on (the sign-off log prints "option SCALE: Scale is set to 1e-06", the hand run does not), so the clock gate and the sequencer's cells were drawn a million times too large. With the init file copied beside the deck the hand run reads the sign-off run's codes exactly (991, 1005). The earlier finding that `xtrtol=14` misread a code came from such a hand run.
 
+## Supply domains
+
+The analog blocks see en only through the bias cell. Its power-down stage sits on vdda and takes en straight from the macro's pin, at vddd levels: an input inverter (MEN, MEP) makes pd, a second inverter (MON, MOP) makes pdb from it, and a weak keeper (MEK) holds en low while pd is high. pd and pdb therefore swing between vssa and vdda whatever vddd does, and they drive MR's gate, the bias's clamps and start-up enable, and the OTA's clamps inside the MDAC core. The phase driver still makes its own pd and pdb on vddd, but they are left open at the top.
+
+| Pin of timarc_bias | Direction | Function |
+|---|---|---|
+| vdda, vssa | supply | analog supply |
+| en | in | enable from the macro's pin, at vddd levels |
+| pd, pdb | out | power-down (high when en is low) and its complement, on vdda levels, to the MDAC core |
+| ibias | out | bias current into the OTA's input diode |
+
+The input inverter switches at 0.68 V to 0.76 V at tt (1.8 V) and at ss and ff with vdda at 1.7 V and at 1.9 V (DC sweep of the inverter alone), far from either level of en. With en at 1.7 V and vdda at 1.9 V its pull-up leaks under 10 pA (ff, 85 C), so the stage draws only leakage in either state. When vddd is off, en sits at 0 V or floats behind the unpowered driver. The input inverter then drives pd high, and the keeper holds en low from then on, so the analog stays powered down. A driven en overrides the keeper (6 uA to 8 uA at full gate drive), and the keeper lets go as soon as pd falls.
+
+The bias bench steps vddd by 100 mV once the bias has settled, then turns vddd off with the driver's input still high, and finally ramps vdda again with vddd off. Rows bias_logic_supply (at most 1% for 100 mV on vddd) and bias_logic_off (at most 0.1 uA of vdda with vddd off) hold those two cases. The split-supply corners are in review/timarc_review.toml (tt_vdda_low and ss_vdda_low with vdda at 1.7 V and vddd at 1.9 V, tt_vddd_low and ss_vddd_low the reverse). Every figure below is from `signoff sim` of the working tree on the nominal circuit, with the bias as its schematic and, where a bench contains it, the MDAC core extracted:
+
+| Corner | settle_us (at most 2) | bias_out_ua | bias_vddd_pct | vdda with vddd off, uA |
+|---|---|---|---|---|
+| tt | 0.996 | 10.21 | 4.9e-11 | 0.00019 |
+| ss | 0.995 | 9.08 | 1.6e-11 | 0.00018 |
+| ff | 0.995 | 11.17 | 9.9e-12 | 0.0017 |
+| ff_low_hot | 0.996 | 8.96 | 4.7e-10 | 0.0015 |
+| tt_vdda_low | 0.996 | 9.00 | 2.6e-11 | 0.00019 |
+| tt_vddd_low | 0.995 | 11.43 | 3.5e-11 | 0.00019 |
+| ss_vdda_low | 0.995 | 9.08 | 1.1e-10 | 0.00018 |
+| ss_vddd_low | 0.994 | 11.64 | 1.9e-10 | 0.00018 |
+
+The mdac bench (`--samples 0`) and one convert run at the split corners:
+
+| Corner | mdac gain error, % | mdac reference level, % | convert |
+|---|---|---|---|
+| tt_vdda_low | 0.0040 | -0.004 | not run |
+| tt_vddd_low | 0.0028 | +0.042 | not run |
+| ss_vdda_low | 0.0088 | +0.003 | not run |
+| ss_vddd_low | 0.0045 | +0.041 | 0 LSB (codes 1008, 15, 641 and 382 for the same centres, first code 1008, trim code 15, model_diff_lsb 0, 28.7 CPU-minutes) |
+
+The convert run is at ss_vddd_low because there the stage's input high lies 0.2 V below its own supply, in the slow and cold corner, and the phase driver's switch gates reach only 1.7 V in an analog domain at 1.9 V.
+
+The bias current now depends on vdda alone, and moves by about 27% between 1.7 V and 1.9 V (9.00 uA and 11.43 uA at tt). mdac's reference level reads +0.042% and +0.041% with vddd at 1.7 V under vdda at 1.9 V, within the 0.05% budget but nearer to it than with the supplies the other way round (-0.004% and +0.003%). The bench drives the switch gates at vddd levels, and the cause was not examined further. With 50 mV peak to peak of 10 MHz ripple on vddd (review/bias_ripple.sp, en through a kit buffer on the rippling supply) the bias current moves 0.05 ppm peak to peak at tt, ss and ff, and its mean by about 1e-5 ppm. The pdown bench reads 0.036 uA on vdda and 0.037 uA on vddd at ff, as before.
+
+**The bias followed the logic supply.** MR's gate sat on pdb, a buf_2 on vddd, so the bias current moved 9.8%, 10.7% and 8.6% for 100 mV on vddd at tt, ss and ff, and 50 mV peak to peak of 10 MHz ripple on vddd moved it 3.8% peak to peak at tt (the bias bench and the ripple bench run by hand on the previous cell, with pd and pdb from kit inverters on vddd). With vddd off both pd and pdb fell to 0 V, which turned MR off while the pfet clamp held pg high and the start-up device pulled it low, so the cell drew 44 uA, 9.6 uA and 58 uA from vdda at tt, ss and ff. The stage above replaced the kit cells.
+
+**The output pull-up leaked.** MOP at the minimum length leaked 32 nA with its gate at vdda (ff, 85 C, DC operating point of the stage alone), which was as much as the whole analog power-down figure. At L = 0.25 um it leaks 6 pA, and the bias cell draws 1.7 nA from vdda in power-down at ff (bias).
+
+**Settling read 3.33 us at ff, 1.7 V and 85 C.** The bias's nodes settled within 0.1 us of enable there, while the current that the bench read through the load's supply crept by about 1% for 3 us. Splitting the load's current into its gate and drain branches with 0 V sources showed the cause. The gate branch carried about 0.09 uA that changed sign at every time step, which is the undamped mode of trapezoidal integration on the load's capacitance, while every node stayed within 0.1 uV. The average current was right, but the settling measure took the alternation for a creep. The bias bench now integrates with Gear, and it reads 0.07 us from power-down and 0.996 us from the supply ramp (the 1 us ramp itself) at ff_low_hot (bias, schematic).
+
+**The power-down fault moved with the buffers.** tests/faults/pd_buffers_exchanged.patch now exchanges the outputs of the stage in the bias cell. On a patched copy the pdown bench reads 272.2 uA on vdda at ff against the 1 uA of pd_current, and 0.036 uA without the patch.
+
 ## Sequencer flow
 
 **Sign-off Liberty.** The flow repairs and the script judges at ss_n40C_1v60 and ff_n40C_1v95. At 1.6 V the kit's cells are slower cold than hot (an inv_1 takes 0.092 ns cold and 0.075 ns hot at the same slew and load), and at 1.95 V the flops are fastest cold (dfrtp_1 clock to Q 0.200 ns cold and 0.213 ns hot), which sets the short paths. The routed sequencer, read with the project's SDC, its SPEF and a 5% derate, confirms the choice. The figures come from OpenSTA on the 6_final.odb of `signoff sim signoff/timarc.toml seq_flow --corner tt`, with each Liberty read alone:
