@@ -156,6 +156,8 @@ The bias current now depends on vdda alone, and moves by about 27% between 1.7 V
 
 **The power-down fault moved with the buffers.** tests/faults/pd_buffers_exchanged.patch now exchanges the outputs of the stage in the bias cell. On a patched copy the pdown bench reads 272.2 uA on vdda at ff against the 1 uA of pd_current, and 0.036 uA without the patch.
 
+**Logic leakage at ss is not understood.** The pdown bench reads 1.40 uA on vddd at ss, against 0.0042 uA at tt and 0.037 uA at ff, and the tree before this change reads the same 1.3979 uA there, so the bias cell's stage is not its cause. A 0 V source in the sequencer's supply (a hand-run copy of the ss deck) puts 2.8 nA of it in the synthesized sequencer, so the rest flows in the phase driver, and the current alternates by about 1 uA from one time step to the next. A copy that ramps the supplies from 0 V reads the same 1.40 uA, and a copy run with Gear solved another operating point (3.44 uA on vdda, 2.30 uA on vddd), so the circuit in power-down at ss has more than one state. The pd rows are judged at ff, where both currents stay constant over the whole transient. The cell that draws the current is not located yet.
+
 ## Sequencer flow
 
 **Sign-off Liberty.** The flow repairs and the script judges at ss_n40C_1v60 and ff_n40C_1v95. At 1.6 V the kit's cells are slower cold than hot (an inv_1 takes 0.092 ns cold and 0.075 ns hot at the same slew and load), and at 1.95 V the flops are fastest cold (dfrtp_1 clock to Q 0.200 ns cold and 0.213 ns hot), which sets the short paths. The routed sequencer, read with the project's SDC, its SPEF and a 5% derate, confirms the choice. The figures come from OpenSTA on the 6_final.odb of `signoff sim signoff/timarc.toml seq_flow --corner tt`, with each Liberty read alone:
