@@ -7,8 +7,6 @@ vrefp vrefp_src 0 1.3
 vrefn vrefn_src 0 0.5
 rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
-vpd pd 0 0
-vpdb pdb 0 {vddd}
 
 * Five one-cycle conversions: -0.39 V and +0.39 V at Dk = 0, then 0 V at Dk = +1, 0 and -1
 vdiff vdiff 0 pwl(0 0 1u 0 1.001u -0.39 1.8u -0.39 1.801u 0.39 2.6u 0.39 2.601u 0)

@@ -1,14 +1,12 @@
 * Timarc trim search circuit: a forced zero cycled with Dk = 0
 
-* Supplies, references through 50 ohm, bias on
+* Supplies, references through 50 ohm, bias enabled
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrefp vrefp_src 0 1.3
 vrefn vrefn_src 0 0.5
 rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
-vpd pd 0 0
-vpdb pdb 0 {vddd}
 btemp temperature 0 V = temper
 rtemp temperature 0 1meg
 
