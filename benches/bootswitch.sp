@@ -66,15 +66,29 @@ XL5c out5 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
 XL5d out5 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
 Itest5 out5 vssa PULSE(0 20u 2.15u 5n 5n 120n 700n 6)
 
+* output-side switch closing across 0.8 V each way, its plate left at the other level
+Vin6 src6 0 PWL(0 0.5 2.6u 0.5 2.601u 1.3 3.3u 1.3 3.301u 0.5 4.0u 0.5 4.001u 1.3 4.7u 1.3 4.701u 0.5 5.4u 0.5 5.401u 1.3)
+R6 src6 in6 10
+Xb6 ctl_src vssa vssa vbuf vbuf ctl6 sky130_fd_sc_hd__buf_2
+X6 vdda vssa ctl6 in6 out6 timarc_bootswitch_out
+XL6a out6 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+XL6b out6 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+XL6c out6 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+XL6d out6 vssa sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
 
 .control
 set num_threads=1
-save v(vdda) v(src1) v(src2) v(in1) v(out1) v(ctl1) v(in2) v(out2) v(in3) v(out3) i(vdut) i(vin4)
-+ v(x1.gate) v(x1.top) v(x1.bottom) v(x1.pass_gate) v(x1.drive) v(x1.reset) v(x1.ctl_n) v(x1.reset_mid)
-+ v(x3.gate) v(x3.top) v(x3.bottom) v(x3.pass_gate) v(x3.drive) v(x2.gate)
-+ v(in5) v(out5) v(ctl5) v(x5.gate) v(x5.top) v(x5.bottom) v(x5.pass_gate) v(x5.drive) v(x5.reset)
-+ v(x5.ctl_n) v(x5.reset_mid)
+save v(vdda) v(vssa) v(src1) v(src2) i(vdut) i(vin4)
++ v(in1) v(out1) v(ctl1) v(in2) v(out2) v(ctl2) v(in3) v(out3) v(ctl3)
++ v(in4) v(out4) v(ctl4) v(in5) v(out5) v(ctl5) v(in6) v(out6) v(ctl6)
++ v(x1.gate) v(x1.top) v(x1.bottom) v(x1.pass_gate) v(x1.pass_mid) v(x1.drive) v(x1.reset) v(x1.ctl_n)
++ v(x2.gate) v(x2.top) v(x2.bottom) v(x2.pass_gate) v(x2.pass_mid) v(x2.drive) v(x2.reset) v(x2.ctl_n)
++ v(x3.gate) v(x3.top) v(x3.bottom) v(x3.pass_gate) v(x3.pass_mid) v(x3.drive) v(x3.reset) v(x3.ctl_n)
++ v(x4.gate) v(x4.top) v(x4.bottom) v(x4.pass_gate) v(x4.pass_mid) v(x4.drive) v(x4.reset) v(x4.ctl_n)
++ v(x5.gate) v(x5.top) v(x5.bottom) v(x5.pass_gate) v(x5.pass_mid) v(x5.drive) v(x5.reset) v(x5.ctl_n)
++ v(x6.gate) v(x6.top) v(x6.bottom) v(x6.pass_gate) v(x6.pass_mid) v(x6.drive) v(x6.reset) v(x6.ctl_n)
 tran 0.1n 8u 0 2n
 echo "figures from the schematic netlists of timarc_bootswitch and timarc_bootswitch_out"
 let supply = v(vdda)[0]
@@ -225,84 +239,12 @@ echo "out_ron_max_ohm = $&out_ron_max_ohm"
 echo "out_delay_on_ns = $&out_delay_on_ns"
 echo "out_delay_off_ns = $&out_delay_off_ns"
 
-* worst drain-source and gate-source or gate-drain voltage of every device, both cells
-let stress_worst = 0
-foreach cell 1 5
-  let n_vdda = v(vdda)
-  let n_in = v(in{$cell})
-  let n_out = v(out{$cell})
-  let n_ctl = v(ctl{$cell})
-  let n_gate = v(x{$cell}.gate)
-  let n_top = v(x{$cell}.top)
-  let n_bottom = v(x{$cell}.bottom)
-  let n_pass = v(x{$cell}.pass_gate)
-  let n_drive = v(x{$cell}.drive)
-  let n_ctl_n = v(x{$cell}.ctl_n)
-  let n_reset = v(x{$cell}.reset)
-  let n_mid = v(x{$cell}.reset_mid)
-  let ds = abs(n_in - n_out)
-  let ds = max(ds, abs(n_in - n_bottom))
-  let ds = max(ds, abs(n_top - n_vdda))
-  let ds = max(ds, abs(n_gate - n_top))
-  let ds = max(ds, abs(n_pass - n_top))
-  let ds = max(ds, abs(n_pass - n_bottom))
-  let ds = max(ds, abs(n_ctl_n - n_vdda))
-  let ds = max(ds, abs(n_ctl_n))
-  let ds = max(ds, abs(n_drive - n_vdda))
-  let ds = max(ds, abs(n_drive))
-  let ds = max(ds, abs(n_mid - n_vdda))
-  let ds = max(ds, abs(n_reset - n_mid))
-  let ds = max(ds, abs(n_reset))
-  let ds = max(ds, abs(n_bottom))
-  let cascode_ds = abs(n_gate - n_drive)
-  let ds = max(ds, cascode_ds)
-  let gs = max(abs(n_gate - n_in), abs(n_gate - n_out))
-  let gs = max(gs, abs(n_gate - n_bottom))
-  let gs = max(gs, abs(n_gate - n_top))
-  let gs = max(gs, abs(n_gate - n_vdda))
-  let gs = max(gs, abs(n_pass - n_gate))
-  let gs = max(gs, abs(n_pass - n_top))
-  let gs = max(gs, abs(n_pass - n_bottom))
-  let gs = max(gs, abs(n_drive - n_pass))
-  let gs = max(gs, abs(n_drive - n_bottom))
-  let gs = max(gs, abs(n_vdda - n_drive))
-  let gs = max(gs, abs(n_ctl - n_ctl_n))
-  let gs = max(gs, abs(n_ctl - n_vdda))
-  let gs = max(gs, abs(n_ctl))
-  let gs = max(gs, abs(n_ctl_n - n_drive))
-  let gs = max(gs, abs(n_ctl_n - n_vdda))
-  let gs = max(gs, abs(n_ctl_n))
-  let gs = max(gs, abs(n_ctl - n_mid))
-  let gs = max(gs, abs(n_ctl - n_reset))
-  let gs = max(gs, abs(n_drive - n_reset))
-  let gs = max(gs, abs(n_drive - n_mid))
-  let gs = max(gs, abs(n_drive))
-  let gs = max(gs, abs(n_reset - n_bottom))
-  let gs = max(gs, abs(n_reset))
-  meas tran ds_max max ds from=0.5u to=8u
-  meas tran cascode_max max cascode_ds from=0.5u to=8u
-  meas tran gs_max max gs from=0.5u to=8u
-  echo "cell x{$cell}: drain-source $&ds_max V (gate cascode M8 $&cascode_max V), gate $&gs_max V"
-  if $cell = 1
-    let in_ds_max_v = ds_max
-    let in_cascode_ds_max_v = cascode_max
-    let in_gs_max_v = gs_max
-  else
-    let out_ds_max_v = ds_max
-    let out_cascode_ds_max_v = cascode_max
-    let out_gs_max_v = gs_max
-  end
-  let stress_worst = max(stress_worst, max(ds_max, gs_max))
-end
-echo "in_ds_max_v = $&in_ds_max_v"
-echo "in_cascode_ds_max_v = $&in_cascode_ds_max_v"
-echo "in_gs_max_v = $&in_gs_max_v"
-echo "out_ds_max_v = $&out_ds_max_v"
-echo "out_cascode_ds_max_v = $&out_cascode_ds_max_v"
-echo "out_gs_max_v = $&out_gs_max_v"
-let stress_over_pct = (stress_worst / supply - 1) * 100
-echo "stress_over_pct = $&stress_over_pct"
+* peak of the input switch's top plate
 meas tran top_max_v max v(x1.top) from=0.5u to=8u
 echo "top_max_v = $&top_max_v"
+
+* every pair of every device of both cells, bodies included, read from the netlists of this run
+write bootswitch_nodes.raw
+shell python3 $ROOT/scripts/bootswitch_stress.py bootswitch_nodes.raw run.sp cells.spice --cells timarc_bootswitch timarc_bootswitch_out --figure timarc_bootswitch=in_stress_max_v --figure timarc_bootswitch_out=out_stress_max_v
 .endc
 .end
