@@ -628,13 +628,58 @@ proc items {table names} {
 
 cellname create scratch
 
-# Draw the output-side bootstrapped switch
+# Put an item in its own p-well: deep n-well under it, an n-well ring on the deep n-well's edge
+# (0.4 um outside, 1.03 um inside) tapped to vdda, and room around it. The room and the 1.4 um
+# between items keep any other n-well 4.5 um from the deep n-well (nwell.7).
+proc well_item {item} {
+    lassign [dict get $item bbox] x1 y1 x2 y2
+    set dx1 [expr {$x1 - 1.6}]
+    set dy1 [expr {$y1 - 1.6}]
+    set dx2 [expr {$x2 + 1.6}]
+    set dy2 [expr {$y2 + 1.6}]
+    set wires [dict get $item wires]
+    lappend wires [list dnwell $dx1 $dy1 $dx2 $dy2]
+    set o 0.4
+    set i 1.03
+    foreach {a b c d} [list \
+        [expr {$dx1 - $o}] [expr {$dy1 - $o}] [expr {$dx2 + $o}] [expr {$dy1 + $i}] \
+        [expr {$dx1 - $o}] [expr {$dy2 - $i}] [expr {$dx2 + $o}] [expr {$dy2 + $o}] \
+        [expr {$dx1 - $o}] [expr {$dy1 - $o}] [expr {$dx1 + $i}] [expr {$dy2 + $o}] \
+        [expr {$dx2 - $i}] [expr {$dy1 - $o}] [expr {$dx2 + $o}] [expr {$dy2 + $o}]] {
+        lappend wires [list nwell $a $b $c $d]
+    }
+
+    # Tap the ring along its lower side
+    set ty [expr {$dy1 + ($i - $o) / 2.0}]
+    set tx1 [expr {$dx1 + 0.6}]
+    set tx2 [expr {$dx2 - 0.6}]
+    lappend wires [list nsubdiff [expr {$tx1 - 0.205}] [expr {$ty - 0.205}] [expr {$tx2 + 0.205}] [expr {$ty + 0.205}]]
+    lappend wires [list locali [expr {$tx1 - 0.085}] [expr {$ty - 0.085}] [expr {$tx2 + 0.085}] [expr {$ty + 0.085}]]
+    lappend wires [list nsc [expr {$tx1 + 0.085}] [expr {$ty - 0.085}] [expr {$tx2 - 0.085}] [expr {$ty + 0.085}]]
+    # Contact at the right-hand end, clear of the stubs that leave the item downwards
+    set cx [expr {$tx2 - 0.1}]
+    lappend wires [list mcon [expr {$cx - 0.085}] [expr {$ty - 0.085}] [expr {$cx + 0.085}] [expr {$ty + 0.085}]]
+    lappend wires [list metal1 [expr {$cx - 0.115}] [expr {$ty - 0.145}] [expr {$cx + 0.115}] [expr {$ty + 0.145}]]
+    dict set item wires $wires
+    dict lappend item pins [list vdda $cx $ty S metal1]
+    set room 3.2
+    dict set item bbox [list [expr {$dx1 - $room}] [expr {$dy1 - $room}] [expr {$dx2 + $room}] [expr {$dy2 + $room}]]
+    return $item
+}
+
+# Draw the output-side bootstrapped switch. The devices with their bodies on the bottom plate
+# share one p-well, and the gate cascode has its own with its body on drive.
+cellname create timarc_bootswitch_out_bottom
+set bottom_well [well_item [build_cell timarc_bootswitch_out_bottom [list \
+    [items boot_device {XM6 XM7 XM16}]] {bottom ctl gate pass_gate vdda} 1]]
+set drive_well [well_item [lindex [items boot_device {XM8}] 0]]
 cellname create timarc_bootswitch_out
 set boot [build_cell timarc_bootswitch_out [list \
-    [items boot_device {XM10 XM12 XM15 XM16 XM17}] \
-    [items boot_device {XM1 XM2 XM6 XM7 XM8}] \
-    [items boot_device {XM9 XM11 XM13 XM14 XM3 XM4 XM5}] \
-    [items boot_device {XC1}]] $boot_ports 1]
+    [items boot_device {XM10 XM12 XM14 XM15}] \
+    [concat [items boot_device {XM1 XM2}] [list $drive_well]] \
+    [list $bottom_well] \
+    [items boot_device {XM9 XM11 XM13 XM3 XM4 XM5}] \
+    [items boot_device {XC1 XC2 XC3}]] $boot_ports 1]
 
 # Place the 24 sampling units of both sides in 4 rows of 6, each unit paired with the one
 # opposite the centre, inside a ring of dummy units tied to vrefn.
