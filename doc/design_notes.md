@@ -148,7 +148,33 @@ Once gmin is lowered, ngspice and the Liberty agree within a factor of 6 either 
 
 **Comparator.** A NAND latch loaded the StrongARM outputs according to its state and gave 17 mV of hysteresis; inverters and a NOR latch now isolate it. The quarter-width reference pair gave a 238 mV threshold because the refn device sits near its threshold, so the pairs are 5 fingers to 1. Minimum-length precharge devices leaked 0.22 uA at ff and are now 0.25 um long.
 
-**Bootstrapped switch.** The top plate drained at turn-on until the gate starter was gated by the level-shifted drive. A strong top-plate switch pulled the input down at turn-off (-16 mV of injection) and was made weak. The bottom-plate reset now releases early and grounds late. The gate cascode reached 2.19 V across drain and source at turn-off and is now 1.90 V at tt but 1.91 V (12% over 1.7 V) at ss, which is still open.
+**Bootstrapped switch.** Both cells (timarc_bootswitch at the input, timarc_bootswitch_out onto out) use one circuit. When the switch is off, M15 holds the bottom plate at ground, M3 charges the top plate to vdda, and M8 and M16 hold the gate at ground. As ctl rises, M6 and its cascode M7 take the M4 gate (pass_gate) to the bottom plate, drive rises and lifts the gate through M8, and the reset inverter releases the bottom plate once drive has risen. M2 then carries the bottom plate to the input and M4 puts the top plate on the gate. At turn-off drive falls slowly through M12 and M8 pulls the gate below the top plate. M5 then lifts pass_gate onto the top plate, which opens M4, and M16 takes the gate down to the bottom plate, which still sits on the input. The reset grounds the bottom plate last, and the gate and the top plate follow it, so the gate never falls more than vdda below the top plate. M6, M7 and M16 sit in one p-well on deep n-well with their bodies on the bottom plate, and M8 sits in its own with its body on drive. Two earlier fixes still hold. The top plate drained at turn-on until the gate starter was gated, and a strong top-plate switch pulled the input down at turn-off (-16 mV of injection) and was made weak.
+
+The bootswitch bench judges every device of both cells at every time point of its run. scripts/bootswitch_stress.py reads the transistors from the run's own netlists and takes |Vds|, |Vgs|, |Vgd|, the reverse voltage of both body junctions, and |Vgb| where the channel is off (its gate less than 0.4 V beyond either end). A forward junction voltage is multiplied by 6.5, so that the kit's 0.3 V reads as 1.95 V. The output-side cell also closes across 0.8 V each way (X6, the plate at 0.5 V and out at 1.3 V, then the reverse). The row bootswitch_stress holds the worst at 1.95 V. The bench takes 8 to 12 CPU seconds a corner, of which about 2 s are the check.
+
+| bootswitch, schematic, nominal | tt | ss | ff | ss_hot | ff_cold | ff_low_hot |
+|---|---|---|---|---|---|---|
+| stress_max_v, input cell | 1.839 | 1.847 | 1.936 | 1.774 | 1.940 | 1.736 |
+| stress_max_v, output-side cell | 1.859 | 1.914 | 1.936 | 1.845 | 1.940 | 1.781 |
+| gate-source error % (in, out) | 7.2, 3.7 | 6.3, 3.2 | 8.5, 4.6 | 6.9, 3.5 | 7.9, 4.1 | 8.7, 4.5 |
+| output-side on-resistance, ohm | 261 | 274 | 259 | 351 | 198 | 285 |
+| output-side delay on, off, ns | 0.92, 0.36 | 1.32, 0.52 | 0.70, 0.27 | 1.25, 0.54 | 0.71, 0.25 | 0.85, 0.31 |
+| injection at 0.9 V, mV | -7.36 | -5.60 | -9.61 | -5.54 | -9.68 | -7.95 |
+| charge from a 1.3 V input a cycle, fC | 33.8 | 32.2 | 36.3 | 33.1 | 34.7 | 33.5 |
+
+The circuit before this change read 3.04, 2.95 and 3.13 V at tt, ss and ff, 261, 275 and 258 ohm, delays of 1.10 and 0.18, 1.63 and 0.24, 0.80 and 0.14 ns, -7.35, -5.47 and -9.81 mV of injection and 24.0, 24.5 and 24.0 fC (same bench and check). Tracking stays within 0.002% and droop is unchanged. The output-side turn-off is slower because of the capacitors on ctl_n and drive, and the non-overlap at ss falls from 1.38 ns to 1.105 ns while the summing side opens 1.21 ns ahead of the output side, against 0.89 ns (phases, ss, schematic). The input cell's gate-source error (8.7% at worst, against 10%) and the charge it draws from the input are larger, because its bootstrap capacitor is larger and the bottom plate is held at ground until drive has risen.
+
+**What the old stress print missed.** The print compared some node pairs and never a body. With every pair judged, the output-side cell read 3.04 V at tt (bootswitch, schematic). Its M8 had its drain on the boosted gate and its body on vssa. M6 and M7 had their drains on pass_gate, which follows the top plate to about 3 V at turn-off, and their bodies on vssa. The input cell's M8, with its body on drive, forward-biased its gate-side junction by 0.34 V at turn-on (0.40 V at ss), because the gate lagged drive by a threshold. The edges of ctl also pushed drive 0.15 V above vdda at turn-off. The devices on boosted nodes now sit in the two p-wells, and the gate rises from the top plate as well as from drive.
+
+**A gate clamp that deadlocked.** The first cut added M16 and kept M6 on drive, with the bottom plate released as ctl rose. In the off state pass_gate sits on the top plate, so M16 tied the gate to the floating bottom plate, both rose as drive lifted the gate, and M5 held pass_gate on the top plate. The switch never closed (0.8 V of gate-source at 0.5 V in, tt). M6 is now on ctl, and the reset is taken from drive alone, so that the bottom plate stays grounded until drive has risen and the kick of ctl through M6 lands on a held node.
+
+**The top plate dragged down at turn-off.** A device with its gate on the gate held pass_gate on the bottom plate until the gate had fallen within a threshold of it. M4 stayed on, M8 pulled the top plate down with the gate, and once M2 had opened, the bottom plate was dragged below ground. With 0.5 V in, the bottom plate reached -0.31 V at tt, and at ss the top plate fell 0.35 V below vdda (2.30 V on the body figure, output-side cell). That device is gone, M5 is 0.42/0.15 so that M4 opens early, M4 is 0.3 um long, and the output-side M2 is 1 um so that it holds the bottom plate on the input while the gate starts to fall. The input cell keeps a minimum M2 for its injection.
+
+**Kicks past the rails at ff.** At 1.9 V the inner logic nodes have 50 mV before a pair passes 1.95 V. The edges of ctl kicked ctl_n and drive 0.07 to 0.12 V past the rails through the inverters' gate-drain capacitance (M11 2.02 V and M12 2.00 V at ff), and the kick reached the gate through M8 (M3 2.02 V). A 2 um MIM capacitor on each of ctl_n and drive (about 9.5 fF) and a 0.84 um M9 bring the worst to 1.936 V at ff and 1.940 V at ff_cold. The margin there is 10 mV, and a faster ctl edge than the bench's buf_2 gives would use it up.
+
+**Boost.** Held at ground until drive has risen, and loaded by M16 and the wider M2, the output-side gate reached 5.0% below vdda at ss with a 15 um capacitor, which gives 282 ohm. The output-side bootstrap capacitor is now 19 um square (about 740 fF, from 300 fF) for 274 ohm at ss, and the input cell's is 14 um (about 400 fF).
+
+**Layout of the output-side cell.** The core script draws the cell with its two p-wells (build_cell of M6, M7 and M16 as timarc_bootswitch_out_bottom, and M8 alone), each on deep n-well inside an n-well ring that overlaps the deep n-well's edge by 0.4 um outside and 1.03 um inside and is tapped to vdda on its lower side. A well item keeps 3.2 um of room, which with the 1.4 um between items keeps every other n-well 4.5 um from the deep n-well. The ring's contact sits at the right-hand end of the tap, because a contact at the middle shorted the stubs that leave M8 downwards to vdda (lvs, first try). The cell is 42.9 by 102.3 um, and the core grows from 245.5 by 460.7 um to 280.3 by 548.8 um (1.538e5 um2, from 1.131e5 um2, the GDS's bounding box). `signoff run signoff/timarc_mdac_core.toml` passes with no DRC error in Magic or in the kit's KLayout deck, an LVS match of 358 devices, core_ota_pm 78.4, 63.1 and 78.3 degrees at tt, ss and ff, and the array_unit_side fault caught by lvs. On that extracted core the mdac bench reads 0.010% of gain error and a reference level 0.034% low at tt (nominal).
 
 **OTA.** Swapped pfet pins in the first netlist put the bias diode's source on ibias. The gain was 64 dB until the pair cascodes and longer mirrors were added. The offset-storage loop had 25 degrees of margin at ss because of an 83 kohm switch at 1.7 V and -20 C, now wider with degeneration (63.5 degrees).
 
