@@ -172,6 +172,8 @@ The circuit before this change read 3.04, 2.95 and 3.13 V at tt, ss and ff, 261,
 
 **Kicks past the rails at ff.** At 1.9 V the inner logic nodes have 50 mV before a pair passes 1.95 V. The edges of ctl kicked ctl_n and drive 0.07 to 0.12 V past the rails through the inverters' gate-drain capacitance (M11 2.02 V and M12 2.00 V at ff), and the kick reached the gate through M8 (M3 2.02 V). A 2 um MIM capacitor on each of ctl_n and drive (about 9.5 fF) and a 0.84 um M9 bring the worst to 1.936 V at ff and 1.940 V at ff_cold. The margin there is 10 mV, and a faster ctl edge than the bench's buf_2 gives would use it up.
 
+**The gate lines overshoot at ff (open).** The same check run by hand on a copy of the phases bench, where the phase driver drives every switch, reads 1.943 V to 1.967 V at ff (schematic, nominal). Each gate line rises 43 mV to 67 mV above vddd (g_c3o_out 1.967 V), so the nfet of the control inverter (M10, gate on ctl, source on vssa) passes 1.95 V on the driver's overshoot alone, and the same voltage stands across the drain junction of the driver's own output nfet. The bootswitch bench's buf_2 gives a smaller overshoot and reads 1.936 V. A fix belongs to the phase driver's output stage or to the load on its lines, which this change leaves alone.
+
 **Boost.** Held at ground until drive has risen, and loaded by M16 and the wider M2, the output-side gate reached 5.0% below vdda at ss with a 15 um capacitor, which gives 282 ohm. The output-side bootstrap capacitor is now 19 um square (about 740 fF, from 300 fF) for 274 ohm at ss, and the input cell's is 14 um (about 400 fF).
 
 **Layout of the output-side cell.** The core script draws the cell with its two p-wells (build_cell of M6, M7 and M16 as timarc_bootswitch_out_bottom, and M8 alone), each on deep n-well inside an n-well ring that overlaps the deep n-well's edge by 0.4 um outside and 1.03 um inside and is tapped to vdda on its lower side. A well item keeps 3.2 um of room, which with the 1.4 um between items keeps every other n-well 4.5 um from the deep n-well. The ring's contact sits at the right-hand end of the tap, because a contact at the middle shorted the stubs that leave M8 downwards to vdda (lvs, first try). The cell is 42.9 by 102.3 um, and the core grows from 245.5 by 460.7 um to 280.3 by 548.8 um (1.538e5 um2, from 1.131e5 um2, the GDS's bounding box). `signoff run signoff/timarc_mdac_core.toml` passes with no DRC error in Magic or in the kit's KLayout deck, an LVS match of 358 devices, core_ota_pm 78.4, 63.1 and 78.3 degrees at tt, ss and ff, and the array_unit_side fault caught by lvs. On that extracted core the mdac bench reads 0.010% of gain error and a reference level 0.034% low at tt (nominal).
