@@ -59,7 +59,7 @@ Xload_qb_neg qb_neg 0 0 vddd vddd load_qb_neg sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 set timing_wanted = "$&timing_runs"
-save v(clk_pos) v(clk_neg) v(q_pos) v(qb_pos) v(q_neg) v(qb_neg) v(vdda_pos) i(vdda_pos) i(vdda_neg) v(inp_pos) v(inn_pos) v(inp_src_pos) v(inn_src_pos)
+save v(clk_pos) v(clk_neg) v(xpos.clk) v(xneg.clk) v(q_pos) v(qb_pos) v(q_neg) v(qb_neg) v(vdda_pos) i(vdda_pos) i(vdda_neg) v(inp_pos) v(inn_pos) v(inp_src_pos) v(inn_src_pos)
 
 * bisect both thresholds from a low preset
 set low_pos = "$&bisect_low"
@@ -127,6 +127,21 @@ if $timing_wanted > 0
   meas tran kick_min min kick from=149n to=170n
   let rise_pos = tq_pos - tclk_pos
   let rise_neg = tq_neg - tclk_neg
+
+  * each comparator resets itself once, after its decision and inside the strobe
+  let treset_pos = 1
+  let treset_neg = 1
+  meas tran treset_pos when v(xpos.clk)=$&half fall=1 from=$&tclk_pos
+  meas tran treset_neg when v(xneg.clk)=$&half fall=1 from=$&tclk_neg
+  let last = length(time) - 1
+  let in_strobe = (time[1,last] gt 149n) * (time[1,last] lt 199n)
+  let on_pos = v(xpos.clk) gt half
+  let on_neg = v(xneg.clk) gt half
+  let starts = ((on_pos[1,last] gt on_pos[0,last-1]) + (on_neg[1,last] gt on_neg[0,last-1])) * in_strobe
+  let starts_a = mean(starts)*length(starts)
+  let reset_a = max(treset_pos - tclk_pos, treset_neg - tclk_neg)
+  set starts_a = "$&starts_a"
+  set reset_a = "$&reset_a"
   let idle_a = max(max(abs(idle_low_pos), abs(idle_low_neg)), max(abs(idle_high_pos), abs(idle_high_neg)))
   let kickback = max(abs(kick_max), abs(kick_min))
   echo "rise: pos $&rise_pos neg $&rise_neg, idle $&idle_a"
@@ -156,6 +171,17 @@ if $timing_wanted > 0
   meas tran idle_high_neg avg i(vdda_neg) from=185n to=198n
   let fall_pos = tqb_pos - tclk_pos
   let fall_neg = tqb_neg - tclk_neg
+  let treset_pos = 1
+  let treset_neg = 1
+  meas tran treset_pos when v(xpos.clk)=$half fall=1 from=$&tclk_pos
+  meas tran treset_neg when v(xneg.clk)=$half fall=1 from=$&tclk_neg
+  let last = length(time) - 1
+  let in_strobe = (time[1,last] gt 149n) * (time[1,last] lt 199n)
+  let on_pos = v(xpos.clk) gt $half
+  let on_neg = v(xneg.clk) gt $half
+  let starts = ((on_pos[1,last] gt on_pos[0,last-1]) + (on_neg[1,last] gt on_neg[0,last-1])) * in_strobe
+  let starts_b = mean(starts)*length(starts)
+  let reset_b = max(treset_pos - tclk_pos, treset_neg - tclk_neg)
   let idle_b = max(max(abs(idle_low_pos), abs(idle_low_neg)), max(abs(idle_high_pos), abs(idle_high_neg)))
   echo "fall: pos $&fall_pos neg $&fall_neg, idle $&idle_b"
 
@@ -165,6 +191,12 @@ if $timing_wanted > 0
   echo "decision_ns = $&decision_ns"
   echo "static_ua = $&static_ua"
   echo "kickback_mv = $&kickback_mv"
+
+  * one evaluation a strobe, ended by the comparator's own reset
+  let reset_ns = max($reset_a, reset_b)*1e9
+  let extra_evaluations = abs($starts_a + starts_b - 4)
+  echo "reset_ns = $&reset_ns"
+  echo "extra_evaluations = $&extra_evaluations"
 end
 .endc
 
