@@ -1,13 +1,12 @@
 Timarc phase driver timing
 
+* The clock stops low at the middle of the second D phase, where en falls, en rises again with the
+* clock stopped, and the clock starts again with a rising edge.
 vdd vddd 0 {vddd}
-vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
-ven en 0 pwl(0 0 100n 0 101n {vddd})
+vclk clk_run 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+bclk clk_src 0 v = (time < 3.401u || time > 3.74u) ? v(clk_run) : 0
+ven en 0 pwl(0 0 100n 0 101n {vddd} 3.4u {vddd} 3.401u 0 3.6u 0 3.601u {vddd})
 vrst rst_n 0 {vddd}
-vhigh high 0 0
-vhighb high_b 0 {vddd}
-vlow low 0 0
-vlowb low_b 0 {vddd}
 vt4 trim4 0 0
 vt3 trim3 0 {vddd}
 vt2 trim2 0 0
@@ -87,29 +86,124 @@ cl8 gb_c1a_refp 0 20f
 cl9 g_c1b_refn 0 12f
 cl10 gb_c1b_refn 0 20f
 
+* References through 50 ohm
+vrefp refp_src 0 1.3
+vrefn refn_src 0 0.5
+rrefp refp_src vrefp 50
+rrefn refn_src vrefn 50
+
+* Comparators on the driver's strobe, their decisions into the sequencer
+* Each sees its own out, 1 mV past its threshold (the high one above, the low one below), through 1 kohm.
+vout_high out_high 0 0.2
+vout_low out_low 0 -0.2
+boutp_high outp_high_src 0 v = 0.9 + 0.5*v(out_high)
+boutn_high outn_high_src 0 v = 0.9 - 0.5*v(out_high)
+boutp_low outp_low_src 0 v = 0.9 + 0.5*v(out_low)
+boutn_low outn_low_src 0 v = 0.9 - 0.5*v(out_low)
+routp_high outp_high_src outp_high 1k
+routn_high outn_high_src outn_high 1k
+routp_low outp_low_src outp_low 1k
+routn_low outn_low_src outn_low 1k
+xhigh vdda 0 strobe outp_high outn_high vrefp vrefn high high_b timarc_comparator
+xlow vdda 0 strobe outp_low outn_low vrefn vrefp low low_b timarc_comparator
+
+* Copies that find the thresholds first, on a strobe of their own that stops at 1.6 us
+* Their strobe keeps to the clock's edges, where the time steps are short anyway.
+vcal_pulse cal_pulse 0 pulse(0 {vddd} 150n 1n 1n 49n 100n)
+bcal cal_strobe_src 0 v = time < 1.6u ? v(cal_pulse) : 0
+xcal_buf cal_strobe_src 0 0 vddd vddd cal_strobe sky130_fd_sc_hd__buf_2
+vcal_high cal_high 0 0.2
+vcal_low cal_low 0 -0.2
+bcalp_high calp_high_src 0 v = 0.9 + 0.5*v(cal_high)
+bcaln_high caln_high_src 0 v = 0.9 - 0.5*v(cal_high)
+bcalp_low calp_low_src 0 v = 0.9 + 0.5*v(cal_low)
+bcaln_low caln_low_src 0 v = 0.9 - 0.5*v(cal_low)
+rcalp_high calp_high_src calp_high 1k
+rcaln_high caln_high_src caln_high 1k
+rcalp_low calp_low_src calp_low 1k
+rcaln_low caln_low_src caln_low 1k
+xcal_high vdda 0 cal_strobe calp_high caln_high vrefp vrefn cal_q_high cal_qb_high timarc_comparator
+xcal_low vdda 0 cal_strobe calp_low caln_low vrefn vrefp cal_q_low cal_qb_low timarc_comparator
+
 .control
 set num_threads=1
-save v(vddd) v(vdda) v(clk) v(g_c3s_ref) v(g_c3s_x) v(g_c1s_ref) v(g_x_tie) v(g_dac3) v(strobe)
+save v(vddd) v(vdda) v(clk) v(g_c3s_ref) v(g_c3s_x) v(g_c1s_ref) v(g_x_tie) v(g_dac3) v(strobe) v(strobe_en)
 + v(g_c2o_taps) v(gb_c2o_taps) v(g_c1a_refp) v(gb_c1a_refp) v(g_c1b_refn) v(gb_c1b_refn)
-+ v(hi) v(xi3p.gate) v(xo1ap.gate) v(xo2ap.gate) v(xo3p.gate)
++ v(hi) v(xi1ap.gate) v(xi3p.gate) v(xo1ap.gate) v(xo2ap.gate) v(xo3p.gate) v(xdrv.blank_early)
++ v(xhigh.clk) v(xlow.clk) v(cmp_high) v(cmp_low) v(cal_q_high) v(cal_q_low)
+
+* Bisect both thresholds on the copies, one strobe a step, between 0.1 V and 0.3 V
+* The transient stops after each of their strobes, and the copies' inputs move before the next one.
+set low_high = 0.1
+set high_high = 0.3
+set low_low = -0.3
+set high_low = -0.1
+let step = 0
+while step < 14
+  let t_stop = 195n + step*100n
+  stop when time = $&t_stop
+  let step = step + 1
+end
+alter vcal_high dc = 0.2
+alter vcal_low dc = -0.2
+let step = 0
 * Steps of at most 1 ns between edges, which the truncation-error control resolves: 0.2 ns gave the
 * same edge times within 25 ps (tt) and took 1.8 times as long
-tran 0.2n 3.2u 0 1n
+tran 0.2n 4u 0 1n
+while step < 14
+  let last = length(time) - 1
+  let q_high = v(cal_q_high)[last]
+  let q_low = v(cal_q_low)[last]
+  let mid_high = ($low_high + $high_high)/2
+  let mid_low = ($low_low + $high_low)/2
+  if q_high > 0.5*v(vdda)[0]
+    set high_high = "$&mid_high"
+  else
+    set low_high = "$&mid_high"
+  end
+  if q_low > 0.5*v(vdda)[0]
+    set high_low = "$&mid_low"
+  else
+    set low_low = "$&mid_low"
+  end
+  let next_high = ($low_high + $high_high)/2
+  let next_low = ($low_low + $high_low)/2
+  alter vcal_high dc = $&next_high
+  alter vcal_low dc = $&next_low
+  let step = step + 1
+  if step eq 14
+    * Drive the comparators on the strobe 1 mV past the thresholds
+    let threshold_high = next_high
+    let threshold_low = next_low
+    let drive_high = threshold_high + 1m
+    let drive_low = threshold_low - 1m
+    alter vout_high dc = $&drive_high
+    alter vout_low dc = $&drive_low
+  end
+  resume
+end
+
 echo "phases: figures from the schematic, at the gates of the switch devices"
+let threshold_high_mv = threshold_high*1000
+let threshold_low_mv = threshold_low*1000
+echo "thresholds found on the copies: $&threshold_high_mv mV and $&threshold_low_mv mV"
 let h = 0.5*v(vddd)[0]
 let hb = 0.5*v(vdda)[0]
 
 * Boosted gates against their source
+let vgs_in1 = v(xi1ap.gate) - v(hi)
 let vgs_in3 = v(xi3p.gate) - v(hi)
 let vgs_out1 = v(xo1ap.gate) - v(hi)
 let vgs_out2 = v(xo2ap.gate) - v(hi)
 let vgs_out3 = v(xo3p.gate) - v(hi)
 
-* Track to hold, C3 leaves the input for out, C2 leaves the taps for out
+* Track to hold, C1 and C3 leave the input, C3 goes to out, C2 leaves the taps for out
 meas tran t_sum_open when v(g_c3s_ref)=h fall=1
 let t0 = t_sum_open - 5n
 meas tran t_x_open when v(g_x_tie)=h fall=1
+meas tran t_c1s_track_open when v(g_c1s_ref)=h fall=1 from=$&t0
 meas tran t_c3s_x_close when v(g_c3s_x)=h rise=1 from=$&t0
+meas tran t_in1_open when vgs_in1=$&hb fall=1 from=$&t0
 meas tran t_in_open when vgs_in3=$&hb fall=1 from=$&t0
 meas tran t_out_close when vgs_out3=$&hb rise=1 from=$&t0
 meas tran t_taps_n_open when v(g_c2o_taps)=h fall=1 from=$&t0
@@ -119,8 +213,9 @@ let gap_c3s = (t_c3s_x_close - t_sum_open)*1e9
 let gap_c3o = (t_out_close - t_in_open)*1e9
 let gap_c2o = (t_c2_close - max(t_taps_n_open, t_taps_p_open))*1e9
 let first_c3 = (t_in_open - t_sum_open)*1e9
+let first_c1_track = (t_in1_open - t_c1s_track_open)*1e9
 echo "track to hold: C3 summing side open to feedback $&gap_c3s ns, input open to out $&gap_c3o ns"
-echo "track to hold: C2 taps open to out $&gap_c2o ns, C3 summing side first by $&first_c3 ns"
+echo "track to hold: C2 taps open to out $&gap_c2o ns, summing side first by $&first_c3 ns (C3) and $&first_c1_track ns (C1)"
 
 * Hold to A, C2 leaves out for the taps
 let t1 = t_sum_open + 95n
@@ -160,7 +255,7 @@ echo "B to C: C1 taps open to out $&gap_c1o ns"
 
 * Worst of each
 let nonoverlap_ns = min(min(min(gap_c3s, gap_c3o), min(gap_c2o, gap_c2t)), min(min(gap_c1t, gap_c2o2), gap_c1o))
-let sum_first_ns = min(min(first_c3, first_c1), first_c3b)
+let sum_first_ns = min(min(min(first_c3, first_c1), first_c3b), first_c1_track)
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "sum_first_ns = $&sum_first_ns"
 
@@ -171,5 +266,89 @@ meas tran t_d_open when v(g_c3s_ref)=h fall=1 from=$&t4
 meas tran t_strobe_end when v(strobe)=h fall=1 from=$&t4
 let strobe_end_after_sum_ns = (t_strobe_end - t_d_open)*1e9
 echo "strobe_end_after_sum_ns = $&strobe_end_after_sum_ns"
+
+* Count rising edges from the end of the first early blank
+* The driver's strobe request powers up in either state, and the first rising clock edge clears it.
+meas tran t_count when v(xdrv.blank_early)=h fall=1
+let last = length(time) - 1
+let counted = time[1,last] gt t_count
+let level_en = v(strobe_en) gt h
+let level_strobe = v(strobe) gt h
+let level_high = v(xhigh.clk) gt hb
+let level_low = v(xlow.clk) gt hb
+let level_blank = v(xdrv.blank_early) gt h
+let rises_en = (level_en[1,last] gt level_en[0,last-1]) * counted
+let rises_strobe = (level_strobe[1,last] gt level_strobe[0,last-1]) * counted
+let rises_high = (level_high[1,last] gt level_high[0,last-1]) * counted
+let rises_low = (level_low[1,last] gt level_low[0,last-1]) * counted
+let rises_blank = level_blank[1,last] gt level_blank[0,last-1]
+let count_en = mean(rises_en)*length(rises_en)
+let count_strobe = mean(rises_strobe)*length(rises_strobe)
+let count_high = mean(rises_high)*length(rises_high)
+let count_low = mean(rises_low)*length(rises_low)
+let count_blank = mean(rises_blank)*length(rises_blank)
+echo "strobe_en periods $&count_en, strobes $&count_strobe, comparator clocks $&count_high (high) and $&count_low (low)"
+
+* One strobe for each strobe_en period, and one evaluation of each comparator for each strobe
+* The run holds three strobe_en periods (hold and two D phases), so fewer is a broken run.
+let strobe_count_error = abs(count_strobe - count_en)
+let comparator_fire_error = abs(count_high - count_strobe) + abs(count_low - count_strobe)
+if count_en < 3
+  let strobe_count_error = 99
+end
+echo "strobe_count_error = $&strobe_count_error"
+echo "comparator_fire_error = $&comparator_fire_error"
+
+* Each comparator's reset against the next rising clock edge after its strobe began
+* A comparator that never decided resets when the strobe ends, after that edge, and reads negative.
+let strobe_clearance_ns = 1e3
+let decision_errors = 0
+let k = 1
+while k <= count_strobe
+  let t_strobe = 0
+  meas tran t_strobe when v(strobe)=h rise=$&k from=$&t_count
+  let t_edge = 0
+  let t_reset_high = 1
+  let t_reset_low = 1
+  meas tran t_edge when v(clk)=h rise=1 from=$&t_strobe
+  meas tran t_reset_high when v(xhigh.clk)=$&hb fall=1 from=$&t_strobe
+  meas tran t_reset_low when v(xlow.clk)=$&hb fall=1 from=$&t_strobe
+  let clearance = min(t_edge - t_reset_high, t_edge - t_reset_low)*1e9
+  let strobe_clearance_ns = min(strobe_clearance_ns, clearance)
+
+  * The latches still hold the decisions at that edge, where the sequencer takes them
+  meas tran decided_high find v(cmp_high) at=$&t_edge
+  meas tran decided_low find v(cmp_low) at=$&t_edge
+  if decided_high < h
+    let decision_errors = decision_errors + 1
+  end
+  if decided_low > h
+    let decision_errors = decision_errors + 1
+  end
+  let reset_ns = (t_reset_high - t_strobe)*1e9
+  let strobe_ns = t_strobe*1e9
+  echo "strobe at $&strobe_ns ns: high comparator resets $&reset_ns ns in, clearance $&clearance ns"
+  let k = k + 1
+end
+if count_strobe < 1
+  let strobe_clearance_ns = -1e3
+end
+echo "strobe_clearance_ns = $&strobe_clearance_ns"
+echo "decision_errors = $&decision_errors"
+
+* Narrowest early blank, inside which the sequencer's outputs must settle
+let blank_early_min_ns = 1e3
+let k = 1
+while k <= count_blank
+  meas tran t_blank_rise when v(xdrv.blank_early)=h rise=$&k
+  let t_blank_fall = 1
+  meas tran t_blank_fall when v(xdrv.blank_early)=h fall=1 from=$&t_blank_rise
+  let blank_early_min_ns = min(blank_early_min_ns, (t_blank_fall - t_blank_rise)*1e9)
+  let k = k + 1
+end
+if count_blank < 30
+  let blank_early_min_ns = 0
+end
+echo "blank_early_min_ns = $&blank_early_min_ns"
 .endc
 .end

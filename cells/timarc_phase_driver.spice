@@ -89,9 +89,14 @@ xcm1b cm1 vssd vssd vddd vddd cm1b sky130_fd_sc_hd__inv_1
 xcm2b cm2 vssd vssd vddd vddd cm2b sky130_fd_sc_hd__inv_1
 
 * Comparator strobe from mid-period to the end of the early blank
-* The strobe falls only after the summing-side switches have opened, so the comparators' reset kick
-* on out lands after C3 has taken its sample.
-xstm strobe_mid blank_early strobe_en vssd vssd vddd vddd strobe_mid sky130_fd_sc_hd__a21o_1
+* Each comparator resets itself once it has decided, and the strobe's end only resets one that has not.
+* strobe_en rises inside the early blank, where clk_early is still low, so the strobe is set only once
+* d2 has fallen. The request is held until the next early blank, so en falling in the first half of the
+* period still gives one whole strobe, and the late fall of d2 keeps the set on until the blank holds it.
+xben blank_early_in vssd vssd vddd vddd nblank_early sky130_fd_sc_hd__inv_1
+xreq req nblank_early strobe_en vssd vssd vddd vddd req sky130_fd_sc_hd__a21o_1
+xsts d2 req vssd vssd vddd vddd strobe_set sky130_fd_sc_hd__and2b_1
+xstm strobe_mid blank_early strobe_set vssd vssd vddd vddd strobe_mid sky130_fd_sc_hd__a21o_1
 xstr clk_early strobe_mid vssd vssd vddd vddd strobe_in sky130_fd_sc_hd__and2b_1
 xstrb strobe_in vssd vssd vddd vddd strobe sky130_fd_sc_hd__buf_4
 
