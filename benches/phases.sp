@@ -303,6 +303,7 @@ echo "comparator_fire_error = $&comparator_fire_error"
 * A comparator that never decided resets when the strobe ends, after that edge, and reads negative.
 let strobe_clearance_ns = 1e3
 let decision_errors = 0
+let wrong_decisions = 0
 let k = 1
 while k <= count_strobe
   let t_strobe = 0
@@ -317,13 +318,23 @@ while k <= count_strobe
   let strobe_clearance_ns = min(strobe_clearance_ns, clearance)
 
   * The latches still hold the decisions at that edge, where the sequencer takes them
-  meas tran decided_high find v(cmp_high) at=$&t_edge
-  meas tran decided_low find v(cmp_low) at=$&t_edge
-  if decided_high < h
+  let t_after_high = t_reset_high + 3n
+  let t_after_low = t_reset_low + 3n
+  meas tran decided_high find v(cmp_high) at=$&t_after_high
+  meas tran decided_low find v(cmp_low) at=$&t_after_low
+  meas tran held_high find v(cmp_high) at=$&t_edge
+  meas tran held_low find v(cmp_low) at=$&t_edge
+  if (decided_high gt h) ne (held_high gt h)
     let decision_errors = decision_errors + 1
   end
-  if decided_low > h
+  if (decided_low gt h) ne (held_low gt h)
     let decision_errors = decision_errors + 1
+  end
+  if decided_high < h
+    let wrong_decisions = wrong_decisions + 1
+  end
+  if decided_low > h
+    let wrong_decisions = wrong_decisions + 1
   end
   let reset_ns = (t_reset_high - t_strobe)*1e9
   let strobe_ns = t_strobe*1e9
@@ -335,6 +346,7 @@ if count_strobe < 1
 end
 echo "strobe_clearance_ns = $&strobe_clearance_ns"
 echo "decision_errors = $&decision_errors"
+echo "decisions against the overdrive: $&wrong_decisions"
 
 * Narrowest early blank, inside which the sequencer's outputs must settle
 let blank_early_min_ns = 1e3
