@@ -24,6 +24,18 @@ Each entry is a failure met while building the converter, with its cause and its
 
 **Comparator reset kick sampled by C3.** The first whole-converter runs read codes 12, 1010, 642 and 381 for 15, 1008, 641 and 382, an error of up to 3 LSB, while the mdac bench showed only 0.06% gain error. The strobe fell at each rising clock edge, so the comparators' reset kicked out 0.7 ns before C3's summing-side switch opened, and C3 sampled the kick, which follows the decision. The strobe now stays high until the end of the early blank, after the summing-side switches have opened, and the first code at +0.97 FS reads 1008 (convert, tt).
 
+**Comparators reset themselves.** The strobe's end and the summing-side opening came from two delay paths only 0.32 ns apart at ss, so a drawn macro could put the reset kick back inside C3's sample. Each comparator now ends its own evaluation once its decision has reached its SR latch: a check gate (set with q, reset with qb) marks the decision, a done latch holds it until the strobe falls, and the internal clock is the strobe gated by that latch. The comparator therefore evaluates once a strobe, stays reset for the rest of it, and the latch keeps the result until the next strobe. The strobe's end now resets only a comparator that has not decided. At 1 mV of overdrive the reset comes 1.6 to 2.2 ns (tt), 2.6 to 3.3 ns (ss) and 1.3 to 1.7 ns (ff) after the strobe rises, so the kick lands at least 43.95 ns (tt), 43.44 ns (ss) and 45.35 ns (ff) before the next rising clock edge (phases, strobe_clearance_ns, schematic, nominal). The comparator bench reads a decision time of 1.42, 2.09 and 1.12 ns, thresholds of 189.86, 208.12 and 178.67 mV and at most 0.014 uA of static current at tt, ss and ff, and pdown at ff still reads 0.036 uA on vdda.
+
+**Runt strobe at the start of hold and D.** The sequencer changes strobe_en inside the early blank, where clk_early is still low, so the old strobe gate gave a strobe of 2.4 ns about 1.6 ns after every edge that starts hold or D, besides the strobe at mid-period (a driver-only deck at tt with strobe_en from a PWL source, run by hand). C3 samples out through the whole of D, so that kick did not reach the codes, but each comparator evaluated twice a decision. The strobe is now set only after d2, two delay gates behind the clock, has fallen, and d2 rises again only after the early blank has taken over the hold at the next edge.
+
+**en falling before the strobe.** With the strobe gated by strobe_en alone, en falling in the first half of hold or D cleared strobe_en and that period had no strobe (same deck). A request latch now keeps each strobe_en period until the next early blank, so every strobe_en period gives one whole strobe, and a strobe that has started when the clock stops low stays high until the clock runs again (the comparators have reset themselves by then). The request powers up in either state and the first rising clock edge clears it, so the phases bench counts strobes from the end of the first early blank.
+
+**Thresholds in the phases bench.** The phases bench can run only one transient, because of d_cosim, so it finds the thresholds on two copies of the comparator inside that transient. The copies strobe on the clock's edges during the start-up wait, the transient stops after each strobe, the control script moves the copies' input by one bisection step (14 steps over 0.1 to 0.3 V) and resumes, and the last step sets the comparators on the driver's strobe 1 mV past those thresholds. The copies read 195.2 mV at tt with the references through 50 ohm, against 189.9 mV in the comparator bench, whose references come through 1 kohm, and 214.2 mV at ss against 208.1 mV. The bench's steps (at most 1 ns, set by the truncation error) resolve a threshold only to about 1 mV: moving the copies' strobe by 50 ns moved it by 1.4 mV at tt, and at ss both comparators on the driver's strobe decided against the 1 mV overdrive in two of their three strobes. Their resets still came 2.6 to 3.3 ns after the strobe rose, so the clearance holds, but the overdrive in this bench is 1 mV only within that resolution. decision_errors counts only decisions that the latches lose before the next rising edge.
+
+**Run time of the phases bench.** The bench's time goes with the clock edges (about 8 s a period at tt) and with each comparator evaluation. `.options xtrtol=7` took 3.4 minutes instead of 9.3, but moved the switch edges by up to 0.34 ns, read the threshold as 210.6 mV and let two decisions come out wrong (decision_errors 2), and `.options klu` needed source stepping for the operating point and ran over 18 minutes, so neither is used. A 25 MHz clock through the start-up wait saved nothing. The bench takes 486, 427 and 473 CPU seconds at tt, ss and ff, against 265 s at tt before the comparators and the en sequence were added.
+
+**Sequencer outputs inside the early blank.** The output-side gates hold their switches closed through the early blank and the summing-side gates open as the level falls, so every sequencer output must have settled before the early blank ends, or the output side opens first. The early blank is narrowest at ss (2.377 ns, against 3.445 ns at tt and 2.682 ns at ff, phases, schematic), which is also why the summing side leads by least there. flow/timarc_sequencer.sdc gives every output an output delay of the period less 2.3 ns, and the row blank_early_min holds the blank at or above that value at every corner. With that delay the routed sequencer misses setup by 0.413 ns on the path from the level[7] register to its port (ss_n40C_1v60, 0.832 ns of it in the clock tree, 2.463 ns of arrival against 2.05 ns; `signoff sim` of seq_flow, hold slack 0.174 ns, no routing violation). With 2.6 ns (a first try from the ff blank) it read -0.107 ns. The synthesized sequencer therefore does not settle inside the early blank at the slow Liberty corner, and either the early blank or the sequencer's output paths must become faster or longer (open).
+
 ## Analog blocks
 
 **OTA polarity.** outp - outn follows inp - inn in the folded cascode, so the MDAC core puts xp on inn and xn on inp for negative feedback.
@@ -146,7 +158,7 @@ Once gmin is lowered, ngspice and the Liberty agree within a factor of 6 either 
 
 ## Block notes
 
-**Comparator.** A NAND latch loaded the StrongARM outputs according to its state and gave 17 mV of hysteresis; inverters and a NOR latch now isolate it. The quarter-width reference pair gave a 238 mV threshold because the refn device sits near its threshold, so the pairs are 5 fingers to 1. Minimum-length precharge devices leaked 0.22 uA at ff and are now 0.25 um long.
+**Comparator.** A NAND latch loaded the StrongARM outputs according to its state and gave 17 mV of hysteresis; inverters and a NOR latch now isolate it. The quarter-width reference pair gave a 238 mV threshold because the refn device sits near its threshold, so the pairs are 5 fingers to 1. Minimum-length precharge devices leaked 0.22 uA at ff and are now 0.25 um long. Each comparator resets itself once its decision has reached the latch, and its own strobe gate keeps it from evaluating again before the strobe falls (Phase driver, above).
 
 **Bootstrapped switch.** The top plate drained at turn-on until the gate starter was gated by the level-shifted drive. A strong top-plate switch pulled the input down at turn-off (-16 mV of injection) and was made weak. The bottom-plate reset now releases early and grounds late. The gate cascode reached 2.19 V across drain and source at turn-off and is now 1.90 V at tt but 1.91 V (12% over 1.7 V) at ss, which is still open.
 
