@@ -13,11 +13,11 @@ xgate gate nblank_late mid vssd vssd vddd vddd gate sky130_fd_sc_hd__o21a_2
 xinv gate vssd vssd vddd vddd gate_b sky130_fd_sc_hd__inv_2
 .ends
 
-.subckt timarc_phase_driver vddd vssd clk_in en_in strobe_en cm_clock high high_b low low_b
+.subckt timarc_phase_driver vddd vssd clk_in strobe_en cm_clock high high_b low low_b
 + trim4 trim3 trim2 trim1 trim0
 + c1s_ref c1s_x c2s_ref c2s_x c3s_ref c3s_x x_tie store
 + c1o_in c1o_out c1a_refp c1a_refn c1b_refp c1b_refn c2o_out c2o_taps c3o_in c3o_out
-+ clk pd pdb strobe cm1 cm1b cm2 cm2b cmp_high cmp_low
++ clk strobe cm1 cm1b cm2 cm2b cmp_high cmp_low
 + dac4 dac3 dac2 dac1 dac0
 + g_c1s_ref g_c1s_x g_c2s_ref g_c2s_x g_c3s_ref g_c3s_x g_x_tie az azb
 + g_c1o_in g_c3o_in
@@ -25,15 +25,13 @@ xinv gate vssd vssd vddd vddd gate_b sky130_fd_sc_hd__inv_2
 + g_c1b_refp gb_c1b_refp g_c1b_refn gb_c1b_refn g_c2o_out
 + g_c2o_taps gb_c2o_taps g_c3o_out
 
-* Clock and power-down buffers
+* Clock buffer
 xclk clk_in vssd vssd vddd vddd clk sky130_fd_sc_hd__clkbuf_2
-xen en_in vssd vssd vddd vddd en sky130_fd_sc_hd__buf_2
-xpd en vssd vssd vddd vddd pd sky130_fd_sc_hd__inv_2
-xpdb en vssd vssd vddd vddd pdb sky130_fd_sc_hd__buf_2
 
 * Delay the clock for the two blanking windows
-* Nine gates (about 0.4 ns each at tt) set the early window, sixteen the late one. Two of the
-* nine keep the summing side 0.5 ns ahead of the bootstrapped output side at ss and ff.
+* Eleven gates set the early window, eighteen the late one. Two of the eleven keep the summing side
+* 0.5 ns ahead of the bootstrapped output side at ss and ff, and the last two let the synthesized
+* sequencer's outputs settle inside the early blank at ss_n40C_1v60 (seq_flow).
 xd1 clk vssd vssd vddd vddd d1 sky130_fd_sc_hd__dlygate4sd3_1
 xd2 d1 vssd vssd vddd vddd d2 sky130_fd_sc_hd__dlygate4sd3_1
 xd3 d2 vssd vssd vddd vddd d3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -42,7 +40,9 @@ xd5 d4 vssd vssd vddd vddd d5 sky130_fd_sc_hd__dlygate4sd3_1
 xd6 d5 vssd vssd vddd vddd d6 sky130_fd_sc_hd__dlygate4sd3_1
 xd7 d6 vssd vssd vddd vddd d7 sky130_fd_sc_hd__dlygate4sd3_1
 xd8e d7 vssd vssd vddd vddd d8e sky130_fd_sc_hd__dlygate4sd3_1
-xd9e d8e vssd vssd vddd vddd clk_early sky130_fd_sc_hd__dlygate4sd3_1
+xd9e d8e vssd vssd vddd vddd d9e sky130_fd_sc_hd__dlygate4sd3_1
+xd10e d9e vssd vssd vddd vddd d10e sky130_fd_sc_hd__dlygate4sd3_1
+xd11e d10e vssd vssd vddd vddd clk_early sky130_fd_sc_hd__dlygate4sd3_1
 xd8 clk_early vssd vssd vddd vddd d8 sky130_fd_sc_hd__dlygate4sd3_1
 xd9 d8 vssd vssd vddd vddd d9 sky130_fd_sc_hd__dlygate4sd3_1
 xd10 d9 vssd vssd vddd vddd d10 sky130_fd_sc_hd__dlygate4sd3_1
