@@ -22,18 +22,19 @@ set chan_margin 0.8
 set spread_nets {xsp_c1_s xsp_c2_s xsp_c3_s xsn_c1_s xsn_c2_s xsn_c3_s xota_hp xota_hn xota_d1 xota_d2 g_x_tie xota_cmfb
     xota_crpa xota_crpb xota_crpt xota_crna xota_crnb xota_crnt}
 set spread_slots 2
+set cell_spread {}
 
 # Join the hold nodes and the reference-capacitor nets left of the rows, where their tracks stay short
 set left_spines {xota_hp xota_hn xota_crpa xota_crpb xota_crpt xota_crna xota_crnb xota_crnt}
 
 # Give each net of a channel or gap a slot, with empty slots around the spread nets
 proc track_slots {nets} {
-    global spread_nets spread_slots
+    global spread_nets spread_slots cell_spread
     set slots {}
     set next 0
     set last_spread 0
     foreach net $nets {
-        set spread [expr {[lsearch -exact $spread_nets $net] >= 0}]
+        set spread [expr {[lsearch -exact [concat $spread_nets $cell_spread] $net] >= 0}]
         if {($spread || $last_spread) && $next > 0} { incr next $spread_slots }
         lappend slots $next
         incr next
@@ -341,7 +342,7 @@ proc chan_of {r side merged} {
     return [expr {2 * $r}]
 }
 
-proc build_cell {name rows ports {export 0} {order {}} {merged {}} {ring {}}} {
+proc build_cell {name rows ports {export 0} {order {}} {merged {}} {ring {}} {inner {}}} {
     global track_pitch spine_pitch item_gap chan_margin left_spines
     puts "building $name"
     load $name
@@ -398,6 +399,11 @@ proc build_cell {name rows ports {export 0} {order {}} {merged {}} {ring {}}} {
     set j 0
     set right_spines {}
     foreach net $spines {
+        # A spine given its own place runs between the rows, next to the pins it joins
+        if {[dict exists $inner $net]} {
+            set spine_x($net) [dict get $inner $net]
+            continue
+        }
         if {[lsearch -exact $left_spines $net] >= 0} {
             set spine_x($net) [expr {-2.0 - $j * 2 * $spine_pitch}]
             incr j
@@ -446,7 +452,10 @@ proc build_cell {name rows ports {export 0} {order {}} {merged {}} {ring {}}} {
             lassign [dict get $item bbox] bx1 by1 bx2 by2
             set ox [dict get $item ox]
             set oy [expr {$row_y($r) - $by1}]
+            # A raised item meets the channel above its row
+            if {[dict exists $item raise]} { set oy [expr {$row_top($r) - $by2}] }
             box values 0 0 0 0
+            if {[dict get $item cell] eq ""} continue
             if {[dict exists $item flip]} {
                 getcell [dict get $item cell] v child 0 0 parent ${ox}um ${oy}um
             } else {
@@ -667,19 +676,52 @@ proc well_item {item} {
     return $item
 }
 
+proc item_width {item} {
+    lassign [dict get $item bbox] x1 y1 x2 y2
+    expr {$x2 - $x1}
+}
+
+# Hold a place in a row
+proc spacer {width} {
+    dict create name spacer cell "" bbox [list 0 0 $width 0] pins {} wires {}
+}
+
 # Draw the output-side bootstrapped switch. The devices with their bodies on the bottom plate
 # share one p-well, and the gate cascode has its own with its body on drive.
+# The boot capacitor charges the boosted gate and the top plate at every turn-on, so their
+# wiring is what costs gate drive. The gate is kept to the one channel between the rows of the
+# two p-wells and of the devices on it, with empty tracks beside it. The top plate joins that
+# row's upper channel under the capacitor's contact and reaches M4 through a short spine, and
+# pass_gate has a short spine of its own. Drive is spread too, because 60 fF of wiring on it
+# took 0.12 V of gate-source voltage at tt.
 cellname create timarc_bootswitch_out_bottom
 set bottom_well [well_item [build_cell timarc_bootswitch_out_bottom [list \
     [items boot_device {XM6 XM7 XM16}]] {bottom ctl gate pass_gate vdda} 1]]
 set drive_well [well_item [lindex [items boot_device {XM8}] 0]]
+dict set drive_well raise 1
+set cell_spread {gate top drive pass_gate}
+lassign [items boot_device {XM1 XM2 XM3 XM4 XM5 XC1}] xm1 xm2 xm3 xm4 xm5 xc1
+
+# Put M4 between the p-wells' pins, the switches and M5 and M3 to its left
+set well_gap [expr {[item_width $bottom_well] + $item_gap}]
+set xm4_left [expr {$well_gap + 2.0}]
+set row_left [expr {$xm4_left - 4 * $item_gap - [item_width $xm3] - [item_width $xm5] - [item_width $xm1] - [item_width $xm2]}]
+set pass_gate_x [expr {$xm4_left - 1.5 * $item_gap - [item_width $xm3]}]
+set top_x [expr {$xm4_left + [lindex [dict get $xm4 pins] 1 1] - [lindex [dict get $xm4 bbox] 0]}]
+
+# Put the capacitor's top-plate contact over M4's source
+set xc1 [flip_item $xc1]
+set cap_pin [lindex [lsearch -index 0 -inline [dict get $xc1 pins] top] 1]
+set cap_left [expr {$top_x - $cap_pin + [lindex [dict get $xc1 bbox] 0]}]
+
 cellname create timarc_bootswitch_out
 set boot [build_cell timarc_bootswitch_out [list \
-    [items boot_device {XM10 XM12 XM14 XM15}] \
-    [concat [items boot_device {XM1 XM2}] [list $drive_well]] \
-    [list $bottom_well] \
-    [items boot_device {XM9 XM11 XM13 XM3 XM4 XM5}] \
-    [items boot_device {XC1 XC2 XC3}]] $boot_ports 1]
+    [items boot_device {XM9 XM10 XC2 XM11 XM12 XC3 XM13 XM14 XM15}] \
+    [list [flip_item $bottom_well] [flip_item $drive_well]] \
+    [list [spacer [expr {$row_left - $item_gap}]] [flip_item $xm2] [flip_item $xm1] [flip_item $xm5] [flip_item $xm3] $xm4] \
+    [list [spacer [expr {$cap_left - $item_gap}]] $xc1]] \
+    $boot_ports 1 {} {1 2} {} [dict create top $top_x pass_gate $pass_gate_x]]
+set cell_spread {}
 
 # Place the 24 sampling units of both sides in 4 rows of 6, each unit paired with the one
 # opposite the centre, inside a ring of dummy units tied to vrefn.
