@@ -107,10 +107,10 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l62 lab=pass_gate}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l63 lab=bottom}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l64 lab=bottom}
 T {takes the gate down with the bottom plate once the M4 gate has risen} 70 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l65 lab=top}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l66 lab=bottom}
-T {bootstrap capacitor, about 740 fF for 275 ohm at ss} 30 1290 0 0 0.2 0.2 {}
+T {bootstrap capacitor, about 1.05 pF, so that the extracted gate wiring still leaves 92% of vdda} 30 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l67 lab=ctl_n}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l68 lab=vssa}

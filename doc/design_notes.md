@@ -62,6 +62,12 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **Inner probes on the extracted core.** signoff maps a probe such as v(xcore.xsp.xb1a.gate) onto the extracted netlist only where the name is written out in the deck, so ota_stb names each boosted gate on its own line rather than building the name in a loop. `signoff sim` of the analog configuration does not run the match, so its extracted netlist keeps Magic's net names and ota_stb cannot reach the inner nodes there; `signoff run` matches first.
 
+**Output-side switch's boosted gate loaded by its wiring.** With the row-and-channel builder the output-side cell ran every net to a metal3 spine at its right-hand edge, sorted by name, so the boosted gate ran in five channels and a 90 um spine between drive and in. The gate node carried about 45 fF of wiring (14.7 fF to drive, 9.0 fF to pass_gate, 8.0 fF to vssa) and the top plate about 21 fF to fixed nets, and the cell reached 1.464 to 1.484 V at tt (81 to 82% of vdda), 1.418 to 1.452 V at ss and 1.506 to 1.513 V at ff (ota_stb, extracted, commit ab107cd). Removing coupling capacitors from that extracted netlist and rerunning ota_stb at tt located the loss: without any wiring on the cell's inner nets it read 1.736 V, as the schematic does, without the gate's wiring alone 1.560 V, and without drive's alone 1.609 V. Drive carried 61 fF of wiring, 22.8 fF of it to ctl_n. Drive slowed by that load costs as much gate-source voltage as the gate's own wiring.
+
+**Redrawn output-side switch.** The cell is now placed in four rows: the logic, the two p-wells (flipped so that their pins face up), the main switches M1 and M2 flipped with M5, M3 and M4 beside them, and the boot capacitor flipped so that its top-plate contact lies over M4's source. The gate is then in one channel only, 20 um long and with no spine, and the top plate and pass_gate join their two channels through short spines placed between the devices. Gate, top plate, drive and pass_gate keep two empty tracks from any other wire. The gate node's wiring fell to about 12 fF (4.2 fF to vssa, 2.3 fF to pass_gate, 2.1 fF to drive) and drive's to about 22 fF. The cell reached 1.646 to 1.655 V at tt (91.4 to 92.0%), 1.576 to 1.591 V at ss (92.7 to 93.6%) and 1.712 to 1.714 V at ff (90.1 to 90.2%), and the worst margin rose to 76.8 degrees at tt and 63.1 degrees at ss (ota_stb, extracted, signoff run of commit 996b28d). The cell grows from 43.4 x 103.1 um to 53.3 x 91.1 um, and the core from 267.3 x 551.1 um to 317.0 x 527.1 um, because the output-side switches set the core's width.
+
+**Larger output-side boot capacitor.** Wiring alone left ff short of 92%, so the boot capacitor is now 19 um by 27 um (about 1.05 pF), drawn taller so that the cell keeps its width. It reaches 1.687 to 1.694 V at tt (93.7 to 94.1% of vdda), 1.610 to 1.621 V at ss (94.7 to 95.3%) and 1.762 to 1.763 V at ff (92.7 to 92.8%), with the worst margin 76.8 degrees at tt, 63.1 degrees at ss and 77.0 degrees at ff (ota_stb, extracted, signoff run). The stress print reads 1.877 V at tt, 1.929 V at ss and 1.946 V at ff (bootswitch, schematic), so the capacitor cannot grow much further. A 19 um by 29 um capacitor reached 1.770 V at ff but read 1.950 V of stress there, and its hold phase at ff found an operating point with no loop gain (ota_stb, extracted). The core is 317.0 x 543.1 um.
+
 ## Benches
 
 **ngspice control language.** `option temp` given before `reset` is lost, so the offset bench sets the temperature after each reset. `meas ... find` of an expression fails, so the residue is a `let` vector first. Values kept across `destroy all` are held in `set` variables.
