@@ -24,7 +24,7 @@ set_input_delay -min 1.0 -clock clk [get_ports {trim[*]}]
 # Phase driver, trim DAC and code outputs
 # Every output must settle inside the phase driver's early blank. The narrowest blank of the three
 # corners (ss, phases bench) sets the output delay, and the row blank_early_min holds it.
-set blank_early_min 2.3
+set blank_early_min 2.8
 set_output_delay -max [expr {$period - $blank_early_min}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 

@@ -131,7 +131,7 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 
 **The OTA offset inside the core.** The offset bench printed the offset of a stand-alone copy of the OTA, which drew its own mismatch. It now solves one more operating point of the same run and draw, with the storage switches held open (their sources' DC values set low), the hold nodes tied to 0.9 V, cmfb at its no-charge level and a servo on the summing nodes that nulls the outputs. The ties are resistors of 1 ohm in that run and 1e15 ohm in the transients. At ff the 8 seeds read -8.34 to +8.19 mV, against trimmed offsets of at most 0.42 LSB, so the storage removes about 99% of the OTA offset (offset, extracted core).
 
-**ota_stb set the boosted gates itself.** The stability bench set each closed bootstrapped switch's gate to its source plus vdda and then checked that level against the 90% floor, which could never fail. Each case now first runs a 60 ns transient of the same deck in which the bootstrapped switches close at 10 ns (their gate sources carry their DC level for the operating point and the AC runs, and a PWL that starts open for the transient), reads the gate-source voltage that each closed cell reaches, and sets the operating point's gate level from it. The 1e15 H inductors that hold the operating point made the transient's first step fail, so they are 1 H for the transient only. On the drawn core of commit 3a1409a the output-side cells reached only 1.616 to 1.650 V at tt (89.8 to 91.7% of vdda), 1.541 V at ss (90.6%) and 1.673 V at ff (88.1%), against 4.6% below vdda in the bootswitch bench's schematic cell, because the extracted gate wiring loads the boot capacitor. B and D at tt and most phases at ff failed the floor. The input cells reached 1.742 V at tt. The fix is a larger boot capacitor in timarc_bootswitch_out (below, Bootstrapped switch).
+**ota_stb set the boosted gates itself.** The stability bench set each closed bootstrapped switch's gate to its source plus vdda and then checked that level against the 90% floor, which could never fail. Each case now first runs a 60 ns transient of the same deck in which the bootstrapped switches close at 10 ns (their gate sources carry their DC level for the operating point and the AC runs, and a PWL that starts open for the transient), reads the gate-source voltage that each closed cell reaches, and sets the operating point's gate level from it. The 1e15 H inductors that hold the operating point made the transient's first step fail, so they are 1 H for the transient only. On the drawn core of commit 3a1409a the output-side cells reached only 1.616 to 1.650 V at tt (89.8 to 91.7% of vdda), 1.541 V at ss (90.6%) and 1.673 V at ff (88.1%), against 4.6% below vdda in the bootswitch bench's schematic cell, because the extracted gate wiring loads the boot capacitor. B and D at tt and most phases at ff failed the floor. The input cells reached 1.742 V at tt. The redesigned cell of the overstress repair read still less on its first layout (1.464 to 1.484 V at tt, 81 to 82%), because its boosted gate and drive carried long wires. The gate was redrawn into one channel and the boot capacitor enlarged to 19 um by 27 um (MDAC core layout, above), and the cell now reaches 93.7% of vdda at tt, 94.7% at ss and 92.7% at ff on the extracted core (ota_stb).
 
 **Stability at the swing ends.** ota_stb and ota_loop held the outputs at 0.9 V only. Both now hold the output difference with a servo on the summing-node inductors (the summing nodes take the difference that holds the outputs at 0, +0.8 or -0.8 V, within 0.01 V, which the bench checks), and ota_stb reads hold, A, B, C and D at both swing ends. On the drawn core of commit 3a1409a the swing ends read at least 77.3 degrees at tt and 78.1 degrees at ss, a degree or less from the balanced point (ota_stb, transient gate levels). ota_loop's booster loops read at least 66.2, 67.6 and 65.1 degrees at tt, ss and ff over the balanced point and both swing ends (OTA schematic), where the balanced point alone read 67.4, 69.2 and 66.3 degrees. The common-mode loop is read at the balanced point only.
 ## Supply domains
@@ -248,7 +248,7 @@ The circuit before this change read 3.04, 2.95 and 3.13 V at tt, ss and ff, 261,
 
 **The gate lines overshoot at ff (open).** The same check run by hand on a copy of the phases bench, where the phase driver drives every switch, reads 1.943 V to 1.967 V at ff (schematic, nominal). Each gate line rises 43 mV to 67 mV above vddd (g_c3o_out 1.967 V), so the nfet of the control inverter (M10, gate on ctl, source on vssa) passes 1.95 V on the driver's overshoot alone, and the same voltage stands across the drain junction of the driver's own output nfet. The bootswitch bench's buf_2 gives a smaller overshoot and reads 1.936 V. A fix belongs to the phase driver's output stage or to the load on its lines, which this change leaves alone.
 
-**Boost.** Held at ground until drive has risen, and loaded by M16 and the wider M2, the output-side gate reached 5.0% below vdda at ss with a 15 um capacitor, which gives 282 ohm. The output-side bootstrap capacitor is now 19 um square (about 740 fF, from 300 fF) for 274 ohm at ss, and the input cell's is 14 um (about 400 fF).
+**Boost.** Held at ground until drive has risen, and loaded by M16 and the wider M2, the output-side gate reached 5.0% below vdda at ss with a 15 um capacitor, which gives 282 ohm. The output-side bootstrap capacitor was then made 19 um square (about 740 fF, from 300 fF) for 274 ohm at ss, and is now 19 um by 27 um for the drawn core's gate wiring (MDAC core layout, Larger output-side boot capacitor), and the input cell's is 14 um (about 400 fF).
 
 **Layout of the output-side cell.** The core script draws the cell with its two p-wells (build_cell of M6, M7 and M16 as timarc_bootswitch_out_bottom, and M8 alone), each on deep n-well inside an n-well ring that overlaps the deep n-well's edge by 0.4 um outside and 1.03 um inside and is tapped to vdda on its lower side. A well item keeps 3.2 um of room, which with the 1.4 um between items keeps every other n-well 4.5 um from the deep n-well. The ring's contact sits at the right-hand end of the tap, because a contact at the middle shorted the stubs that leave M8 downwards to vdda (lvs, first try). The cell is 42.9 by 102.3 um, and the core grows from 245.5 by 460.7 um to 280.3 by 548.8 um (1.538e5 um2, from 1.131e5 um2, the GDS's bounding box). `signoff run signoff/timarc_mdac_core.toml` passes with no DRC error in Magic or in the kit's KLayout deck, an LVS match of 358 devices, core_ota_pm 78.4, 63.1 and 78.3 degrees at tt, ss and ff, and the array_unit_side fault caught by lvs. On that extracted core the mdac bench reads 0.010% of gain error and a reference level 0.034% low at tt (nominal).
 
