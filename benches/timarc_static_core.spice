@@ -39,6 +39,8 @@ xs3n vdda 0 g_c3o_in in_src c3_on timarc_bootswitch
 vstrobe strobe 0 0
 xhigh vdda 0 strobe outp outn vrefp vrefn high high_b timarc_comparator
 xlow vdda 0 strobe outp outn vrefn vrefp low low_b timarc_comparator
+* Their SR latches hold either state in reset, so the operating point is steered to one
+.nodeset v(high)=0 v(high_b)={vdd} v(low)=0 v(low_b)={vdd}
 
 * Loop break at the pins, voltage and current injection
 vbp outp op dc 0 ac 0
