@@ -63,6 +63,11 @@ xdut vinp vinn vrefp vrefn vdda 0 vddd 0 clk rst_n en
 * The command bench writes their .ic line, because the extracted core names these nodes xota_cmfb and
 * so on, and ngspice ignores an .ic on a missing node with no more than a warning.
 
+* The phase driver's strobe request and the comparators' SR latches hold either state with the clock
+* stopped, and the operating point settles between them unless it is started in one
+.ic v(xdut.xdrv.req)=0
+.nodeset v(xdut.high)=0 v(xdut.high_b)={vdd} v(xdut.low)=0 v(xdut.low_b)={vdd}
+
 * XSPICE devices cut the truncation-error tolerance to 1 unless xtrtol says otherwise.
 * The default of 7 of the analog devices is kept, which runs three times faster.
 .options xtrtol=7

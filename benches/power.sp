@@ -44,6 +44,11 @@ xdut vinp vinn vrefp vrefn vdda 0 vddd 0 clk rst_n en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid timarc
 
 * The command bench writes the .ic line of the OTA's loop capacitors, named as the core's netlist names them
+
+* The phase driver's strobe request and the comparators' SR latches hold either state with the clock
+* stopped, and the operating point settles between them unless it is started in one
+.ic v(xdut.xdrv.req)=0
+.nodeset v(xdut.high)=0 v(xdut.high_b)={vdd} v(xdut.low)=0 v(xdut.low_b)={vdd}
 .options xtrtol=7
 * KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
 .options klu
