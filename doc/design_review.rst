@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had two reviews, the first transistor-level cut found two more cases, and a third review (R7 to R14) read that cut's netlists and waveforms with the revised plan. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Results name the bench and corner that produced them and say whether the MDAC core was the schematic or the extracted layout. The first two tables keep the results of their time, on the schematic; the third gives the current ones.
+The plan had two reviews, the first transistor-level cut found two more cases, a third review (R7 to R14) read that cut's netlists and waveforms with the revised plan, and a fourth (R15 to R21) read the release with the drawn core. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Results name the bench and corner that produced them and say whether the MDAC core was the schematic or the extracted layout. The first two tables keep the results of their time, on the schematic; the third gives the current ones.
 
 First review
 ------------
@@ -159,3 +159,53 @@ Third review
      - Medium
      - convert and mdac drive vrefp and vrefn through 50 ohm.
      - mdac on the extracted core, 8 seeds (.ci/run of commit d794f5c): residue gain error at most 0.025% at tt, 0.016% at ss and 0.093% at ff; reference level -0.020% to +0.025% at tt and -0.008% to +0.019% at ff, within the 0.05% budget, and 0.023% to 0.130% low at ss (signoff/pending). Before the common-mode wiring fix (commit 34de27f) it was 0.034% to 0.172% low at every corner. convert: the convert figures of R10 are with the references through 50 ohm.
+
+Review at the drawn core
+------------------------
+
+Every row of the specification was met when this review read the drawn core, so these findings are faults that no row of the specification sees. Results are from `signoff sim` of one bench at one corner on the nominal circuit unless they say otherwise, and name whether the core was extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R15
+     - The output-side bootstrapped switch's gate cascode saw 2.13 V across drain and source at ss, and devices whose drain or gate sits on a boosted node had their bodies on vssa, past the 1.95 V the kit's 1.8 V devices are modelled for.
+     - High
+     - In both cells the devices on boosted nodes sit in a p-well on deep n-well whose body is the boot capacitor's bottom plate, the turn-off device in its own p-well with its body on drive. At turn-off the gate is taken down with the bottom plate, so it never falls more than vdda below the top plate, the bottom plate is held until drive has risen, and small capacitors slow the logic edges. The output-side cell is redrawn in the core with its two p-wells.
+     - bootswitch prints stress_max_v, the worst |Vds|, |Vgs|, |Vgd| and body junction (forward bias weighted to the same 1.95 V) of every device of both cells, with the output-side cell closing across 0.8 V both ways; the own row bootswitch_stress holds it at or under 1.95 V. With the final 19 um by 27 um boot capacitor: 1.877, 1.929 and 1.946 V at tt, ss and ff, and 1.845, 1.940 and 1.781 V at ss 85 C, ff -20 C and ff 1.7 V 85 C with the 19 um capacitor (schematic). The phases bench reads non-overlap at the boosted gates: at least 1.09 ns at ss. Open: driven by the real phase driver at ff, the gate lines rise up to 67 mV over vddd, which puts the cells' control-inverter nfet at 1.967 V gate-source (a copy of the phases bench, schematic; signoff/pending).
+   * - R16
+     - The comparators' reset kick, which C3 must not sample, came from a strobe edge 0.32 ns after the summing-side switches opened at ss, on a separate delay path.
+     - High
+     - Each comparator resets itself once its decision has reached the SR latch, with the strobe's end as the backstop, and evaluates once a strobe. The strobe is set only after the second delay tap falls, and a request latch holds each strobe_en until its strobe has run, which also removed a runt strobe inside the early blank and a strobe lost to en falling in the first half of a period. The early blank has two more delay gates, so that the synthesized sequencer's outputs settle inside it.
+     - phases prints strobe_clearance_ns at 1 mV of overdrive (43.4, 42.9 and 44.6 ns at tt, ss and ff; at least 43.1 ns at the crossings), the strobe count against strobe_en with en falling in the middle of D and rising with the clock stopped, extra evaluations and decisions lost before the sequencer samples them (0 at every corner), and the narrowest early blank (4.19, 2.90 and 3.27 ns). Own rows hold each. The SDC gives every sequencer output an output delay of the period less 2.8 ns: seq_setup_slack 0.062 ns (`signoff sim` of seq_flow). At ss the bench resolves the thresholds only to about 1 mV, and two of the three strobes there decided against the 1 mV overdrive (printed, no row).
+   * - R17
+     - Stability and settling were read with the outputs at 0.9 V only, and the boosters' loops by ota_loop alone, which no row ran.
+     - High
+     - ota_stb holds the output difference at 0, +0.8 and -0.8 V with a servo on the summing nodes and reads hold, A, B, C and D at both swing ends; ota_loop reads the boosters at the swing ends too. No headroom change was made.
+     - ota_pm_swing (own row) on the extracted core: 77.3 degrees at tt and 77.0 degrees at ss over the swing ends. booster_pm (own row, OTA schematic): 66.2, 67.6 and 65.1 degrees at tt, ss and ff over the balanced point and both swing ends. Open: mdac at ss, 1.7 V and 85 C (crossing, extracted core of the final layout) reads the reference level 0.64% high, where the full-swing D phases settle slowly (signoff/pending, full_swing_recovery).
+   * - R18
+     - MR's gate and pd and pdb came from kit cells on vddd, so the bias current moved 8 to 17% per 100 mV of vddd and took the sequencer's supply noise.
+     - High
+     - One power-down stage on vdda inside the bias cell takes en at vddd levels and makes pd and pdb, with a keeper that holds en low once pd is high, so the analog stays down when vddd is off. The phase driver's power-down buffers are gone, and the fault pd_buffers_exchanged now exchanges the stage's outputs.
+     - Own rows bias_logic_supply (change per 100 mV of vddd, at most 1%: 4.9e-11% at tt) and bias_logic_off (vdda current with vddd off, at most 0.1 uA: 0.0017 uA at ff). Split supplies (review/timarc_review.toml): bias 9.00 to 11.64 uA with under 2e-10% per 100 mV; mdac gain error at most 0.0088% and reference level within 0.042%; convert at ss with vdda 1.9 V and vddd 1.7 V: 0 LSB, first code equal to the settled code. 50 mV of 10 MHz ripple on vddd moves the bias current by 0.05 ppm. The fault reads 272 uA in pdown at ff on a patched copy.
+   * - R19
+     - The core's layout script reads the netlist and gives every net a track, and the two halves are not mirrored.
+     - Medium
+     - Not changed in this release: the core is redrawn as two mirrored halves when the macro is assembled.
+     - None yet (signoff/pending, review_r19_core_router).
+   * - R20
+     - The 50-fold gap between ngspice's and the kit Liberty's logic leakage was put down to missing junction areas.
+     - Low
+     - The datasheet gives the Liberty's figure as the one to budget with, beside ngspice's, and says that the gap lies between the kit's hot Liberty corners and its ngspice models.
+     - cell_leakage: an inv_1 at ff, 1.95 V and 100 C leaks within 1% alike with and without diffusion areas (doc/design_notes.md).
+   * - R21
+     - ota_stb set each closed bootstrapped switch's gate to its source plus vdda, so its 90% floor could not fail.
+     - High
+     - Each case first closes the switches in a 60 ns transient of the same deck and sets the operating point's gate levels from the gate-source voltages reached. That floor then failed on the drawn core (89.8% at tt and 88.1% at ff with the old cell, 82% with the first layout of the repaired cell), so the output-side cell's boosted gate was redrawn into one channel and its boot capacitor enlarged to 19 um by 27 um.
+     - ota_stb on the extracted core: the output-side cells reach 93.7% of vdda at tt, 94.7% at ss and 92.7% at ff, the input cells about 93% (schematic). A copy with a smaller boot capacitor is the first layout of the repaired cell above, which failed the floor in every phase that closes an output-side switch.
