@@ -121,6 +121,22 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 Every row and block budget holds except two. bias_startup misses at ff_low_hot: the bias block's own nodes and the current of its output sink settle within 0.1 us of enable there (read by hand from the bench's deck with device currents saved), while the current that the bench reads through the load's supply source creeps by 2.5% for 3 us; what carries that slow current is not found, so the row stays listed (signoff/pending, crossings). The reference level at ss_hot is 0.35% high, the signature of the full-swing ringing seen at ss on the earlier layout (signoff/pending).
 
+**Runs outside CI: crossings of this release.** Each block's shortest bench was run again with `signoff sim review/timarc_review.toml BENCH --corner ss_hot,ff_cold,ff_low_hot,tt_slow_passives,tt_fast_passives --samples 0` on the working tree before the release run (nominal circuit, MDAC core extracted from its final layout, other blocks schematic). The phases runs had the output-side cell with its earlier 19 um square boot capacitor; every other bench ran on the final circuit.
+
+| Bench | ss_hot | ff_cold | ff_low_hot | tt slow passives | tt fast passives |
+|---|---|---|---|---|---|
+| bias, settle_us (at most 2) | 0.99 | 1.00 | 1.00 | 0.99 | 0.99 |
+| bootswitch, stress_max_v (at most 1.95) | 1.863 | 1.957, missed | 1.803 | 1.877 | 1.878 |
+| bootswitch, gate-source error % (in, out) | 6.9, 2.5 | 7.9, 2.9 | 8.7, 3.2 | 6.8, 2.5 | 7.8, 2.8 |
+| bootswitch, worst on-resistance ohm (in, out) | 781, 347 | 414, 196 | 607, 281 | 553, 258 | 560, 259 |
+| ota_dc, gain at the swing ends dB | 91.6 | 103.6 | 91.9 | 102.0 | 102.0 |
+| comparator, threshold mV / decision ns | 174.8 / 1.80 | 206.7 / 1.12 | 182.9 / 1.35 | 189.9 / 1.42 | 189.9 / 1.42 |
+| offset, trimmed LSB (trim code) | 0.09 (16) | 0.12 (16) | 0.13 (16) | 0.02 (16) | 0.01 (16) |
+| phases, summing side first / non-overlap / strobe clearance / early blank, ns | 2.18 / 1.34 / 43.1 / 3.30 | 1.42 / 1.57 / 45.0 / 3.04 | 2.54 / 2.13 / 43.7 / 4.03 | 2.78 / 2.12 / 43.2 / 4.19 | 2.70 / 2.18 / 43.3 / 4.19 |
+| mdac, gain error % / reference level % | 0.027 / +0.640 | 0.017 / +0.051 | 0.011 / +0.023 | 0.011 / -0.052 | 0.001 / -0.019 |
+
+Every row and block budget holds but three, each listed in signoff/pending. The bootstrapped cells' worst device reaches 1.957 V at ff and -20 C (bootswitch_stress_ff_cold), the reference level reads 0.64% high at ss and 85 C (full_swing_recovery), and it is 0.001% to 0.002% past the 0.05% budget at ff -20 C and at tt with slow passives (mdac_reference_level). The bias now settles in 1.00 us at ff, 1.7 V and 85 C, where it read 3.33 us (Supply domains, above).
+
 **Runs outside CI: R2.** `make review-r2` on the same tree: a forced zero converts to 504, 512 and 519 at trim 0, 16 and 31 (tt), shifts of -8 and +7 LSB against -8 and +7.5 LSB. The alternating +0.95 FS and -0.95 FS conversions at ff keep both summing nodes at 0.106 V or above at every hold edge, but read code 991 for +0.76 V (ideal 998) in both orders and 25 for -0.76 V (ideal 25). After the common-mode wiring fix the alternating part was run again (`signoff sim` of review_r2_alternate at ff on the working tree, extracted core): codes 998, 25, 998 and 25, each the ideal code, and the lowest summing node 0.157 V. The forced-zero part was not run again.
 
 **First code at ff: the comparator decided on a sagging common mode.** In the .ci/run of commit 34de27f the first conversion after enable at ff read 991 for the centre of code 1008 and the second 1005, 14 LSB apart against 2; the R2 run read the same 991 for +0.76 V. A two-conversion copy of that run's deck with the residue, the summing nodes and the comparator outputs written out (ff, extracted core of commit 34de27f) showed why. In the fourth cycle of the first conversion the residue was +0.574 V, far above the +Vref/4 threshold, and the high comparator still decided low, so the next residue left the range and the code saturated near 991. The output common mode at that strobe was 0.684 V instead of 0.9 V, which puts outn at 0.40 V; the comparator alone, fed 0.574 V at ff, decides right at a common mode of 0.64 V and above and wrong at 0.62 V and below (a sweep of the comparator's schematic at ff, one strobe at each common mode). The output common mode sagged by 0.1 to 0.2 V whenever the residue was large and positive (0.81 to 0.86 V at rest, 0.67 to 0.72 V at the D strobes), while the core's schematic holds it at 0.905 V within 3 mV over every residue (mdac, tt, schematic). The cause was in the layout (MDAC core layout above, the common-mode loop's own wiring). With it mended, the first code reads 1008 and the settled code 1008 at ff (convert, extracted core, nominal, `signoff sim` of the working tree).
