@@ -109,9 +109,9 @@ The model of model/ is a real-number SystemVerilog model of the MDAC, the compar
 
 The convert bench is a command bench (scripts/convert_bench.py). It first runs the model's block benches at 27 C and 1.8 V with the corner's process, and the production trim search on the model with those parameters: a forced zero, 32 codes averaged, the five trim pins searched from the top bit for an average of at most 511.5, then the nearer of the code found and the next one up. Then the whole converter runs on the transistors at the corner's supply and temperature with that code held: every analog block as transistors (the MDAC core extracted), the phase driver and comparator loads as kit cells, and the sequencer RTL under d_cosim with Icarus, together with a tester in the same Icarus run. The run starts in power-down with the clock stopped and the common-mode and hold capacitors discharged, raises en and the clock on one edge, converts the centre of code 1008 (+0.97 FS) twice, for the first code and the settled code, which is also that input's DC conversion, then the centres of codes 15, 641 and 382, and last the forced zero, whose code confirms the search. The input is driven through 1 kohm with 1 ns edges, the references through 50 ohm and the clock through a kit cell. The model then converts the same six inputs at the same code, its parameters from an mdac run at the corner (at tt, the search's own runs) with the search's trim step and comparator thresholds, without noise draws, and model_diff_lsb is the worst difference from the transistors' codes over the four DC inputs.
 
-The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load.
+The power bench (scripts/power_bench.py) sums two parts over one conversion: the analog blocks and the phase driver with the sequencer RTL under d_cosim (vdda, vddd and reference currents), and the synthesized sequencer alone as kit-cell transistors, replaying the same clock and comparator decisions into its phase-driver load. In the replay the phase driver's blanking clock is held low, so that its delay chains stand still, and the sequencer takes its clock from a buffer of the same cell: with the same decisions over 7 us at tt the sequencer read 0.018317 mW against 0.018316 mW with the driver clocked, in 37% of the time (hand runs of the replay deck). The replay's code must equal the analog part's.
 
-The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench, with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The switch levels of each period come from the sequencer RTL itself: an Icarus bench (benches/timarc_phase_stimulus.sv) runs timarc_sequencer with forced comparator decisions and logs its level, cm_clock, strobe_en and trim_dac outputs, and scripts/phase_pwl.py writes them as PWL sources. The phase table therefore exists only in the RTL. The offset stimulus is logged at trim 15, whose every bit differs from the rest code 16, so that each DAC bit shows where the deck's trim parameters apply. The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the offset of a stand-alone copy of the OTA, which draws its own mismatch and is solved with the converter's sources at 0 V. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes, common-mode control and the boosted gates of the closed bootstrapped switches at their operating levels through large inductors, and fails a phase whose margin cannot be read. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
+The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the bench, with the summing side opening 1 ns before the output side and every switch closing 3 ns after the edge; mdac drives the references through 50 ohm. The switch levels of each period come from the sequencer RTL itself: an Icarus bench (benches/timarc_phase_stimulus.sv) runs timarc_sequencer with forced comparator decisions and logs its level, cm_clock, strobe_en and trim_dac outputs, and scripts/phase_pwl.py writes them as PWL sources. The phase table therefore exists only in the RTL. The offset stimulus is logged at trim 15, whose every bit differs from the rest code 16, so that each DAC bit shows where the deck's trim parameters apply. The mdac, offset and trim-search transients start with the outputs at 0.9 V and the common-mode control at the bias level vbn (benches/timarc_cm_start.spice), the levels that the clocked common-mode loop keeps; from a plain DC solution the hold nodes took about three conversions to settle (doc/design_notes.md). The offset bench finds the trim code at 27 C and 1.8 V from the offsets at trim 16 and trim 0, holds it at the corner, and prints for each seed the OTA's own offset inside the core, from one more operating point of the same run with the storage held open and a servo on the summing nodes. ota_stb breaks every loop at the loop-break pins ota_outp and ota_outn in each phase, holds the summing nodes, hold nodes and common-mode control at their operating levels through large inductors, with a servo that holds the output difference at 0 V and, for hold, A, B, C and D, at +0.8 V and -0.8 V, and fails a phase whose margin cannot be read. Each case first closes the bootstrapped switches in a 60 ns transient of the same deck, reads the gate-source voltage that each closed cell reaches (under 90% of vdda fails the phase), and sets the operating point's boosted gates from it. ota_loop reads the gain boosters' loops on the OTA's schematic at the balanced point and both swing ends. The bootswitch bench (scripts/bootswitch_stress.py) prints the worst |Vds|, |Vgs|, |Vgd| and body junction of every device of both bootstrapped cells at every instant as stress_max_v. The phases bench drives two comparators 1 mV past their thresholds from the phase driver's strobe and prints the time from each comparator's reset to the next clock edge, the strobe count against strobe_en with en falling in the middle of D and rising with the clock stopped, and the narrowest early blank. The pdown bench runs the sequencer synthesized to kit cells. The OTA, comparator, bootstrapped-switch and phase-driver benches are block benches on the schematic.
 
 The seq_reset bench (scripts/seq_reset.py) compiles the sequencer RTL with benches/timarc_seq_reset.sv in Icarus. Four copies of the sequencer start from power-up with every register unknown. Each is cleared by rst_n low or by en low, with its clock running or stopped, released, and then cleared again in the middle of a conversion. The 36 output bits (level, cm_clock, strobe_en, trim_dac, code and valid) are read at 40 or 42 points of each copy, while the clear is held and up to 110 periods after its release, and the bench prints the number of bits that are x or z as unknown_outputs.
 
