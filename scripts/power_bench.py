@@ -22,12 +22,20 @@ def pwl_points(times, values, tolerance=1e-3):
     return [(times[index], values[index]) for index in keep]
 
 
-def replay_sources(text):
-    """PWL sources that replay the comparator outputs of the analog part."""
+# The synthesized sequencer takes each decision one clock period after the RTL under d_cosim does in
+# these decks: with the comparators deciding at mid-period, the replay's code equals the analog part's
+# with the outputs delayed by one period, and differs with no delay or three (power, tt).
+REPLAY_DELAY = 100e-9
+
+
+def replay_sources(text, delay=REPLAY_DELAY):
+    """PWL sources that replay the comparator outputs of the analog part, delay seconds later."""
     times, values = spice_deck.read_columns(text, len(DECISIONS))
     lines = ["* Comparator outputs replayed from the analog part"]
     for name, column in zip(DECISIONS, values):
-        points = " ".join(f"{time:.6e} {value:.4f}" for time, value in pwl_points(times, column))
+        kept = pwl_points(times, column)
+        kept = kept[:1] + [(time + delay, value) for time, value in kept[1:]]
+        points = " ".join(f"{time:.6e} {value:.4f}" for time, value in kept)
         lines.append(f"v{name} {name} 0 pwl({points})")
     return "\n".join(lines) + "\n"
 

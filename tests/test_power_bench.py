@@ -19,7 +19,7 @@ def decisions(rows):
 def test_replay_keeps_edges_only():
     # high rises between 2 ns and 3 ns, the other three stay put
     rows = [(t * 1e-9, (1.8 if t >= 3 else 0.0, 0.0, 1.8, 0.0)) for t in range(7)]
-    text = power_bench.replay_sources(decisions(rows))
+    text = power_bench.replay_sources(decisions(rows), delay=0.0)
     print(text)
     lines = text.splitlines()
     assert lines[1].startswith("vhigh high 0 pwl(")
@@ -28,6 +28,13 @@ def test_replay_keeps_edges_only():
     assert [(float(t), float(v)) for t, v in points] == [(0.0, 0.0), (2e-9, 0.0), (3e-9, 1.8), (6e-9, 1.8)]
     low = lines[3].split("pwl(")[1].rstrip(")").split()
     assert len(low) == 4
+
+
+def test_replay_delays_every_point_but_the_first():
+    rows = [(t * 1e-9, (1.8 if t >= 3 else 0.0, 0.0, 1.8, 0.0)) for t in range(7)]
+    high = power_bench.replay_sources(decisions(rows), delay=100e-9).splitlines()[1].split("pwl(")[1].rstrip(")").split()
+    assert [float(t) for t in high[0::2]] == pytest.approx([0.0, 102e-9, 103e-9, 106e-9])
+    assert [float(v) for v in high[1::2]] == [0.0, 0.0, 1.8, 1.8]
 
 
 def test_replay_garbled_fails():

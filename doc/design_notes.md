@@ -313,3 +313,4 @@ The circuit before this change read 3.04, 2.95 and 3.13 V at tt, ss and ff, 261,
 4. KLU in the benches with long transients (Time steps, above), and the offset bench's trimmed run left out where the code held is 16, since that run is then the untrimmed run at the same corner. Result: the .ci/run of commit e1e51a6 took 227.7 CPU-minutes, more than before, because three of the 8 offset seeds at ss spent up to 796 s each on the stand-alone OTA's operating point (Benches, above); convert took 77.4 and power 23.7 CPU-minutes there.
 5. The stand-alone OTA's operating point solved with the converter's sources at 0 V. Result: met, the .ci/run of commit d794f5c took 162.6 CPU-minutes and 40.0 minutes of wall time (README).
 6. The model and the rest of the specification added the model bench at three corners, the model's block runs in convert (mdac, the comparator, the forced-zero search runs and the .noise runs at 27 C, and an mdac run at ss and ff), a sixth conversion for the forced zero, the flow, the sequencer benches and two faults. The model's comparator runs bisect in 6 steps (12.5 mV, which the redundancy makes harmless) and skip the decision-time runs (47 s to about 25 s at tt); Icarus converts only the first quarter of the sine; the convert bench keeps the search's comparator thresholds at the corner and runs no offset run there; a 40 ps step cap on the comparator misread the latch and a 10 ns cap on the sequencer's replay was only 7% quicker with sequencer_mw 2% off, and neither was kept. Result: not met. The .ci/run of commit 429cd23 took 191.4 CPU-minutes and that of commit 694a45a, the same work with the model fault's own check, 206.9; every long bench ran about 9% longer in the second, and a third run of the same work (commit ec4a612) took 179.9, so the machine's own spread is about 15%. Still left to try: the ten idle periods at the start of the mdac and offset stimulus (20% and 29% of those runs, which together take over 40 CPU-minutes), the phase driver in the replay, and the offset bench's untrimmed run at ss and ff.
+7. The sequencer replay of the power bench with the phase driver's blanking clock held low, so that the driver's delay chains stand still while its cells still load the sequencer's outputs, and the sequencer clocked through a buffer of the driver's own clock cell. Result: 348 CPU seconds for the 7 us replay at tt against 947 s, with 0.018317 mW against 0.018316 mW from the same decisions (hand runs of the replay deck with fixed decisions). The phase driver alone took two thirds of the replay's time: without it the first 0.8 us took 41 s against 115 s, and a relative tolerance of 3e-3 took 73 s.
