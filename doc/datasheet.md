@@ -12,7 +12,7 @@ Timarc is a 10-bit, 250 kS/s cyclic analog-to-digital converter, delivered as a 
 | vddd, vssd | supply | sequencer and phase driver, 1.7 to 1.9 V |
 | clk | digital in | 10 MHz |
 | rst_n | digital in | asynchronous reset of the sequencer, active low |
-| en | digital in | enable; low powers the analog down and clears the sequencer at once, clock or not |
+| en | digital in | enable, at vddd levels and taken onto vdda inside the macro; low powers the analog down and clears the sequencer at once, clock or not, and the analog also stays down while vddd is off |
 | trim[4:0] | digital in | offset trim, offset binary, code 16 adds nothing, about 0.5 LSB a step |
 | code[9:0] | digital out | result, held until the next valid |
 | valid | digital out | high for one clock period when a new code is on code[9:0] |
@@ -109,9 +109,7 @@ The drawn MDAC core, 245.5 um by 460.7 um.
 - SNDR, DNL and INL come from the model only. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model's noise is an estimate from .noise runs of the core at the track and D phases' operating points, and no transistor run shows noise.
 - Only the MDAC core is drawn and extracted. The bootstrapped input switches, comparators, bias, trim DAC and phase driver are schematics with estimated wire loads, and there is no layout of the whole macro.
 - The converter runs on transistors at the nominal circuit only. Mismatch is run on the mdac and offset benches (8 seeds at each corner), not on the whole converter.
-- The crossings outside CI (ss at 85 C, ff at -20 C, ff at 1.7 V and 85 C, tt with slow and with fast passives) were run on the block benches of an earlier layout, and bias settling at ff, 1.7 V and 85 C read 3.33 us there. They are listed in signoff/pending.
-- The output-side bootstrapped switch's gate cascode sees up to 2.13 V across drain and source at ss, 25% over the 1.7 V supply, against a 10% budget (signoff/pending).
-- The reference level (half the residue step between Dk = +1 and -1) stays within 0.05% of 0.8 V at tt and ff, and one ss seed of 8 reads 0.055% low. At ss, 1.7 V and 85 C the full-swing D phases overshoot and the level read 0.26% high on the earlier stimulus (signoff/pending).
-- The offset bench reads its forced zero after ten idle periods. At ff and 85 C that read about twice the offset that one cycle inside back-to-back conversions shows, so the offset rows may be pessimistic there, and the cause is not found yet.
+- The gain boosters' loops are judged on the OTA's schematic, because the extracted core holds them flat.
+- The reference level (half the residue step between Dk = +1 and -1) spreads to 0.27% over the mismatch seeds, past the design's 0.05% budget, and reads 0.64% high at ss, 1.7 V and 85 C, where the full-swing D phases settle slowly (signoff/pending). The residue gain rows are met.
+- At ff and -20 C, a crossing outside the three corners, one device of the bootstrapped switches reaches 1.957 V against the 1.95 V that the kit's 1.8 V devices are modelled for, and the phase driver's gate lines overshoot vddd by up to 67 mV at ff (signoff/pending).
 - The routed sequencer gets no LVS or DRC of its own, because the flow's make lvs fails as installed.
-- The kit's Liberty gives the sequencer about 50 times the power-down leakage that ngspice gives it at ff, and the difference is not explained (doc/design_notes.md).
