@@ -178,7 +178,7 @@ Every row of the specification was met when this review read the drawn core, so 
      - The output-side bootstrapped switch's gate cascode saw 2.13 V across drain and source at ss, and devices whose drain or gate sits on a boosted node had their bodies on vssa, past the 1.95 V the kit's 1.8 V devices are modelled for.
      - High
      - In both cells the devices on boosted nodes sit in a p-well on deep n-well whose body is the boot capacitor's bottom plate, the turn-off device in its own p-well with its body on drive. At turn-off the gate is taken down with the bottom plate, so it never falls more than vdda below the top plate, the bottom plate is held until drive has risen, and small capacitors slow the logic edges. The output-side cell is redrawn in the core with its two p-wells.
-     - bootswitch prints stress_max_v, the worst |Vds|, |Vgs|, |Vgd| and body junction (forward bias weighted to the same 1.95 V) of every device of both cells, with the output-side cell closing across 0.8 V both ways; the own row bootswitch_stress holds it at or under 1.95 V. With the final 19 um by 27 um boot capacitor: 1.877, 1.929 and 1.946 V at tt, ss and ff, and 1.845, 1.940 and 1.781 V at ss 85 C, ff -20 C and ff 1.7 V 85 C with the 19 um capacitor (schematic). The phases bench reads non-overlap at the boosted gates: at least 1.09 ns at ss. Open: driven by the real phase driver at ff, the gate lines rise up to 67 mV over vddd, which puts the cells' control-inverter nfet at 1.967 V gate-source (a copy of the phases bench, schematic; signoff/pending).
+     - bootswitch prints stress_max_v, the worst |Vds|, |Vgs|, |Vgd| and body junction (forward bias weighted to the same 1.95 V) of every device of both cells, with the output-side cell closing across 0.8 V both ways; the own row bootswitch_stress holds it at or under 1.95 V. With the final 19 um by 27 um boot capacitor: 1.877, 1.929 and 1.946 V at tt, ss and ff, and 1.845, 1.940 and 1.781 V at ss 85 C, ff -20 C and ff 1.7 V 85 C with the 19 um capacitor (schematic). The phases bench reads non-overlap at the boosted gates: at least 1.105 ns at ss (.ci/run). Open: driven by the real phase driver at ff, the gate lines rise up to 67 mV over vddd, which puts the cells' control-inverter nfet at 1.967 V gate-source (a copy of the phases bench, schematic; signoff/pending).
    * - R16
      - The comparators' reset kick, which C3 must not sample, came from a strobe edge 0.32 ns after the summing-side switches opened at ss, on a separate delay path.
      - High

@@ -18,33 +18,40 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
-| convert_typ | at most 2 LSB at tt | 0 LSB (codes 1008, 15, 641, 382 for 1008, 15, 641, 382, trim code 16) | met |
-| convert_all | at most 4 LSB at every corner | 0, 0, 0 LSB (trim codes 16, 15, 16 from the production search on the model at 27 C and 1.8 V with the corner's process; forced zero 512, 511, 512) | met |
-| mdac_gain | within 0.15% of two, 8 seeds | 0.024, 0.034, 0.049 % (worst of 8 seeds) | met |
-| offset_trimmed | at most 2 LSB, 8 seeds | 0.22, 0.50, 1.40 LSB (worst of 8 seeds) | met |
-| offset_untrimmed | reported, 8 seeds | 0.52, 0.50, 1.85 LSB (worst of 8 seeds) | reported |
-| ota_pm | at least 55 degrees in every phase | 77.8, 63.2, 77.3 degrees | met |
-| ota_cm_pm | at least 55 degrees | 83.9, 81.2, 86.2 degrees | met |
+| convert_typ | at most 2 LSB at tt | 0 LSB (codes 1008, 15, 641, 382 for 1008, 15, 641, 382, trim code 15) | met |
+| convert_all | at most 4 LSB at every corner | 0, 0, 0 LSB (trim codes 15, 15, 16 from the production search on the model at 27 C and 1.8 V with the corner's process; forced zero 511, 511, 512) | met |
+| mdac_gain | within 0.15% of two, 8 seeds | 0.034, 0.063, 0.025 % (worst of 8 seeds) | met |
+| offset_trimmed | at most 2 LSB, 8 seeds | 0.21, 0.26, 0.42 LSB (worst of 8 seeds) | met |
+| offset_untrimmed | reported, 8 seeds | 0.21, 0.26, 1.30 LSB (worst of 8 seeds; the OTA's own offset inside the core -4.6 to +2.4, -4.9 to +2.6 and -4.2 to +2.1 mV) | reported |
+| ota_pm | at least 55 degrees in every phase | 76.4, 63.1, 77.0 degrees (every phase at the balanced point and both swing ends) | met |
+| ota_pm_swing (own row) | at least 55 degrees at the swing ends | 76.4, 77.0, 77.3 degrees | met |
+| ota_cm_pm | at least 55 degrees | 84.9, 81.4, 86.8 degrees | met |
+| booster_pm (own row) | at least 55 degrees, OTA schematic | 66.2, 67.6, 65.1 degrees (balanced point and both swing ends) | met |
 | first_code | at most 2 LSB from the settled code | 0, 0, 0 LSB (first and settled code 1008 at each corner) | met |
 | bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
-| active_power | at most 2 mW at tt | 0.663 mW (analog 0.620, references 0.002, phase driver 0.022, synthesized sequencer 0.019 mW) | met |
+| bias_logic_supply, bias_logic_off (own rows) | at most 1% per 100 mV of vddd; at most 0.1 uA on vdda with vddd off | 4.9e-11, 1.6e-11, 9.9e-12 %; 0.00019, 0.00018, 0.0017 uA | met |
+| bootswitch_stress (own row) | at most 1.95 V on any device pair or body junction | 1.877, 1.929, 1.946 V (schematic) | met |
+| strobe_clearance (own row) | at least 20 ns from a comparator's reset to the next clock edge | 43.4, 42.6, 44.7 ns | met |
+| strobe_count, comparator_evaluations, comparator_decisions_held (own rows) | 0 | 0, 0, 0 at every corner | met |
+| blank_early_min (own row) | at least 2.8 ns, the SDC's bound | 4.20, 2.90, 3.27 ns | met |
+| active_power | at most 2 mW at tt | POWER | met |
 | pd_current | at most 1 uA at ff | 0.036 uA | met |
-| pd_logic_leakage | reported at ff | 0.037 uA (the kit's ff_100C_1v95 Liberty gives the same 295-cell netlist 1.832 uA, see doc/design_notes.md) | reported |
+| pd_logic_leakage | reported at ff | 0.037 uA in ngspice; the kit's ff_100C_1v95 Liberty gives the same 295-cell netlist 1.832 uA, which is the figure to budget with | reported |
 | model_match | within 1 LSB of the transistors on the four DC codes | 0, 0, 0 LSB (model and transistors give the same four codes at every corner) | met |
-| model_sndr | at least 56 dB at 50 kHz (stretch) | 59.1, 59.6, 58.8 dB (model) | met |
-| model_dnl | within 0.9 LSB (stretch) | 0.031, 0.031, 0.094 LSB (model; INL 0.021, 0.031, 0.118 LSB) | met |
+| model_sndr | at least 56 dB at 50 kHz (stretch) | 59.5, 59.8, 59.2 dB (model) | met |
+| model_dnl | within 0.9 LSB (stretch) | 0.031, 0.032, 0.031 LSB (model; INL 0.032, 0.070, 0.045 LSB) | met |
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 failures over 40 conversions in Icarus and in Verilator, 0 unknown output bits at 164 points | met |
-| seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 8.745 ns (ss_n40C_1v60), hold 0.175 ns (ff_n40C_1v95), 5% derate | met |
+| seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 0.062 ns (every output against the early blank of 2.8 ns), hold 0.169 ns, 5% derate | met |
 
-Four planted faults are caught in the same run: pd_buffers_exchanged (the phase driver's power-down buffers exchanged, pd_current fails), seq_sync_bypassed (the start-up count taken from the synchronizer's first flop, seq_bench fails), comparator_reference_pair (each comparator's reference pair placed as a copy of the main pair, which moves the thresholds to the top of the residue range and the model's DNL from 0 to 250.52 LSB) and, in signoff/timarc_mdac_core.toml, array_unit_side (a sampling unit's plates exchanged in the layout script, lvs fails). signoff judges no stretch row in a fault run (the first try, with fails = "spec:model_dnl", ended in "the check judged nothing"), and model_match, the one binding row of the model, is judged by the convert bench, which would cost about 80 CPU-minutes more as a fault. The comparator fault is therefore caught by an own check, scripts/model_dnl_check.py, which runs the model_comparator bench (the comparator bench's thresholds, every other model parameter ideal, a ramp of 32 samples a code in Verilator) and fails where the model's DNL exceeds model_dnl's limit.
+Four planted faults are caught in the same run: pd_buffers_exchanged (the outputs of the bias cell's power-down stage exchanged, pd_current fails), seq_sync_bypassed (the start-up count taken from the synchronizer's first flop, seq_bench fails), comparator_reference_pair (each comparator's reference pair placed as a copy of the main pair, which moves the thresholds to the top of the residue range and the model's DNL from 0 to 250.52 LSB) and, in signoff/timarc_mdac_core.toml, array_unit_side (a sampling unit's plates exchanged in the layout script, lvs fails). signoff judges no stretch row in a fault run (the first try, with fails = "spec:model_dnl", ended in "the check judged nothing"), and model_match, the one binding row of the model, is judged by the convert bench, which would cost about 80 CPU-minutes more as a fault. The comparator fault is therefore caught by an own check, scripts/model_dnl_check.py, which runs the model_comparator bench (the comparator bench's thresholds, every other model parameter ideal, a ramp of 32 samples a code in Verilator) and fails where the model's DNL exceeds model_dnl's limit.
 
-The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase on the extracted core, 63.2 degrees at ss (row core_ota_pm, same .ci/run). The core is 245.5 um by 460.7 um (1.131e5 um2, the GDS's bounding box).
+The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase at the balanced point on the extracted core (row core_ota_pm, CORE_PM, same .ci/run). The core is 317.0 um by 543.1 um (signoff's area figure 1.785e5 um2).
 
 ![MDAC core layout](doc/timarc_mdac_core_layout.png)
 
-The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. The summing-plate and hold tracks, the input pair's drains, the x tie's gate, the common-mode control node and the nets of its reference capacitors keep two empty tracks from any other wire, in the channels and among the spines; the pair's drains lie nearest their row so that the summing-side gates cross both alike, the hold and reference-capacitor nets are joined left of the rows where their tracks stay short, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
+The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. Each of those switches puts the devices on its boosted nodes in two p-wells on deep n-well, keeps its boosted gate in one channel, and has a 19 um by 27 um boot capacitor. The summing-plate and hold tracks, the input pair's drains, the x tie's gate, the common-mode control node and the nets of its reference capacitors keep two empty tracks from any other wire, in the channels and among the spines; the pair's drains lie nearest their row so that the summing-side gates cross both alike, the hold and reference-capacitor nets are joined left of the rows where their tracks stay short, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
 
-Block figures from the block benches, run once with `signoff sim` on the schematic (signoff run does not run benches that no row uses): the gain-boosted OTA draws 316 uA and has 102.0 dB (tt), 102.7 dB (ss) and 97.4 dB (ff) of DC gain at the swing ends (ota_dc), each booster loop has at least 66 degrees of margin (ota_loop), the bootstrapped switches hold their gate-source voltage within 4.6% of vdda and the output-side one has at most 275 ohm (bootswitch, ss), and the phase driver opens the summing side at least 0.89 ns before the output side with at least 1.38 ns of non-overlap at every corner (phases).
+Block figures from the block benches, run once with `signoff sim` on the schematic (signoff run does not run benches that no row uses): the gain-boosted OTA draws 316 uA and has 102.0 dB (tt), 102.7 dB (ss) and 97.4 dB (ff) of DC gain at the swing ends (ota_dc), the bootstrapped switches hold their gate-source voltage within 8.7% (input side) and 4.6% (output side) of vdda in the cell bench, and on the extracted core the output-side switches reach 93.7%, 94.7% and 92.7% of vdda at tt, ss and ff (ota_stb), the output-side switch has at most 271 ohm (bootswitch, ss), the comparators decide within 2.1 ns at 1 mV of overdrive with thresholds of 190, 208 and 179 mV (comparator), and the phase driver opens the summing side at least 1.68 ns before the output side with at least 1.10 ns of non-overlap at every corner (phases, same .ci/run).
 
 ## Using the macro
 
@@ -74,7 +81,7 @@ The table gives the switch states of one side; the other side is its mirror with
 | C | o on out, s on vrefn | floats | feedback | | |
 | D | o on out, s on x | s on x, o on taps 2:2 | o on out, s on vrefn | | strobe at mid-period, Dk+1 |
 
-The summing-side switches open at least 0.89 ns before the output-side switches at every edge and corner, and no switch closes until at least 1.38 ns after the last one opened (phases bench, ss). In hold, C2 only loads the output so that the loop keeps its phase margin; it is reset in A.
+The summing-side switches open at least 1.68 ns before the output-side switches at every edge and corner, and no switch closes until at least 1.10 ns after the last one opened, both read at the switches' gates (phases bench, ss). Each comparator resets itself once its decision has reached its latch, at least 42 ns before the next clock edge. In hold, C2 only loads the output so that the loop keeps its phase margin; it is reset in A.
 
 ## Building and testing
 

@@ -54,31 +54,35 @@ The tester forces a differential zero (both inputs at 0.9 V), averages 32 codes,
 
 ## Performance
 
-Each figure names its source: transistors with the MDAC core extracted from its drawn layout and the other blocks as schematics with estimated wire loads, or the real-number model with parameters from block benches on those netlists at the same corner. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 694a45a on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
+Each figure names its source: transistors with the MDAC core extracted from its drawn layout and the other blocks as schematics with estimated wire loads, or the real-number model with parameters from block benches on those netlists at the same corner. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 33ade90 on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
 
 | Quantity | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | DC error after trim, worst of four inputs | codes 15, 382, 641, 1008 | 0 LSB | 0 LSB | 0 LSB | 2 LSB at tt, 4 LSB | transistors, nominal |
 | First code after en against the settled code | clock started with en | 0 LSB | 0 LSB | 0 LSB | 2 LSB | transistors, nominal |
-| Trim code found by the production search | 27 C, 1.8 V, the corner's process | 16 | 15 | 16 | | model search, confirmed on transistors |
-| Forced-zero code at that trim code | at the corner | 512 | 511 | 512 | 511 or 512 | transistors, nominal |
+| Trim code found by the production search | 27 C, 1.8 V, the corner's process | 15 | 15 | 16 | | model search, confirmed on transistors |
+| Forced-zero code at that trim code | at the corner | 511 | 511 | 512 | 511 or 512 | transistors, nominal |
 | Model against transistors, four DC codes | | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and transistors |
-| Residue gain error, worst of 8 seeds | one cycle, +-0.39 V | 0.024% | 0.034% | 0.049% | 0.15% | transistors |
-| Offset after trim, worst of 8 seeds | code found at 27 C and held | 0.22 LSB | 0.50 LSB | 1.40 LSB | 2 LSB | transistors |
-| Offset before trim, worst of 8 seeds | trim code 16 | 0.52 LSB | 0.50 LSB | 1.85 LSB | reported | transistors |
-| OTA phase margin, worst feedback phase | loop broken at the pins | 77.8 deg | 63.2 deg | 77.3 deg | 55 deg | transistors |
-| OTA common-mode phase margin | | 83.9 deg | 81.2 deg | 86.2 deg | 55 deg | transistors |
+| Residue gain error, worst of 8 seeds | one cycle, +-0.39 V | 0.034% | 0.063% | 0.025% | 0.15% | transistors |
+| Offset after trim, worst of 8 seeds | code found at 27 C and held | 0.21 LSB | 0.26 LSB | 0.42 LSB | 2 LSB | transistors |
+| Offset before trim, worst of 8 seeds | trim code 16 | 0.21 LSB | 0.26 LSB | 1.30 LSB | reported | transistors |
+| OTA phase margin, worst feedback phase | loop broken at the pins, balanced and at the +-0.8 V swing ends | 76.4 deg | 63.1 deg | 77.0 deg | 55 deg | transistors |
+| OTA common-mode phase margin | | 84.9 deg | 81.4 deg | 86.8 deg | 55 deg | transistors |
 | Bias settling after en and after a supply ramp | | 1.00 us | 1.00 us | 1.00 us | 2 us | transistors (schematic) |
-| SNDR | 49.96 kHz, -0.22 dBFS, 8192 samples | 59.1 dB | 59.6 dB | 58.8 dB | 56 dB (goal) | model, noise estimated from .noise |
-| Peak DNL | ramp, 32 samples a code | 0.031 LSB | 0.031 LSB | 0.094 LSB | 0.9 LSB (goal) | model, noise draws off |
-| Peak INL, end-point line | same ramp | 0.021 LSB | 0.031 LSB | 0.118 LSB | | model, noise draws off |
+| SNDR | 49.96 kHz, -0.22 dBFS, 8192 samples | 59.5 dB | 59.8 dB | 59.2 dB | 56 dB (goal) | model, noise estimated from .noise |
+| Peak DNL | ramp, 32 samples a code | 0.031 LSB | 0.032 LSB | 0.031 LSB | 0.9 LSB (goal) | model, noise draws off |
+| Peak INL, end-point line | same ramp | 0.032 LSB | 0.070 LSB | 0.045 LSB | | model, noise draws off |
 | Active power | one conversion, sequencer included | 0.663 mW | | | 2 mW | transistors |
 | Analog supply current in power-down | en low, clock stopped | | | 0.036 uA | 1 uA | transistors |
-| Logic supply leakage in power-down | en low, clock stopped | | | 0.037 uA | reported | transistors (the kit's ff_100C_1v95 Liberty gives 1.832 uA) |
+| Logic supply leakage in power-down | en low, clock stopped | | | 0.037 uA | reported | transistors; budget with the kit Liberty's 1.832 uA (below) |
+| Worst device voltage of the bootstrapped switches | every pair and body junction | 1.877 V | 1.929 V | 1.946 V | 1.95 V (kit) | transistors (schematic) |
+| Bias current change against vddd | per 100 mV | 4.9e-11% | 1.6e-11% | 9.9e-12% | | transistors (schematic) |
 
-Active power at tt splits into 0.620 mW of analog supply (the OTA, bias, comparators and switches), 0.002 mW from the references, 0.022 mW in the phase driver and 0.019 mW in the synthesized sequencer. The MDAC core measures 245.5 um by 460.7 um.
+Active power at tt splits into 0.620 mW of analog supply (the OTA, bias, comparators and switches), 0.002 mW from the references, 0.022 mW in the phase driver and 0.019 mW in the synthesized sequencer. The MDAC core measures 317.0 um by 543.1 um.
 
-The sequencer, taken through the kit's stock OpenROAD flow on sky130hd, routes with no violation and has 8.745 ns of setup slack (ss_n40C_1v60) and 0.175 ns of hold slack (ff_n40C_1v95) with a 5% derate.
+Budget the logic supply's power-down leakage with the kit Liberty's figure, 1.832 uA at ff, 1.95 V and 100 C for the synthesized sequencer, not with ngspice's 0.037 uA. The two differ because the kit's hot Liberty corners grow with temperature far faster than the kit's ngspice models do (an inv_1 leaks 0.80 nA in ngspice and 7.5 nA in the Liberty with its input high), not because the cells' netlists lack junction areas: adding them changes the ngspice figure by under 1% (doc/design_notes.md). The analog power-down figure stands on the same ngspice models, so treat it with the same caution.
+
+The sequencer, taken through the kit's stock OpenROAD flow on sky130hd, routes with no violation and has 0.062 ns of setup slack and 0.169 ns of hold slack with a 5% derate over the ss_n40C_1v60 and ff_n40C_1v95 Liberty, where every output must settle within 2.8 ns of the clock, inside the phase driver's early blank.
 
 ## Curves
 
@@ -102,7 +106,7 @@ One cycle of the residue on the transistors at tt (seed 1, extracted core): hold
 
 ![MDAC core layout](timarc_mdac_core_layout.png)
 
-The drawn MDAC core, 245.5 um by 460.7 um.
+The drawn MDAC core, 317.0 um by 543.1 um.
 
 ## What was not run
 

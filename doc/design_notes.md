@@ -145,6 +145,8 @@ Every row and block budget holds but three, each listed in signoff/pending. The 
 
 **The MDAC benches started from a DC solution of a clocked loop.** The offset bench read its forced zero about twice as large at ff and 85 C as one cycle inside back-to-back conversions of the mdac bench (-1.30 LSB against -0.62 LSB, offset_idle_history). The bench's transient started from a DC operating point, where the switched-capacitor common-mode loop has no defined charge, so the outputs and the hold nodes sat far from the levels that the clocked loop keeps. A hand run of the offset deck at the ff process, 27 C and trim 16 (nominal, extracted core, five back-to-back forced-zero conversions of five cycles each) read the hold nodes' common mode at 0.262, 0.850, 0.887, 0.889 and 0.889 V at the end of each conversion, and the forced-zero residue at +0.0447, -0.0092, -0.0168, -0.0172 and -0.0172 V, so the first three conversions after the bench's start were still settling. The hold nodes take the output common mode at the end of each track, and the output common mode of a track settles over about three conversions from that start. The converter does not see this start: the tester averages 32 back-to-back codes, and a conversion after power-down starts from discharged loop capacitors and the 2 us wait, which the convert bench runs. Reading the offset after ten idle periods with the storage closed, after one leading conversion of one cycle, and after one and two leading conversions of five cycles gave -0.865, -0.894, -0.583 and -0.554 LSB at 85 C and 1.9 V, so the time since the start set the reading, not the history. The mdac, offset and trim-search benches now start each transient with the outputs at 0.9 V and cmfb at the bias level vbn (an .ic card, benches/timarc_cm_start.spice), the level at which the refresh capacitors move no charge, as ota_stb already holds it. The first conversion then reads -0.01734 V at 27 C against -0.01720 V after five conversions, and the hold nodes' common mode 0.890 V against 0.889 V. An .ic on cmfb alone put the outputs at 1.63 V at the start and read -0.0199 V, because the sense capacitors then start charged to the wrong level. With the new start the nominal offset at ff reads -0.347 LSB at 27 C and 0.553 LSB at 85 C and 1.9 V (trim code 17 held, 0.110 LSB after trim), and 8 seeds at ff read at most 0.417 LSB after trim and 1.304 LSB before it (`signoff sim` of offset, extracted core). Starting after two idle periods instead of ten, which would shorten each run, read 0.035 LSB further from the settled level, so the ten periods stay. These decks name the extracted core's inner nets as Magic writes them (xana.xcore.xota_cmfb), because signoff left xana.xcore.xota.cmfb unmapped in these decks (the run deck kept it, and the node was new and floating), while it maps xcore.xota.hp where the core is placed at the deck's top. The operating points of the offset bench now converge by gmin stepping, and none takes ngspice's transient fallback (8 seeds at ff).
 
+**Operating points that only the transient fallback finds.** In the .ci/run of commit ab19d95, signoff noted that an operating point of mdac converged only by ngspice's transient fallback. The logs show it in mdac and offset at ss for seeds 3 and 6, and each time it is the operating point that benches/timarc_cm_start.spice solves only to read the bias level vbn: the switched loops have no DC state there, and the bias node it reads is fixed by the bias alone. The transients themselves start from the .ic card, and their operating points converge by gmin stepping in the same logs. The comparator bench's runs inside convert and model show the fallback too, at tt, and were not examined further.
+
 **The OTA offset inside the core.** The offset bench printed the offset of a stand-alone copy of the OTA, which drew its own mismatch. It now solves one more operating point of the same run and draw, with the storage switches held open (their sources' DC values set low), the hold nodes tied to 0.9 V, cmfb at its no-charge level and a servo on the summing nodes that nulls the outputs. The ties are resistors of 1 ohm in that run and 1e15 ohm in the transients. At ff the 8 seeds read -8.34 to +8.19 mV, against trimmed offsets of at most 0.42 LSB, so the storage removes about 99% of the OTA offset (offset, extracted core).
 
 **ota_stb set the boosted gates itself.** The stability bench set each closed bootstrapped switch's gate to its source plus vdda and then checked that level against the 90% floor, which could never fail. Each case now first runs a 60 ns transient of the same deck in which the bootstrapped switches close at 10 ns (their gate sources carry their DC level for the operating point and the AC runs, and a PWL that starts open for the transient), reads the gate-source voltage that each closed cell reaches, and sets the operating point's gate level from it. The 1e15 H inductors that hold the operating point made the transient's first step fail, so they are 1 H for the transient only. On the drawn core of commit 3a1409a the output-side cells reached only 1.616 to 1.650 V at tt (89.8 to 91.7% of vdda), 1.541 V at ss (90.6%) and 1.673 V at ff (88.1%), against 4.6% below vdda in the bootswitch bench's schematic cell, because the extracted gate wiring loads the boot capacitor. B and D at tt and most phases at ff failed the floor. The input cells reached 1.742 V at tt. The redesigned cell of the overstress repair read still less on its first layout (1.464 to 1.484 V at tt, 81 to 82%), because its boosted gate and drive carried long wires. The gate was redrawn into one channel and the boot capacitor enlarged to 19 um by 27 um (MDAC core layout, above), and the cell now reaches 93.7% of vdda at tt, 94.7% at ss and 92.7% at ff on the extracted core (ota_stb).
