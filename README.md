@@ -14,7 +14,7 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 694a45a on a clean clone, 2026-12-24), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
+Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 33ade90 on a clean clone, 2026-12-25), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | strobe_clearance (own row) | at least 20 ns from a comparator's reset to the next clock edge | 43.4, 42.6, 44.7 ns | met |
 | strobe_count, comparator_evaluations, comparator_decisions_held (own rows) | 0 | 0, 0, 0 at every corner | met |
 | blank_early_min (own row) | at least 2.8 ns, the SDC's bound | 4.20, 2.90, 3.27 ns | met |
-| active_power | at most 2 mW at tt | POWER | met |
+| active_power | at most 2 mW at tt | 0.664 mW (analog 0.621, references 0.002, phase driver 0.023, synthesized sequencer 0.019 mW) | met |
 | pd_current | at most 1 uA at ff | 0.036 uA | met |
 | pd_logic_leakage | reported at ff | 0.037 uA in ngspice; the kit's ff_100C_1v95 Liberty gives the same 295-cell netlist 1.832 uA, which is the figure to budget with | reported |
 | model_match | within 1 LSB of the transistors on the four DC codes | 0, 0, 0 LSB (model and transistors give the same four codes at every corner) | met |
@@ -45,7 +45,7 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 
 Four planted faults are caught in the same run: pd_buffers_exchanged (the outputs of the bias cell's power-down stage exchanged, pd_current fails), seq_sync_bypassed (the start-up count taken from the synchronizer's first flop, seq_bench fails), comparator_reference_pair (each comparator's reference pair placed as a copy of the main pair, which moves the thresholds to the top of the residue range and the model's DNL from 0 to 250.52 LSB) and, in signoff/timarc_mdac_core.toml, array_unit_side (a sampling unit's plates exchanged in the layout script, lvs fails). signoff judges no stretch row in a fault run (the first try, with fails = "spec:model_dnl", ended in "the check judged nothing"), and model_match, the one binding row of the model, is judged by the convert bench, which would cost about 80 CPU-minutes more as a fault. The comparator fault is therefore caught by an own check, scripts/model_dnl_check.py, which runs the model_comparator bench (the comparator bench's thresholds, every other model parameter ideal, a ramp of 32 samples a code in Verilator) and fails where the model's DNL exceeds model_dnl's limit.
 
-The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase at the balanced point on the extracted core (row core_ota_pm, CORE_PM, same .ci/run). The core is 317.0 um by 543.1 um (signoff's area figure 1.785e5 um2).
+The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase at the balanced point on the extracted core (row core_ota_pm, 76.8, 63.1 and 77.0 degrees at tt, ss and ff, same .ci/run). The core is 317.0 um by 543.1 um (signoff's area figure 1.785e5 um2).
 
 ![MDAC core layout](doc/timarc_mdac_core_layout.png)
 
@@ -135,6 +135,10 @@ The seq_bench bench (scripts/seq_bench.py) runs benches/timarc_seq_bench.sv arou
 The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands through the stock OpenROAD-flow-scripts of $FLOW_HOME on sky130hd, from synthesis to finish, on one thread. The flow's own folders go under the run folder (or build/flow by hand), so nothing is written into $FLOW_HOME. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.2 ns. On the routed design with its SPEF, OpenSTA then reads each of those two Liberty files alone with a 5% early and late derate, and the bench prints the worst setup and hold slack over both, with routing violations as the detailed router's DRC count plus the nets that check_antennas flags. It also synthesizes the sequencer as synth/timarc_sequencer.ys does and prints the kit Liberty's leakage of that netlist in power-down (liberty_leakage_ua at ff_100C_1v95, liberty_leakage_cold_na at ff_n40C_1v95). The flow's `make lvs` fails as installed, so it is left out, and the routed sequencer gets no LVS or DRC of its own. A run takes about 200 CPU seconds, more than half of it in the router's pin access, which runs once in global and once in detailed routing.
 
 ## CPU time of CI
+
+The .ci/run of commit 33ade90 on a clean clone (8 cores, 2026-12-25) ended with VERDICT1 for signoff/timarc.toml and VERDICT2 for signoff/timarc_mdac_core.toml, and exited EXITCODE. It took WALLMIN minutes of wall time and CPUMIN CPU-minutes summed over every process it ran (USERMIN minutes user and SYSMIN minutes system, from `times` at the end of the log), far over the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes (signoff/pending, cpu_budget). For its first 25 minutes the .ci/run of the previous commit was finishing on the same machine. `signoff run signoff/timarc.toml` took TIMARCS s of wall time and `signoff run signoff/timarc_mdac_core.toml` CORES s. The long benches, read from the same run's command logs: convert CONVMIN CPU-minutes (CONVTT, CONVSS and CONVFF CPU seconds at tt, ss and ff), against 89.3 in the run of commit 694a45a; power POWMIN CPU-minutes (analog part POWA s, the replay POWS s, against 1230.3 s before the replay held the driver's blanking clock); model MODMIN CPU-minutes. The converter's transistor runs take about twice as long as before this release, with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches, and the cause has not been examined. The .ci/run of commit ab19d95, the same circuits with the replay not yet aligned (power failed there), took 255.9 CPU-minutes while other simulations shared the machine.
+
+Earlier runs, for comparison:
 
 The .ci/run of commit 694a45a on a clean clone (8 cores, 2026-12-24, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml, whose pending rows are all the project's own, and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 44.9 minutes of wall time and 206.9 CPU-minutes summed over every process it ran (205.7 minutes user and 1.3 minutes system, from `times` at the end of the log), which is over the budget of 200 CPU-minutes that keeps a 2-core machine inside 120 minutes (signoff/pending, cpu_budget). `signoff run signoff/timarc.toml` took 2592 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 83 s. The long benches, read from the same run's command logs: convert 89.3 CPU-minutes (1750.7, 1875.0 and 1730.3 CPU seconds at tt, ss and ff, each with the block runs of the model and six conversions on the transistors), power 26.9 CPU-minutes (analog part 381.4 s, the synthesized sequencer's replay 1230.3 s), model 7.3 CPU-minutes (138.9, 158.1 and 138.5 s), seq_flow 234 s and the faults 158 s of wall time. The remaining CPU-minutes are mostly the 24 offset and 24 mdac runs, whose logs carry no CPU time.
 

@@ -72,13 +72,13 @@ Each figure names its source: transistors with the MDAC core extracted from its 
 | SNDR | 49.96 kHz, -0.22 dBFS, 8192 samples | 59.5 dB | 59.8 dB | 59.2 dB | 56 dB (goal) | model, noise estimated from .noise |
 | Peak DNL | ramp, 32 samples a code | 0.031 LSB | 0.032 LSB | 0.031 LSB | 0.9 LSB (goal) | model, noise draws off |
 | Peak INL, end-point line | same ramp | 0.032 LSB | 0.070 LSB | 0.045 LSB | | model, noise draws off |
-| Active power | one conversion, sequencer included | 0.663 mW | | | 2 mW | transistors |
+| Active power | one conversion, sequencer included | 0.664 mW | | | 2 mW | transistors |
 | Analog supply current in power-down | en low, clock stopped | | | 0.036 uA | 1 uA | transistors |
 | Logic supply leakage in power-down | en low, clock stopped | | | 0.037 uA | reported | transistors; budget with the kit Liberty's 1.832 uA (below) |
 | Worst device voltage of the bootstrapped switches | every pair and body junction | 1.877 V | 1.929 V | 1.946 V | 1.95 V (kit) | transistors (schematic) |
 | Bias current change against vddd | per 100 mV | 4.9e-11% | 1.6e-11% | 9.9e-12% | | transistors (schematic) |
 
-Active power at tt splits into 0.620 mW of analog supply (the OTA, bias, comparators and switches), 0.002 mW from the references, 0.022 mW in the phase driver and 0.019 mW in the synthesized sequencer. The MDAC core measures 317.0 um by 543.1 um.
+Active power at tt splits into 0.621 mW of analog supply (the OTA, bias, comparators and switches), 0.002 mW from the references, 0.023 mW in the phase driver and 0.019 mW in the synthesized sequencer. The MDAC core measures 317.0 um by 543.1 um.
 
 Budget the logic supply's power-down leakage with the kit Liberty's figure, 1.832 uA at ff, 1.95 V and 100 C for the synthesized sequencer, not with ngspice's 0.037 uA. The two differ because the kit's hot Liberty corners grow with temperature far faster than the kit's ngspice models do (an inv_1 leaks 0.80 nA in ngspice and 7.5 nA in the Liberty with its input high), not because the cells' netlists lack junction areas: adding them changes the ngspice figure by under 1% (doc/design_notes.md). The analog power-down figure stands on the same ngspice models, so treat it with the same caution.
 
