@@ -136,7 +136,7 @@ The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands
 
 ## CPU time of CI
 
-The .ci/run of commit 33ade90 on a clean clone (8 cores, 2026-12-25) ended with VERDICT1 for signoff/timarc.toml and VERDICT2 for signoff/timarc_mdac_core.toml, and exited EXITCODE. It took WALLMIN minutes of wall time and CPUMIN CPU-minutes summed over every process it ran (USERMIN minutes user and SYSMIN minutes system, from `times` at the end of the log), far over the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes (signoff/pending, cpu_budget). For its first 25 minutes the .ci/run of the previous commit was finishing on the same machine. `signoff run signoff/timarc.toml` took TIMARCS s of wall time and `signoff run signoff/timarc_mdac_core.toml` CORES s. The long benches, read from the same run's command logs: convert CONVMIN CPU-minutes (CONVTT, CONVSS and CONVFF CPU seconds at tt, ss and ff), against 89.3 in the run of commit 694a45a; power POWMIN CPU-minutes (analog part POWA s, the replay POWS s, against 1230.3 s before the replay held the driver's blanking clock); model MODMIN CPU-minutes. The converter's transistor runs take about twice as long as before this release, with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches, and the cause has not been examined. The .ci/run of commit ab19d95, the same circuits with the replay not yet aligned (power failed there), took 255.9 CPU-minutes while other simulations shared the machine.
+The .ci/run of commit 33ade90 on a clean clone (8 cores, 2026-12-25) ended with SIGNOFF PASS for signoff/timarc.toml and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 66.2 minutes of wall time and 256.0 CPU-minutes summed over every process it ran (254.4 minutes user and 1.6 minutes system, from `times` at the end of the log), far over the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes (signoff/pending, cpu_budget). For its first 25 minutes the .ci/run of the previous commit was finishing on the same machine. `signoff run signoff/timarc.toml` took 3880 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 75 s. The long benches, read from the same run's command logs: convert 159.7 CPU-minutes (3573.6, 2832.5 and 3174.9 CPU seconds at tt, ss and ff), against 89.3 in the run of commit 694a45a; power 11.2 CPU-minutes (analog part 317.6 s, the replay 354.5 s, against 1230.3 s before the replay held the driver's blanking clock); model 6.5 CPU-minutes. The converter's transistor runs take about twice as long as before this release, with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches, and the cause has not been examined. The .ci/run of commit ab19d95, the same circuits with the replay not yet aligned (power failed there), took 255.9 CPU-minutes while other simulations shared the machine.
 
 Earlier runs, for comparison:
 

@@ -316,4 +316,4 @@ The circuit before this change read 3.04, 2.95 and 3.13 V at tt, ss and ff, 261,
 5. The stand-alone OTA's operating point solved with the converter's sources at 0 V. Result: met, the .ci/run of commit d794f5c took 162.6 CPU-minutes and 40.0 minutes of wall time (README).
 6. The model and the rest of the specification added the model bench at three corners, the model's block runs in convert (mdac, the comparator, the forced-zero search runs and the .noise runs at 27 C, and an mdac run at ss and ff), a sixth conversion for the forced zero, the flow, the sequencer benches and two faults. The model's comparator runs bisect in 6 steps (12.5 mV, which the redundancy makes harmless) and skip the decision-time runs (47 s to about 25 s at tt); Icarus converts only the first quarter of the sine; the convert bench keeps the search's comparator thresholds at the corner and runs no offset run there; a 40 ps step cap on the comparator misread the latch and a 10 ns cap on the sequencer's replay was only 7% quicker with sequencer_mw 2% off, and neither was kept. Result: not met. The .ci/run of commit 429cd23 took 191.4 CPU-minutes and that of commit 694a45a, the same work with the model fault's own check, 206.9; every long bench ran about 9% longer in the second, and a third run of the same work (commit ec4a612) took 179.9, so the machine's own spread is about 15%. Still left to try: the ten idle periods at the start of the mdac and offset stimulus (20% and 29% of those runs, which together take over 40 CPU-minutes), the phase driver in the replay, and the offset bench's untrimmed run at ss and ff.
 7. The sequencer replay of the power bench with the phase driver's blanking clock held low, so that the driver's delay chains stand still while its cells still load the sequencer's outputs, and the sequencer clocked through a buffer of the driver's own clock cell. Result: 348 CPU seconds for the 7 us replay at tt against 947 s, with 0.018317 mW against 0.018316 mW from the same decisions (hand runs of the replay deck with fixed decisions). The phase driver alone took two thirds of the replay's time: without it the first 0.8 us took 41 s against 115 s, and a relative tolerance of 3e-3 took 73 s.
-8. This release, measured. Result: not met, the .ci/run of commit 33ade90 took CPUMIN CPU-minutes against 180, of which convert CONVMIN (89.3 in the run of commit 694a45a). The converter's transistor runs take about twice as long with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches; which of them sets the time steps has not been examined. ota_stb's swing ends and transient gate levels, the phases bench's comparators (about 460 s a corner against 265 s) and the bootswitch stress check add about 15 CPU-minutes, and the held replay saves about 13.
+8. This release, measured. Result: not met, the .ci/run of commit 33ade90 took 256.0 CPU-minutes against 180, of which convert 159.7 (89.3 in the run of commit 694a45a). The converter's transistor runs take about twice as long with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches; which of them sets the time steps has not been examined. ota_stb's swing ends and transient gate levels, the phases bench's comparators (about 460 s a corner against 265 s) and the bootswitch stress check add about 16 CPU-minutes, and the held replay saves about 15 (354.5 s against 1230.3 s).
