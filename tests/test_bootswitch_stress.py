@@ -105,22 +105,23 @@ def test_unknown_element_fails(tmp_path):
         stress.run(raw, [CASES / "deck.sp", CASES / "garbled.spice"], ["pair"])
 
 
-def test_command_prints_a_failing_value(tmp_path):
-    raw = write_raw(tmp_path / "case.raw", POINTS)
+def run_command(raw, cells):
+    """The stress command on one raw file, the test deck and a cell netlist."""
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "bootswitch_stress.py"), str(raw),
-                             str(CASES / "deck.sp"), str(CASES / "garbled.spice"), "--cells", "pair",
+                             str(CASES / "deck.sp"), str(CASES / cells), "--cells", "pair",
                              "--figure", "pair=pair_max_v"], capture_output=True, text=True)
     print(result.stdout)
+    return result
+
+
+def test_command_prints_a_failing_value(tmp_path):
+    result = run_command(write_raw(tmp_path / "case.raw", POINTS), "garbled.spice")
     assert result.returncode != 0
     assert "pair_max_v = 99.0" in result.stdout
     assert "stress_max_v = 99.0" in result.stdout
 
 
 def test_command_prints_figures(tmp_path):
-    raw = write_raw(tmp_path / "case.raw", POINTS)
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "bootswitch_stress.py"), str(raw),
-                             str(CASES / "deck.sp"), str(CASES / "cells.spice"), "--cells", "pair",
-                             "--figure", "pair=pair_max_v"], capture_output=True, text=True)
-    print(result.stdout)
+    result = run_command(write_raw(tmp_path / "case.raw", POINTS), "cells.spice")
     assert result.returncode == 0
     assert "pair_max_v = 2.6000" in result.stdout
