@@ -73,6 +73,10 @@ xdut vinp vinn vrefp vrefn vdda 0 vddd 0 clk rst_n en
 .options xtrtol=7
 * KLU instead of the default Sparse solver: the same figures in less time (doc/design_notes.md, Time steps)
 .options klu
+* 1 Tohm from every node to ground. Powered down, the OTA's bias nodes, the sampling plates and the
+* bootstrapped cells' inner nodes are held only by subthreshold currents, and Newton needed about 36
+* iterations a step there; with the shunt the same codes come about 4 times faster (doc/design_notes.md)
+.options rshunt=1e12
 
 * Run to just past the last code: the first valid comes 6.75 us in, then one every 4 us
 .csparam stop_time={2.9u + 4u*conversions}
