@@ -125,6 +125,10 @@ rcaln_low caln_low_src caln_low 1k
 xcal_high vdda 0 cal_strobe calp_high caln_high vrefp vrefn cal_q_high cal_qb_high timarc_comparator
 xcal_low vdda 0 cal_strobe calp_low caln_low vrefn vrefp cal_q_low cal_qb_low timarc_comparator
 
+* KLU, and 1 Tohm from every node to ground for the switch nodes that nothing drives while the
+* cells are open: 26% less time, edge times within 15 ps (tt, doc/design_notes.md)
+.options klu rshunt=1e12
+
 .control
 set num_threads=1
 save v(vddd) v(vdda) v(clk) v(g_c3s_ref) v(g_c3s_x) v(g_c1s_ref) v(g_x_tie) v(g_dac3) v(strobe) v(strobe_en)

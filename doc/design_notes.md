@@ -90,7 +90,7 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **Time steps.** Each transient bench capped its step at its print step (0.5 ns for mdac and offset, 1 ns for convert and power, 0.2 ns for phases), and most of the time points of mdac and offset were forced by that cap: 11529 points over 5 us. A cap of 5 ns (1 ns for phases) gave the same figures within 0.002% of gain (mdac), 0.003 LSB of offset against caps of 1 ns and 2 ns, the same codes (convert, two conversions) and edge times within 25 ps (phases), in 38%, 48%, 81% and 55% of the time. The convert bench's steps are set by the switch edges and by the truncation error instead. Gear integration took twice as long with four times the rejected steps, and trtol and itl4 changed nothing while XSPICE devices are present. ngspice 45 solves with Sparse unless told otherwise (every sign-off log says "Using SPARSE 1.3"); `.options klu` gave the same figures in 12% less time on the trim search deck (67 s against 76 s, ff), in 53% less on the first 3.5 us of the synthesized sequencer's replay (525 s against 1119 s, tt, sequencer_mw 0.01720 against 0.01724 mW) and in 2% less on two conversions of the convert deck (956 s against 977 s, ff, same codes), and mdac read the same residues within 0.01 mV (tt and ff, nominal). The benches with long transients now ask for KLU.
 
-**Nodes that only leakage holds.** The convert bench's transistor run took about twice as long after the overstress repair, and the first 6.9 us alone took 1765 CPU seconds against 445 s for the circuit before it (a hand copy of the tt deck with `rusage`, stopped after the first code). Newton needed 17 iterations a time point there against 8, and in the first 0.3 us, with the converter powered down and the clock stopped, 36 iterations a point with steps of 0.2 to 1.3 ns where nothing moved. Swapping circuits between the two releases in that window put it on the bootstrapped cells: the old input cells with the old extracted core ran in 15 s, either new one with the rest old in about 240 s, and each single change of the input cell added to the old one ran in 15 to 40 s. A 1 Tohm shunt from every node to ground (`.options rshunt=1e12`) ran the same window in 8 s and its operating point in 57 iterations instead of about 7800 by gmin stepping. Saved node voltages with and without the shunt differ only on nodes that nothing drives in power-down: the OTA's bias and folding nodes (up to 1.1 V apart), the input-side sampling plates (0.22 V) and the pass_mid node of every bootstrapped cell (26 mV). The convert bench now carries the shunt. Its six conversions at tt took 1380 CPU seconds against 5240 s in the same session and gave the same six codes, each valid edge within 0.3 ns (hand copy of the `signoff sim` deck of convert at tt, extracted core). The shunt draws at most 1.9 pA from a node, a few uV over a conversion on a summing node, which is why it stays out of the benches that read gain or current: on one mdac seed it moved the gain error from 0.0179% to 0.0174% and saved only 13% of the time (tt, extracted core), and it did not shorten the phases bench.
+**Nodes that only leakage holds.** The convert bench's transistor run took about twice as long after the overstress repair, and the first 6.9 us alone took 1765 CPU seconds against 445 s for the circuit before it (a hand copy of the tt deck with `rusage`, stopped after the first code). Newton needed 17 iterations a time point there against 8, and in the first 0.3 us, with the converter powered down and the clock stopped, 36 iterations a point with steps of 0.2 to 1.3 ns where nothing moved. Swapping circuits between the two releases in that window put it on the bootstrapped cells: the old input cells with the old extracted core ran in 15 s, either new one with the rest old in about 240 s, and each single change of the input cell added to the old one ran in 15 to 40 s. A 1 Tohm shunt from every node to ground (`.options rshunt=1e12`) ran the same window in 8 s and its operating point in 57 iterations instead of about 7800 by gmin stepping. Saved node voltages with and without the shunt differ only on nodes that nothing drives in power-down: the OTA's bias and folding nodes (up to 1.1 V apart), the input-side sampling plates (0.22 V) and the pass_mid node of every bootstrapped cell (26 mV). The convert bench now carries the shunt. Its six conversions at tt took 1380 CPU seconds against 5240 s in the same session and gave the same six codes, each valid edge within 0.3 ns (hand copy of the `signoff sim` deck of convert at tt, extracted core). The shunt draws at most 1.9 pA from a node, a few uV over a conversion on a summing node, which is why it stays out of the benches that read gain or current: on one mdac seed it moved the gain error from 0.0179% to 0.0174% and saved only 13% of the time (tt, extracted core). The phases bench, whose edges it moves by 15 ps at most, carries it too (Attempts, CPU, 10).
 
 **ota_stb servos.** With the boosted OTA the output's common-mode pole falls below 1 kHz, where the 1e9 H servo inductors still acted, and the common-mode loop read as positive at 1 kHz in every phase. The servo inductors are 1e15 H. The ideal common-mode servo also drove cmfb below ground in hold at tt and in B at ff, the refresh switch then pulled vbn negative and turned off the folding sinks, so the servo source is floored at ground.
 
@@ -319,4 +319,5 @@ The circuit before this change read 3.04, 2.95 and 3.13 V at tt, ss and ff, 261,
 6. The model and the rest of the specification added the model bench at three corners, the model's block runs in convert (mdac, the comparator, the forced-zero search runs and the .noise runs at 27 C, and an mdac run at ss and ff), a sixth conversion for the forced zero, the flow, the sequencer benches and two faults. The model's comparator runs bisect in 6 steps (12.5 mV, which the redundancy makes harmless) and skip the decision-time runs (47 s to about 25 s at tt); Icarus converts only the first quarter of the sine; the convert bench keeps the search's comparator thresholds at the corner and runs no offset run there; a 40 ps step cap on the comparator misread the latch and a 10 ns cap on the sequencer's replay was only 7% quicker with sequencer_mw 2% off, and neither was kept. Result: not met. The .ci/run of commit 429cd23 took 191.4 CPU-minutes and that of commit 694a45a, the same work with the model fault's own check, 206.9; every long bench ran about 9% longer in the second, and a third run of the same work (commit ec4a612) took 179.9, so the machine's own spread is about 15%. Still left to try: the ten idle periods at the start of the mdac and offset stimulus (20% and 29% of those runs, which together take over 40 CPU-minutes), the phase driver in the replay, and the offset bench's untrimmed run at ss and ff.
 7. The sequencer replay of the power bench with the phase driver's blanking clock held low, so that the driver's delay chains stand still while its cells still load the sequencer's outputs, and the sequencer clocked through a buffer of the driver's own clock cell. Result: 348 CPU seconds for the 7 us replay at tt against 947 s, with 0.018317 mW against 0.018316 mW from the same decisions (hand runs of the replay deck with fixed decisions). The phase driver alone took two thirds of the replay's time: without it the first 0.8 us took 41 s against 115 s, and a relative tolerance of 3e-3 took 73 s.
 8. This release, measured. Result: not met, the .ci/run of commit 33ade90 took 256.0 CPU-minutes against 180, of which convert 159.7 (89.3 in the run of commit 694a45a). The converter's transistor runs take about twice as long with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches; which of them sets the time steps has not been examined. ota_stb's swing ends and transient gate levels, the phases bench's comparators (about 460 s a corner against 265 s) and the bootswitch stress check add about 16 CPU-minutes, and the held replay saves about 15 (354.5 s against 1230.3 s).
-9. The cause of attempt 8 found in the nodes that only leakage holds while the converter is powered down (Benches, above), and the convert bench given a 1 Tohm shunt on every node. Result: the convert deck at tt took 1380 CPU seconds against 5240 s with the same codes (hand copies of the `signoff sim` deck run in the same session, extracted core); the whole run's figure is in the README.
+9. The cause of attempt 8 found in the nodes that only leakage holds while the converter is powered down (Benches, above), and the convert bench given a 1 Tohm shunt on every node. Result: not met. The convert deck took 1521, 1522 and 1330 CPU seconds at tt, ss and ff in the .ci/run of commit 5052163, against 3573.6, 2832.5 and 3174.9 s for the whole bench before, with every code of the four DC inputs and the first code unchanged; the forced zero at ss read 512 instead of 511, both sides of the mid-scale boundary that a zero input sits on. That run took 197.8 CPU-minutes. During a conversion the shunted deck takes 4257 time points a 3.6 us window against 4086 for the circuit before the overstress repair, so the conversions cost what they did then, and the rest of the run has grown (phases 31.1, offset 24.9, mdac 15.6, power 13.7, ota_stb 8.7 and model 7.4 CPU-minutes, summed from the run folders' file times). Tried on hand copies of that run's decks and not kept: reltol 2e-3 (first code 689) and chgtol 1e-13 (first codes 980 and 972) in convert, which shows how closely its codes depend on charge accuracy; a 10 ns step cap in convert (no faster, three codes checked); the shunt in the power bench's analog part (393 s against 379 s), in one offset seed (5% less time, trimmed offset 0.414 against 0.418 LSB) and in one mdac seed (13% less, gain error 0.0174% against 0.0179%); KLU in ota_stb (slower); reltol 3e-3 in the power bench's sequencer replay (sequencer_mw 0.0154 against 0.0185 mW and every code bit low); a 2 ns step cap in phases (5% less); and device bypass (`.options bypass=1`), which took 38% less time on the first conversion with the same code and 46% less on phases, but moved one mdac seed's gain error from 0.0179% to 0.0228% and the OTA offset that the offset bench solves inside the core from -4.24 mV to +0.15 mV, so no sign-off bench uses it.
+10. KLU and the same shunt in the phases bench, whose bootstrapped cells drive only small plates. Result: 463 CPU seconds against 627 s at tt (run side by side), with edge times within 15 ps and strobe_clearance_ns 43.36 against 43.41 ns; KLU alone took 638 s. The whole run's figure is in the README.
