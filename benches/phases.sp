@@ -286,11 +286,12 @@ let rises_strobe = (level_strobe[1,last] gt level_strobe[0,last-1]) * counted
 let rises_high = (level_high[1,last] gt level_high[0,last-1]) * counted
 let rises_low = (level_low[1,last] gt level_low[0,last-1]) * counted
 let rises_blank = level_blank[1,last] gt level_blank[0,last-1]
-let count_en = mean(rises_en)*length(rises_en)
-let count_strobe = mean(rises_strobe)*length(rises_strobe)
-let count_high = mean(rises_high)*length(rises_high)
-let count_low = mean(rises_low)*length(rises_low)
-let count_blank = mean(rises_blank)*length(rises_blank)
+* Each count is a mean times a length, so it is rounded: 3 came out as 2.9999999 on some step sequences
+let count_en = floor(mean(rises_en)*length(rises_en) + 0.5)
+let count_strobe = floor(mean(rises_strobe)*length(rises_strobe) + 0.5)
+let count_high = floor(mean(rises_high)*length(rises_high) + 0.5)
+let count_low = floor(mean(rises_low)*length(rises_low) + 0.5)
+let count_blank = floor(mean(rises_blank)*length(rises_blank) + 0.5)
 echo "strobe_en periods $&count_en, strobes $&count_strobe, comparator clocks $&count_high (high) and $&count_low (low)"
 
 * One strobe for each strobe_en period, and one evaluation of each comparator for each strobe
