@@ -54,14 +54,14 @@ The tester forces a differential zero (both inputs at 0.9 V), averages 32 codes,
 
 ## Performance
 
-Each figure names its source: transistors with the MDAC core extracted from its drawn layout and the other blocks as schematics with estimated wire loads, or the real-number model with parameters from block benches on those netlists at the same corner. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 33ade90 on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
+Each figure names its source: transistors with the MDAC core extracted from its drawn layout and the other blocks as schematics with estimated wire loads, or the real-number model with parameters from block benches on those netlists at the same corner. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 062ed4d on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
 
 | Quantity | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | DC error after trim, worst of four inputs | codes 15, 382, 641, 1008 | 0 LSB | 0 LSB | 0 LSB | 2 LSB at tt, 4 LSB | transistors, nominal |
 | First code after en against the settled code | clock started with en | 0 LSB | 0 LSB | 0 LSB | 2 LSB | transistors, nominal |
 | Trim code found by the production search | 27 C, 1.8 V, the corner's process | 15 | 15 | 16 | | model search, confirmed on transistors |
-| Forced-zero code at that trim code | at the corner | 511 | 511 | 512 | 511 or 512 | transistors, nominal |
+| Forced-zero code at that trim code | at the corner | 511 | 512 | 512 | 511 or 512 | transistors, nominal |
 | Model against transistors, four DC codes | | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and transistors |
 | Residue gain error, worst of 8 seeds | one cycle, +-0.39 V | 0.034% | 0.063% | 0.025% | 0.15% | transistors |
 | Offset after trim, worst of 8 seeds | code found at 27 C and held | 0.21 LSB | 0.26 LSB | 0.42 LSB | 2 LSB | transistors |

@@ -320,4 +320,4 @@ The circuit before this change read 3.04, 2.95 and 3.13 V at tt, ss and ff, 261,
 7. The sequencer replay of the power bench with the phase driver's blanking clock held low, so that the driver's delay chains stand still while its cells still load the sequencer's outputs, and the sequencer clocked through a buffer of the driver's own clock cell. Result: 348 CPU seconds for the 7 us replay at tt against 947 s, with 0.018317 mW against 0.018316 mW from the same decisions (hand runs of the replay deck with fixed decisions). The phase driver alone took two thirds of the replay's time: without it the first 0.8 us took 41 s against 115 s, and a relative tolerance of 3e-3 took 73 s.
 8. This release, measured. Result: not met, the .ci/run of commit 33ade90 took 256.0 CPU-minutes against 180, of which convert 159.7 (89.3 in the run of commit 694a45a). The converter's transistor runs take about twice as long with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches; which of them sets the time steps has not been examined. ota_stb's swing ends and transient gate levels, the phases bench's comparators (about 460 s a corner against 265 s) and the bootswitch stress check add about 16 CPU-minutes, and the held replay saves about 15 (354.5 s against 1230.3 s).
 9. The cause of attempt 8 found in the nodes that only leakage holds while the converter is powered down (Benches, above), and the convert bench given a 1 Tohm shunt on every node. Result: not met. The convert deck took 1521, 1522 and 1330 CPU seconds at tt, ss and ff in the .ci/run of commit 5052163, against 3573.6, 2832.5 and 3174.9 s for the whole bench before, with every code of the four DC inputs and the first code unchanged; the forced zero at ss read 512 instead of 511, both sides of the mid-scale boundary that a zero input sits on. That run took 197.8 CPU-minutes. During a conversion the shunted deck takes 4257 time points a 3.6 us window against 4086 for the circuit before the overstress repair, so the conversions cost what they did then, and the rest of the run has grown (phases 31.1, offset 24.9, mdac 15.6, power 13.7, ota_stb 8.7 and model 7.4 CPU-minutes, summed from the run folders' file times). Tried on hand copies of that run's decks and not kept: reltol 2e-3 (first code 689) and chgtol 1e-13 (first codes 980 and 972) in convert, which shows how closely its codes depend on charge accuracy; a 10 ns step cap in convert (no faster, three codes checked); the shunt in the power bench's analog part (393 s against 379 s), in one offset seed (5% less time, trimmed offset 0.414 against 0.418 LSB) and in one mdac seed (13% less, gain error 0.0174% against 0.0179%); KLU in ota_stb (slower); reltol 3e-3 in the power bench's sequencer replay (sequencer_mw 0.0154 against 0.0185 mW and every code bit low); a 2 ns step cap in phases (5% less); and device bypass (`.options bypass=1`), which took 38% less time on the first conversion with the same code and 46% less on phases, but moved one mdac seed's gain error from 0.0179% to 0.0228% and the OTA offset that the offset bench solves inside the core from -4.24 mV to +0.15 mV, so no sign-off bench uses it.
-10. KLU and the same shunt in the phases bench, whose bootstrapped cells drive only small plates. Result: 463 CPU seconds against 627 s at tt (run side by side), with edge times within 15 ps and strobe_clearance_ns 43.36 against 43.41 ns; KLU alone took 638 s. The .ci/run of commit 6e8b7a9 then failed strobe_count at tt with the value 99, which the bench prints for a run with fewer than three strobe_en periods, while its log counted 3 of each. The counts were means times lengths, and on that run's time steps the strobe_en count came out just under 3; the hand run had read the same 99 and it went unnoticed there. The counts are now rounded. The same .ci/run took 221.6 CPU-minutes, and every bench that it shares unchanged with the run of commit 5052163 took longer (convert 1732.6, 1762.0 and 1591.5 CPU seconds against 1521, 1522 and 1330; offset 33.8 against 24.9 minutes summed from file times; the power bench's analog part 488.2 s against 379.2 s), so two runs of the same work on this machine differ by 12 to 36% a bench, and phases took 26.3 against 31.1 minutes.
+10. KLU and the same shunt in the phases bench, whose bootstrapped cells drive only small plates. Result: 463 CPU seconds against 627 s at tt (run side by side), with edge times within 15 ps and strobe_clearance_ns 43.36 against 43.41 ns; KLU alone took 638 s. The .ci/run of commit 6e8b7a9 then failed strobe_count at tt with the value 99, which the bench prints for a run with fewer than three strobe_en periods, while its log counted 3 of each. The counts were means times lengths, and on that run's time steps the strobe_en count came out just under 3; the hand run had read the same 99 and it went unnoticed there. The counts are now rounded. The same .ci/run took 221.6 CPU-minutes, and every bench that it shares unchanged with the run of commit 5052163 took longer (convert 1732.6, 1762.0 and 1591.5 CPU seconds against 1521, 1522 and 1330; offset 33.8 against 24.9 minutes summed from file times; the power bench's analog part 488.2 s against 379.2 s), so two runs of the same work on this machine differ by 12 to 36% a bench, and phases took 26.3 against 31.1 minutes. With the counts rounded, the .ci/run of commit 062ed4d passed and took 184.6 CPU-minutes (README), still 4.6 over the budget, with convert at 1391.7, 1408.8 and 1223.1 CPU seconds and phases at 20.4 minutes.
