@@ -46,12 +46,16 @@ Xload_qb_neg qb_neg 0 0 vddd vddd load_qb_neg sky130_fd_sc_hd__buf_2
 .ic v(q_pos)=0 v(q_neg)=0
 
 * Bisection of each threshold: 15 steps over 0.1 to 0.3 V end 6 uV apart
-* Steps of 40 ps already misread the latch, so every run keeps 20 ps.
+* Steps of 40 ps already misread the latch at the default truncation-error tolerance, so these runs
+* keep 20 ps. A coarse bisection can take 0.2 ns at a tolerance of 1, which reads the threshold
+* 1 mV high in a fifth of the time (tt, doc/design_notes.md).
 .param bisect_steps=15
 .param bisect_low=0.1
 .param bisect_high=0.3
 .param timing_runs=1
+.param step_cap=20p
 .csparam timing_runs={timing_runs}
+.csparam step_cap={step_cap}
 .csparam bisect_steps={bisect_steps}
 .csparam bisect_low={bisect_low}
 .csparam bisect_high={bisect_high}
@@ -59,6 +63,10 @@ Xload_qb_neg qb_neg 0 0 vddd vddd load_qb_neg sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 set timing_wanted = "$&timing_runs"
+* Tighten the tolerance under a coarse step cap
+if step_cap > 2.1e-11
+  option trtol=1
+end
 save v(clk_pos) v(clk_neg) v(xpos.clk) v(xneg.clk) v(q_pos) v(qb_pos) v(q_neg) v(qb_neg) v(vdda_pos) i(vdda_pos) i(vdda_neg) v(inp_pos) v(inn_pos) v(inp_src_pos) v(inn_src_pos)
 
 * bisect both thresholds from a low preset
@@ -74,7 +82,7 @@ while step < bisect_steps
   let mid_neg = ($low_neg + $high_neg)/2
   alter vtest_pos $&mid_pos
   alter vtest_neg $&mid_neg
-  tran 20p 200n
+  tran 20p 200n 0 $&step_cap
   meas tran vsupply find v(vdda_pos) at=1n
   meas tran qend_pos find v(q_pos) at=198n
   meas tran qend_neg find v(q_neg) at=198n
@@ -109,7 +117,7 @@ if $timing_wanted > 0
   alter vtest_pos $&over_pos
   alter vtest_neg $&over_neg
   alter vpreset -0.4
-  tran 20p 200n
+  tran 20p 200n 0 $&step_cap
   meas tran vsupply find v(vdda_pos) at=1n
   let half = vsupply/2
   let tq_pos = 1
@@ -158,7 +166,7 @@ if $timing_wanted > 0
   alter vtest_pos $&under_pos
   alter vtest_neg $&under_neg
   alter vpreset 0.4
-  tran 20p 200n
+  tran 20p 200n 0 $&step_cap
   let tqb_pos = 1
   let tqb_neg = 1
   meas tran tclk_pos when v(clk_pos)=$half rise=2

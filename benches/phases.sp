@@ -129,6 +129,11 @@ xcal_low vdda 0 cal_strobe calp_low caln_low vrefn vrefp cal_q_low cal_qb_low ti
 * cells are open: 26% less time, edge times within 15 ps (tt, doc/design_notes.md)
 .options klu rshunt=1e12
 
+* The sequencer's XSPICE device cuts the truncation-error tolerance to 1 unless xtrtol says otherwise.
+* At 2 every figure stays as near a run at a 0.2 ns step cap as at 1, in 22% less time; 7 moved the
+* narrowest blank by 170 ps (tt, doc/design_notes.md).
+.options xtrtol=2
+
 .control
 set num_threads=1
 save v(vddd) v(vdda) v(clk) v(g_c3s_ref) v(g_c3s_x) v(g_c1s_ref) v(g_x_tie) v(g_dac3) v(strobe) v(strobe_en)

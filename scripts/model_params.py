@@ -25,8 +25,9 @@ SOURCE_TAU_NS = 1.0
 
 # Comparator bisection for the model: 12.5 mV steps over the whole residue range, so that a threshold
 # beyond the redundancy's reach is read as it is, and no decision-time runs. The redundancy absorbs
-# errors up to 200 mV, so the step moves no code.
-COMPARATOR_BISECTION = {"bisect_steps": 6, "bisect_low": 0.0, "bisect_high": 0.8, "timing_runs": 0}
+# errors up to 200 mV, so the step moves no code, nor does the 1 mV that the 0.2 ns step cap adds.
+COMPARATOR_BISECTION = {"bisect_steps": 6, "bisect_low": 0.0, "bisect_high": 0.8, "timing_runs": 0,
+                        "step_cap": "0.2n"}
 
 NEEDED = {
     "mdac": ("residue_gain", "ref_level_v", "ota_gain_db", "zero_residue_mv"),
