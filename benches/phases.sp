@@ -130,7 +130,7 @@ xcal_low vdda 0 cal_strobe calp_low caln_low vrefn vrefp cal_q_low cal_qb_low ti
 .options klu rshunt=1e12
 
 * The sequencer's XSPICE device cuts the truncation-error tolerance to 1 unless xtrtol says otherwise.
-* At 2 every figure stays as near a run at a 0.2 ns step cap as at 1, in 22% less time; 7 moved the
+* At 2 the edges stay as near a run at a 0.2 ns step cap as at 1, in 22% less time; 7 moved the
 * narrowest blank by 170 ps (tt, doc/design_notes.md).
 .options xtrtol=2
 

@@ -143,7 +143,7 @@ Third review
      - convert, power, the extracted core and the faults would need well over 120 minutes on a 2-core machine.
      - High
      - Power is two parts summed; convert searches its code on short MDAC runs and now on the model; the faults aim at short benches or own checks.
-     - .ci/run of commit 694a45a: 206.9 CPU-minutes over the whole run, over the 200 of the budget, and 179.9 for the same work in the run of commit ec4a612 (signoff/pending, cpu_budget), of which convert 89.3 (six conversions and the model's block runs at each corner) and power 26.9; the run of commit 429cd23, the same work less one own check, took 191.4, with every long bench about 9% quicker. The run of commit d794f5c, before the model, took 162.6. On the way: step caps raised to 5 ns, KLU in the long benches, the offset bench's trimmed run reused at code 16, the stand-alone OTA's operating point with the converter's sources at 0 V, and for the model a comparator bisection of 6 steps without the decision-time runs, a quarter of the sine in Icarus, and no corner offset or comparator run in convert (doc/design_notes.md).
+     - .ci/run of commit 17132da: 148.8 CPU-minutes over the whole run and 25.5 minutes of wall time on 8 cores, within the budget of 180, of which convert 65.0 and power 11.8; runs of the same work on this machine differ by 12 to 36% a bench (184.6 CPU-minutes for commit 062ed4d, which lacked only the phases bench's truncation tolerance and the model's coarse comparator step cap, README). Earlier, .ci/run of commit 694a45a: 206.9 CPU-minutes over the whole run, over the 200 of the budget, and 179.9 for the same work in the run of commit ec4a612 (signoff/pending, cpu_budget), of which convert 89.3 (six conversions and the model's block runs at each corner) and power 26.9; the run of commit 429cd23, the same work less one own check, took 191.4, with every long bench about 9% quicker. The run of commit d794f5c, before the model, took 162.6. On the way: step caps raised to 5 ns, KLU in the long benches, the offset bench's trimmed run reused at code 16, the stand-alone OTA's operating point with the converter's sources at 0 V, and for the model a comparator bisection of 6 steps without the decision-time runs, a quarter of the sine in Icarus, and no corner offset or comparator run in convert (doc/design_notes.md).
    * - R12
      - A layout fault such as a unit without its via moves the ratio-free gain by far less than 0.01%, so a fault entry on mdac_gain is never caught.
      - Medium
@@ -183,7 +183,7 @@ Every row of the specification was met when this review read the drawn core, so 
      - The comparators' reset kick, which C3 must not sample, came from a strobe edge 0.32 ns after the summing-side switches opened at ss, on a separate delay path.
      - High
      - Each comparator resets itself once its decision has reached the SR latch, with the strobe's end as the backstop, and evaluates once a strobe. The strobe is set only after the second delay tap falls, and a request latch holds each strobe_en until its strobe has run, which also removed a runt strobe inside the early blank and a strobe lost to en falling in the first half of a period. The early blank has two more delay gates, so that the synthesized sequencer's outputs settle inside it.
-     - phases prints strobe_clearance_ns at 1 mV of overdrive (43.4, 42.9 and 44.6 ns at tt, ss and ff; at least 43.1 ns at the crossings), the strobe count against strobe_en with en falling in the middle of D and rising with the clock stopped, extra evaluations and decisions lost before the sequencer samples them (0 at every corner), and the narrowest early blank (4.19, 2.90 and 3.27 ns). Own rows hold each. The SDC gives every sequencer output an output delay of the period less 2.8 ns: seq_setup_slack 0.062 ns (`signoff sim` of seq_flow). At ss the bench resolves the thresholds only to about 1 mV, and two of the three strobes there decided against the 1 mV overdrive (printed, no row).
+     - phases prints strobe_clearance_ns at 1 mV of overdrive (43.2, 43.5 and 44.8 ns at tt, ss and ff in the .ci/run of commit 17132da; at least 43.1 ns at the crossings), the strobe count against strobe_en with en falling in the middle of D and rising with the clock stopped, extra evaluations and decisions lost before the sequencer samples them (0 at every corner), and the narrowest early blank (4.20, 2.93 and 3.27 ns, same run). Own rows hold each. The SDC gives every sequencer output an output delay of the period less 2.8 ns: seq_setup_slack 0.062 ns (`signoff sim` of seq_flow). At ss the bench resolves the thresholds only to about 1 mV, and two of the three strobes there decided against the 1 mV overdrive (printed, no row).
    * - R17
      - Stability and settling were read with the outputs at 0.9 V only, and the boosters' loops by ota_loop alone, which no row ran.
      - High

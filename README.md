@@ -14,7 +14,7 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 062ed4d on a clean clone, 2026-12-25), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
+Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 17132da on a clean clone, 2026-12-25), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
@@ -31,9 +31,9 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
 | bias_logic_supply, bias_logic_off (own rows) | at most 1% per 100 mV of vddd; at most 0.1 uA on vdda with vddd off | 4.9e-11, 1.6e-11, 9.9e-12 %; 0.00019, 0.00018, 0.0017 uA | met |
 | bootswitch_stress (own row) | at most 1.95 V on any device pair or body junction | 1.877, 1.929, 1.946 V (schematic) | met |
-| strobe_clearance (own row) | at least 20 ns from a comparator's reset to the next clock edge | 43.4, 42.4, 44.8 ns | met |
+| strobe_clearance (own row) | at least 20 ns from a comparator's reset to the next clock edge | 43.2, 43.5, 44.8 ns | met |
 | strobe_count, comparator_evaluations, comparator_decisions_held (own rows) | 0 | 0, 0, 0 at every corner | met |
-| blank_early_min (own row) | at least 2.8 ns, the SDC's bound | 4.20, 2.90, 3.27 ns | met |
+| blank_early_min (own row) | at least 2.8 ns, the SDC's bound | 4.20, 2.93, 3.27 ns | met |
 | active_power | at most 2 mW at tt | 0.664 mW (analog 0.621, references 0.002, phase driver 0.023, synthesized sequencer 0.019 mW) | met |
 | pd_current | at most 1 uA at ff | 0.036 uA | met |
 | pd_logic_leakage | reported at ff | 0.037 uA in ngspice; the kit's ff_100C_1v95 Liberty gives the same 295-cell netlist 1.832 uA, which is the figure to budget with | reported |
@@ -51,7 +51,7 @@ The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml
 
 The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. Each of those switches puts the devices on its boosted nodes in two p-wells on deep n-well, keeps its boosted gate in one channel, and has a 19 um by 27 um boot capacitor. The summing-plate and hold tracks, the input pair's drains, the x tie's gate, the common-mode control node and the nets of its reference capacitors keep two empty tracks from any other wire, in the channels and among the spines; the pair's drains lie nearest their row so that the summing-side gates cross both alike, the hold and reference-capacitor nets are joined left of the rows where their tracks stay short, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
 
-Block figures from the block benches, run once with `signoff sim` on the schematic (signoff run does not run benches that no row uses): the gain-boosted OTA draws 316 uA and has 102.0 dB (tt), 102.7 dB (ss) and 97.4 dB (ff) of DC gain at the swing ends (ota_dc), the bootstrapped switches hold their gate-source voltage within 8.7% (input side) and 4.6% (output side) of vdda in the cell bench, and on the extracted core the output-side switches reach 93.7%, 94.7% and 92.7% of vdda at tt, ss and ff (ota_stb), the output-side switch has at most 271 ohm (bootswitch, ss), the comparators decide within 2.1 ns at 1 mV of overdrive with thresholds of 190, 208 and 179 mV (comparator), and the phase driver opens the summing side at least 1.67 ns before the output side with at least 1.08 ns of non-overlap at every corner (phases, same .ci/run).
+Block figures from the block benches, run once with `signoff sim` on the schematic (signoff run does not run benches that no row uses): the gain-boosted OTA draws 316 uA and has 102.0 dB (tt), 102.7 dB (ss) and 97.4 dB (ff) of DC gain at the swing ends (ota_dc), the bootstrapped switches hold their gate-source voltage within 8.7% (input side) and 4.6% (output side) of vdda in the cell bench, and on the extracted core the output-side switches reach 93.7%, 94.7% and 92.7% of vdda at tt, ss and ff (ota_stb), the output-side switch has at most 271 ohm (bootswitch, ss), the comparators decide within 2.1 ns at 1 mV of overdrive with thresholds of 190, 208 and 179 mV (comparator), and the phase driver opens the summing side at least 1.66 ns before the output side with at least 1.11 ns of non-overlap at every corner (phases, same .ci/run).
 
 ## Using the macro
 
@@ -136,9 +136,11 @@ The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands
 
 ## CPU time of CI
 
-The .ci/run of commit 062ed4d on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 30.8 minutes of wall time and 184.6 CPU-minutes summed over every process it ran (183.4 minutes user and 1.2 minutes system, from `times` at the end of the log), over the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes (signoff/pending, cpu_budget). `signoff run signoff/timarc.toml` took 1746 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 83 s. The convert deck now shunts every node by 1 Tohm, which holds the nodes that only leakage held while the converter is powered down, and took 1391.7, 1408.8 and 1223.1 CPU seconds at tt, ss and ff against 3573.6, 2832.5 and 3174.9 s for the whole bench before; the phases bench carries the same shunt and KLU. The benches summed from the run folders' file times: convert 76.0, offset 25.9, phases 20.4, mdac 17.5, power 13.0 (analog part 382.9 s, the replay 397.5 s), ota_stb 8.4, model 7.9, seq_flow 3.9 and pdown 2.0 minutes. Runs of the same benches on this machine differ by 12 to 36% a bench from one run to the next: the .ci/run of commit 6e8b7a9, the same work but for the phases bench's rounding (strobe_count failed there at tt), took 221.6 CPU-minutes, and that of commit 5052163, with the shunt in convert only, 197.8 (doc/design_notes.md, CPU attempts 9 and 10).
+The .ci/run of commit 17132da on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 25.5 minutes of wall time and 148.8 CPU-minutes summed over every process it ran (147.8 minutes user and 1.0 minute system, from `times` at the end of the log), within the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 1450 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 70 s. The benches summed from the run folders' file times: convert 65.0, offset 20.9, phases 14.8, power 11.8 (analog part 328.7 s, the replay 379.1 s), mdac 11.5, ota_stb 7.5, model 5.2, seq_flow 3.5 and pdown 1.7 minutes; the convert deck took 1260.1, 1241.9 and 1119.2 CPU seconds at tt, ss and ff. Against the run of commit 062ed4d below, the phases bench now sets the XSPICE truncation tolerance to 2 and the model's coarse comparator bisection runs at a 0.2 ns step cap (42 s to about 7 s a run), which together save about 10 CPU-minutes; the rest of the difference is the machine's own spread, since mdac and offset, unchanged, took 11.5 and 20.9 minutes here against 17.5 and 25.9 there (doc/design_notes.md, CPU attempt 11). Run alone, an mdac seed takes about 29 CPU seconds against about 48 s when eight simulations share the machine, so a machine with fewer cores spends fewer CPU-minutes on the same work.
 
 Earlier runs, for comparison:
+
+The .ci/run of commit 062ed4d on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 30.8 minutes of wall time and 184.6 CPU-minutes summed over every process it ran (183.4 minutes user and 1.2 minutes system, from `times` at the end of the log), over the budget of 180 CPU-minutes. `signoff run signoff/timarc.toml` took 1746 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 83 s. The convert deck now shunts every node by 1 Tohm, which holds the nodes that only leakage held while the converter is powered down, and took 1391.7, 1408.8 and 1223.1 CPU seconds at tt, ss and ff against 3573.6, 2832.5 and 3174.9 s for the whole bench before; the phases bench carries the same shunt and KLU. The benches summed from the run folders' file times: convert 76.0, offset 25.9, phases 20.4, mdac 17.5, power 13.0 (analog part 382.9 s, the replay 397.5 s), ota_stb 8.4, model 7.9, seq_flow 3.9 and pdown 2.0 minutes. Runs of the same benches on this machine differ by 12 to 36% a bench from one run to the next: the .ci/run of commit 6e8b7a9, the same work but for the phases bench's rounding (strobe_count failed there at tt), took 221.6 CPU-minutes, and that of commit 5052163, with the shunt in convert only, 197.8 (doc/design_notes.md, CPU attempts 9 and 10).
 
 The .ci/run of commit 33ade90 on a clean clone (8 cores, 2026-12-25) ended with SIGNOFF PASS for signoff/timarc.toml and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 66.2 minutes of wall time and 256.0 CPU-minutes summed over every process it ran (254.4 minutes user and 1.6 minutes system, from `times` at the end of the log), far over the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes (signoff/pending, cpu_budget). For its first 25 minutes the .ci/run of the previous commit was finishing on the same machine. `signoff run signoff/timarc.toml` took 3880 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 75 s. The long benches, read from the same run's command logs: convert 159.7 CPU-minutes (3573.6, 2832.5 and 3174.9 CPU seconds at tt, ss and ff), against 89.3 in the run of commit 694a45a; power 11.2 CPU-minutes (analog part 317.6 s, the replay 354.5 s, against 1230.3 s before the replay held the driver's blanking clock); model 6.5 CPU-minutes. The converter's transistor runs take about twice as long as before this release, with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches, and the cause has not been examined. The .ci/run of commit ab19d95, the same circuits with the replay not yet aligned (power failed there), took 255.9 CPU-minutes while other simulations shared the machine.
 

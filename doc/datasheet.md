@@ -54,7 +54,7 @@ The tester forces a differential zero (both inputs at 0.9 V), averages 32 codes,
 
 ## Performance
 
-Each figure names its source: transistors with the MDAC core extracted from its drawn layout and the other blocks as schematics with estimated wire loads, or the real-number model with parameters from block benches on those netlists at the same corner. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 062ed4d on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
+Each figure names its source: transistors with the MDAC core extracted from its drawn layout and the other blocks as schematics with estimated wire loads, or the real-number model with parameters from block benches on those netlists at the same corner. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 17132da on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
 
 | Quantity | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|

@@ -321,3 +321,5 @@ The circuit before this change read 3.04, 2.95 and 3.13 V at tt, ss and ff, 261,
 8. This release, measured. Result: not met, the .ci/run of commit 33ade90 took 256.0 CPU-minutes against 180, of which convert 159.7 (89.3 in the run of commit 694a45a). The converter's transistor runs take about twice as long with the self-resetting comparators, the strobe request latch and the repaired bootstrapped switches; which of them sets the time steps has not been examined. ota_stb's swing ends and transient gate levels, the phases bench's comparators (about 460 s a corner against 265 s) and the bootswitch stress check add about 16 CPU-minutes, and the held replay saves about 15 (354.5 s against 1230.3 s).
 9. The cause of attempt 8 found in the nodes that only leakage holds while the converter is powered down (Benches, above), and the convert bench given a 1 Tohm shunt on every node. Result: not met. The convert deck took 1521, 1522 and 1330 CPU seconds at tt, ss and ff in the .ci/run of commit 5052163, against 3573.6, 2832.5 and 3174.9 s for the whole bench before, with every code of the four DC inputs and the first code unchanged; the forced zero at ss read 512 instead of 511, both sides of the mid-scale boundary that a zero input sits on. That run took 197.8 CPU-minutes. During a conversion the shunted deck takes 4257 time points a 3.6 us window against 4086 for the circuit before the overstress repair, so the conversions cost what they did then, and the rest of the run has grown (phases 31.1, offset 24.9, mdac 15.6, power 13.7, ota_stb 8.7 and model 7.4 CPU-minutes, summed from the run folders' file times). Tried on hand copies of that run's decks and not kept: reltol 2e-3 (first code 689) and chgtol 1e-13 (first codes 980 and 972) in convert, which shows how closely its codes depend on charge accuracy; a 10 ns step cap in convert (no faster, three codes checked); the shunt in the power bench's analog part (393 s against 379 s), in one offset seed (5% less time, trimmed offset 0.414 against 0.418 LSB) and in one mdac seed (13% less, gain error 0.0174% against 0.0179%); KLU in ota_stb (slower); reltol 3e-3 in the power bench's sequencer replay (sequencer_mw 0.0154 against 0.0185 mW and every code bit low); a 2 ns step cap in phases (5% less); and device bypass (`.options bypass=1`), which took 38% less time on the first conversion with the same code and 46% less on phases, but moved one mdac seed's gain error from 0.0179% to 0.0228% and the OTA offset that the offset bench solves inside the core from -4.24 mV to +0.15 mV, so no sign-off bench uses it.
 10. KLU and the same shunt in the phases bench, whose bootstrapped cells drive only small plates. Result: 463 CPU seconds against 627 s at tt (run side by side), with edge times within 15 ps and strobe_clearance_ns 43.36 against 43.41 ns; KLU alone took 638 s. The .ci/run of commit 6e8b7a9 then failed strobe_count at tt with the value 99, which the bench prints for a run with fewer than three strobe_en periods, while its log counted 3 of each. The counts were means times lengths, and on that run's time steps the strobe_en count came out just under 3; the hand run had read the same 99 and it went unnoticed there. The counts are now rounded. The same .ci/run took 221.6 CPU-minutes, and every bench that it shares unchanged with the run of commit 5052163 took longer (convert 1732.6, 1762.0 and 1591.5 CPU seconds against 1521, 1522 and 1330; offset 33.8 against 24.9 minutes summed from file times; the power bench's analog part 488.2 s against 379.2 s), so two runs of the same work on this machine differ by 12 to 36% a bench, and phases took 26.3 against 31.1 minutes. With the counts rounded, the .ci/run of commit 062ed4d passed and took 184.6 CPU-minutes (README), still 4.6 over the budget, with convert at 1391.7, 1408.8 and 1223.1 CPU seconds and phases at 20.4 minutes.
+
+11. The remaining time looked up in hand copies of the run decks of commit 062ed4d, profiled with ngspice's `rusage`. The phases bench resolved every clock edge at about 40 ps steps for 8 ns, while the phase driver's 18 delay cells switch in turn, and spent 69% of its time before its first conversion, in the sequencer's start-up wait. Its sequencer under d_cosim had cut the truncation-error tolerance to 1, because the bench set no xtrtol (convert and power set 7). With xtrtol at 2 the bench took 262 s against 336 s at tt (hand runs three at a time), and its edge figures stayed as near a run at a 0.2 ns step cap as they were at 1: narrowest blank 4.197 ns against 4.197 ns (4.194 ns at 1), non-overlap 2.134 ns against 2.165 ns (2.148 ns), summing side first 2.755 ns against 2.749 ns (2.729 ns), strobe end after the summing side 2.198 ns against 2.124 ns (2.200 ns); the strobe clearance moved further, 43.179 ns against 43.316 ns (43.359 ns). xtrtol 3 took 214 s and moved the narrowest blank by 48 ps, and 7 took 136 s and moved it by 170 ps, so 2 is kept; at ss the bench then read a narrowest blank of 2.926 ns and a strobe clearance of 43.499 ns (`signoff sim` of phases). The model's comparator bisection, six steps of 12.5 mV in the convert and model benches, ran each 200 ns transient at the comparator bench's 20 ps step cap (42 s at tt); at a truncation tolerance of 1 and a 0.2 ns cap it takes 8 s and reads the same 193.75 mV, and the bench's own 15-step bisection read 190.77 mV that way against 189.86 mV at 20 ps and 189.70 mV at 5 ps, so the full bisection keeps 20 ps. Measured and not kept: two idle periods instead of ten in the offset bench (51 s against 54 s for one seed at ff, the untrimmed offset 0.464 LSB against 0.418 LSB), the shunt in one mdac seed (6% less), and itl1=400 in ota_stb (223 s against 167 s at tt), whose operating points take 683 Newton iterations each for a reason not found. The convert deck takes 6.6 Newton iterations a time point while the clock runs, against 3.6 in an offset transient, and a 10 Gohm shunt, gmin 1e-10, itl4 30 and xmu 0.3 changed neither count nor time. Run alone, one mdac seed took 29 s and the model's mdac run at tt 25.5 s, against about 48 s and 42.8 s inside the sign-off run, where eight simulations share the machine's cache, so the sum of a run depends on the machine's load as much as on the work. Result: met. The .ci/run of commit 17132da took 148.8 CPU-minutes and 25.5 minutes of wall time (README), with phases at 14.8 minutes and the model's comparator runs at 5.7 to 7.3 CPU seconds; mdac and offset, unchanged, took 11.5 and 20.9 minutes against 17.5 and 25.9 in the run of commit 062ed4d, so most of the drop from 184.6 is the machine's spread, and these two changes saved about 10 CPU-minutes.
