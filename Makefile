@@ -30,7 +30,7 @@ build/cells/timarc_mdac_core.spice: cells/timarc_mdac_core.spice build/xschem/ti
 # Draw the MDAC core layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/timarc_mdac_core.gds: layout/timarc_mdac_core.tcl build/cells/timarc_mdac_core.spice
+build/layout/timarc_mdac_core.gds: layout/timarc_mdac_core.tcl layout/timarc_draw.tcl build/cells/timarc_mdac_core.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/timarc_mdac_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep -q '^wrote ' build/layout.log || { tail -20 build/layout.log; echo "layout script did not finish"; exit 1; }
 
