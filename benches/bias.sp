@@ -18,6 +18,12 @@ xdut vdda 0 en pd pdb ibias timarc_bias
 vsense vdda sense 0
 xload ibias ibias sense sense sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Estimated wiring to the OTA and from the pin, as the converter's top places it
+cw_ibias ibias 0 20f
+cw_pd pd 0 20f
+cw_pdb pdb 0 20f
+cw_en en 0 10f
+
 * Integrate with Gear. The trapezoidal rule left the load's capacitive current alternating in sign from
 * one step to the next, about 1% of the current for 3 us after enable at ff, 1.7 V and 85 C, which the
 * settling measure read as a slow creep.
@@ -27,7 +33,7 @@ xload ibias ibias sense sense sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.
 set num_threads=1
 save v(ibias) v(en) v(pd) v(pdb) v(vddd) i(vsense) i(vdd)
 tran 2n 62u
-echo "bias: figures from the schematic"
+echo "bias: figures from the bias netlist that signoff supplies"
 
 * Currents after the ramp, in power-down, after enable, after the vddd step and with vddd off
 * The change against vddd is the magnitude for 100 mV.

@@ -31,6 +31,12 @@ xtrim vdda vssa vrefp vrefn xp xn g_x_tie g_dac4 g_dac3 g_dac2 g_dac1 g_dac0 tim
 * Bias, with the power-down stage that takes en onto vdda
 xbias vdda vssa en pd pdb ibias timarc_bias
 
+* Estimated wiring from the bias to the OTA and from the pin, until the analog top is drawn
+cw_ibias ibias vssa 20f
+cw_pd pd vssa 20f
+cw_pdb pdb vssa 20f
+cw_en en vssa 10f
+
 * Comparators at +Vref/4 and -Vref/4
 xhigh vdda vssa strobe outp outn vrefp vrefn high high_b timarc_comparator
 xlow vdda vssa strobe outp outn vrefn vrefp low low_b timarc_comparator

@@ -89,18 +89,6 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=pdb}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l51 lab=vdda}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l52 lab=vdda}
 T {power-down clamp} 40 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 300 400 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 370 0 1 {name=l53 lab=n1}
-C {devices/lab_pin.sym} 300 430 0 1 {name=l54 lab=vssa}
-T {estimated wire load} 340 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 400 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 600 370 0 1 {name=l55 lab=pg}
-C {devices/lab_pin.sym} 600 430 0 1 {name=l56 lab=vssa}
-T {estimated wire load} 640 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 400 0 0 {name=Cw3 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 370 0 1 {name=l57 lab=ibias}
-C {devices/lab_pin.sym} 900 430 0 1 {name=l58 lab=vssa}
-T {estimated wire load, run to the OTA} 940 440 0 0 0.15 0.15 {}
 T {Power-down stage on vdda: en at vddd levels in, pd and pdb on vdda rails out} -300 540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MEN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l59 lab=pd}
@@ -132,15 +120,3 @@ C {devices/lab_pin.sym} 2780 600 0 0 {name=l76 lab=pd}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l77 lab=pdb}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l78 lab=vdda}
 T {pdb pull-up, twice the nfet for equal edges, L 0.25 because at 0.15 it leaked 32 nA off at ff, 85 C} 2840 640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 800 0 0 {name=Cw4 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 770 0 1 {name=l79 lab=pd}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l80 lab=vssa}
-T {estimated wire load, run to the OTA} 40 840 0 0 0.15 0.15 {}
-C {devices/capa.sym} 700 800 0 0 {name=Cw5 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 770 0 1 {name=l81 lab=pdb}
-C {devices/lab_pin.sym} 700 830 0 1 {name=l82 lab=vssa}
-T {estimated wire load, run to the OTA} 740 840 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1400 800 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 770 0 1 {name=l83 lab=en}
-C {devices/lab_pin.sym} 1400 830 0 1 {name=l84 lab=vssa}
-T {estimated wire load from the pin} 1440 840 0 0 0.15 0.15 {}
