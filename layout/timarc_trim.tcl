@@ -18,14 +18,16 @@ set track_pitch 0.8
 set gap_margin 1.5
 set row_gap 1.2
 
-# Place each half's units, column 0 outermost and row 0 lowest. Bit 4 fills the outer and inner
-# columns, and every other unit faces its own bit through the half's centre, so that a linear
-# gradient cancels in every bit but bit 0, which faces the bridge.
+# Place each half's units, column 0 outermost and row 0 lowest. Every unit faces a unit of its
+# own bit through the half's centre, so that a linear gradient cancels in every bit but bit 0,
+# which faces the bridge. The bridge sits in the outer column, so that its top plate's track runs
+# beside no plate driver's wiring. A plate's charge reaches x through the bridge at about 1/32,
+# so 0.03 fF from a plate track straight onto x is worth 10% of a step.
 set half_units {
-    {4 4 4 4 4 4 4 4}
-    {3 3 3 3 2 2 1 0}
-    {B 1 2 2 3 3 3 3}
-    {4 4 4 4 4 4 4 4}
+    {B 4 4 4 4 4 4 4}
+    {3 3 3 3 2 2 1 4}
+    {4 1 2 2 3 3 3 3}
+    {4 4 4 4 4 4 4 0}
 }
 
 # Set the driver rows' pitches in um
@@ -93,6 +95,15 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 
+# Put each gap's top-plate track nearest the column it serves, three empty slots from the plate
+# tracks and one from the bridge's. A plate track beside it along the array added 5 fF to bit 4,
+# half a unit.
+for {set g 0} {$g <= $columns} {incr g} {
+    set others [lsearch -all -inline -not -exact $gap_nets($g) tp]
+    if {[llength $others] == [llength $gap_nets($g)]} continue
+    set gap_nets($g) [concat $others [expr {"xp" in $others ? {{}} : {{} {} {}}}] tp]
+}
+
 # Lay out the p half from the left edge: dummy column, then gaps and columns
 set x 0.0
 set column_x(-1) [expr {$x - $px1}]
@@ -123,7 +134,8 @@ proc mx {side x} {
 
 # Stack the rows: input buses, nfets, pfets, rails, bus band, array
 set input_nets {b0 b1 b2 b3 b4 tie bn0 bn1 bn2 bn3 bn4}
-set band_nets {tp dp0 dp1 dp2 dp3 dp4}
+# Keep the top-plate bus on the array's side of the band, clear of the plate buses
+set band_nets {dp0 dp1 dp2 dp3 dp4 {} {} {} tp}
 set bus_pitch 0.8
 set input_y0 0.6
 set nfet_y [expr {$input_y0 + [llength $input_nets] * $bus_pitch + 2.8}]
@@ -140,6 +152,7 @@ foreach net $input_nets {
 }
 set i 0
 foreach net $band_nets {
+    if {$net eq ""} { incr i; continue }
     set bus_y($net) [expr {$band_y0 + $i * $bus_pitch}]
     set bus_y([side_net n $net]) $bus_y($net)
     incr i
@@ -212,6 +225,7 @@ proc draw_half {side} {
     # Run the tracks down to the bus band, and the bridge's top plate up to the array's top edge
     for {set g 0} {$g <= $columns} {incr g} {
         foreach net $gap_nets($g) {
+            if {$net eq ""} continue
             set ys [lsort -real $finger_y($g,$net)]
             set t [mx $side $track_x($g,$net)]
             set name [side_net $side $net]
