@@ -30,9 +30,10 @@ xbb0 b0_src 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
 
 xdut vdda vssa vrefp vrefn xp xn tie b4 b3 b2 b1 b0 timarc_trim
 
-* Tighten the tolerances for the floating array nodes. At the default reltol of 1e-3 their voltage
-* error moved single steps by up to 15% on the schematic, and at 1e-5 by 0.5%.
-.options reltol=1e-5 chgtol=1e-18
+* Tighten the tolerances for the floating array nodes. At reltol 1e-4 single steps read within 1%
+* of a 1e-5 run on the extracted DAC, whose wiring damps those nodes. The schematic alone needs
+* 1e-5: at 1e-4 its steps scatter by 25%, and at the default 1e-3 by up to 50%.
+.options reltol=1e-4 chgtol=1e-18
 
 .control
 set num_threads=1

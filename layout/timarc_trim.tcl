@@ -134,8 +134,9 @@ proc mx {side x} {
 
 # Stack the rows: input buses, nfets, pfets, rails, bus band, array
 set input_nets {b0 b1 b2 b3 b4 tie bn0 bn1 bn2 bn3 bn4}
-# Keep the top-plate bus on the array's side of the band, clear of the plate buses
-set band_nets {dp0 dp1 dp2 dp3 dp4 {} {} {} tp}
+# Put the top-plate bus at the band's foot, three slots below the plate buses, so that the plate
+# tracks end above it. Bit 4's four tracks crossing it had made bit 4 the heaviest per unit.
+set band_nets {tp {} {} {} dp0 dp1 dp2 dp3 dp4}
 set bus_pitch 0.8
 set input_y0 0.6
 set nfet_y [expr {$input_y0 + [llength $input_nets] * $bus_pitch + 2.8}]
