@@ -55,7 +55,7 @@ while k < 32
 end
 let mean_step = total / 31
 
-* Fold steps of the wrong sign or of zero to at least 100% from the mean
+* Fold steps of the wrong sign or of zero, under 1% of the mean, to at least 100% from the mean
 let scale = abs(mean_step) + 1e-20
 let step_error_pct = 0
 let bad_steps = 0
@@ -67,7 +67,7 @@ while k < 32
   meas tran qn integ i(vxn) from=$&t_from to=$&t_to
   let step = qn - qp
   let error = 100 * abs(step - mean_step) / scale
-  if step le 0
+  if step le 0.01 * abs(mean_step)
     let error = error + (100 - error) * (error lt 100)
     let bad_steps = bad_steps + 1
   end
@@ -79,8 +79,10 @@ end
 echo "step_error_pct = $&step_error_pct"
 echo "bad_steps = $&bad_steps"
 
-* Refer the mean step to the input through C3, four 7.72 um MIM units (500 fF a side), as the
-* converter's trim step is read: the charge a side over C3, both sides, over 1.5625 mV
+* Refer the mean step to the input through C3, four 7.72 um MIM units (500 fF a side): the charge
+* a side over C3, both sides, over 1.5625 mV. On the schematic with 1.2 um units this read 0.503 LSB
+* at tt, where model_offset gave the model 0.485 LSB.
+echo "mean step of the charge into xn less that into xp, from the same netlist, and at the input through C3"
 let mean_step_fc = mean_step * 1e15
 let mean_step_lsb = mean_step / 500.3e-15 / 1.5625e-3
 echo "mean_step_fc = $&mean_step_fc"
