@@ -30,6 +30,13 @@ xbb0 b0_src 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
 
 xdut vdda vssa vrefp vrefn xp xn tie b4 b3 b2 b1 b0 timarc_trim
 
+* Read C3 at the corner from four MIM units of its size on a 1 V step
+vc3 c3 0 pwl(0 0 10n 0 20n 1)
+xc3a c3 0 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+xc3b c3 0 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+xc3c c3 0 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+xc3d c3 0 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1
+
 * Tighten the tolerances for the floating array nodes. At reltol 1e-4 single steps read within 1%
 * of a 1e-5 run on the extracted DAC, whose wiring damps those nodes. The schematic alone needs
 * 1e-5: at 1e-4 its steps scatter by 25%, and at the default 1e-3 by up to 50%.
@@ -38,7 +45,7 @@ xdut vdda vssa vrefp vrefn xp xn tie b4 b3 b2 b1 b0 timarc_trim
 .control
 set num_threads=1
 echo "trim_steps: charge into the held xp and xn at each code step, from the timarc_trim netlist that signoff supplies (the extracted layout in a sign-off run)"
-save i(vxp) i(vxn) v(b4) v(b0) v(tie)
+save i(vxp) i(vxn) i(vc3) v(b4) v(b0) v(tie)
 tran 0.1n 695n 0 2n
 
 * Integrate each code's charge over its own 20 ns, from 2 ns before its edge, once for the mean
@@ -79,12 +86,15 @@ end
 echo "step_error_pct = $&step_error_pct"
 echo "bad_steps = $&bad_steps"
 
-* Refer the mean step to the input through C3, four 7.72 um MIM units (500 fF a side): the charge
-* a side over C3, both sides, over 1.5625 mV. On the schematic with 1.2 um units this read 0.503 LSB
-* at tt, where model_offset gave the model 0.485 LSB.
-echo "mean step of the charge into xn less that into xp, from the same netlist, and at the input through C3"
+* Refer the mean step to the input through C3: the charge a side over C3, both sides, over
+* 1.5625 mV. On the schematic with 1.2 um units this read 0.508 LSB at tt, where model_offset
+* gave the model 0.485 LSB.
+meas tran q3 integ i(vc3) from=0 to=40n
+let c3_ff = -q3 * 1e15
 let mean_step_fc = mean_step * 1e15
-let mean_step_lsb = mean_step / 500.3e-15 / 1.5625e-3
+let mean_step_lsb = mean_step / (-q3) / 1.5625e-3
+echo "mean step of the charge into xn less that into xp, from the same netlist, and at the input through C3"
+echo "c3_ff = $&c3_ff"
 echo "mean_step_fc = $&mean_step_fc"
 echo "mean_step_lsb = $&mean_step_lsb"
 .endc

@@ -95,13 +95,13 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 
-# Put each gap's top-plate track nearest the column it serves, three empty slots from the plate
-# tracks and one from the bridge's. A plate track beside it along the array added 5 fF to bit 4,
-# half a unit.
+# Put each gap's top-plate track nearest the column it serves, three empty slots from the other
+# tracks. A plate track beside it along the array added 5 fF to bit 4, half a unit, and the
+# bridge's track beside it added 2 fF to the bridge.
 for {set g 0} {$g <= $columns} {incr g} {
     set others [lsearch -all -inline -not -exact $gap_nets($g) tp]
     if {[llength $others] == [llength $gap_nets($g)]} continue
-    set gap_nets($g) [concat $others [expr {"xp" in $others ? {{}} : {{} {} {}}}] tp]
+    set gap_nets($g) [concat $others {{} {} {}} tp]
 }
 
 # Lay out the p half from the left edge: dummy column, then gaps and columns

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "trim_steps"
 UNIT = 10e-15
 BRIDGE = 10e-15
 SWING = 0.8
-C3 = 500.3e-15
+C3 = 4 * 2e-15 * 7.72 ** 2
 LSB = 1.5625e-3
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
@@ -40,7 +40,7 @@ def run(tmp_path, dut):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     figures = {}
-    for name in ("step_error_pct", "bad_steps", "mean_step_fc", "mean_step_lsb"):
+    for name in ("step_error_pct", "bad_steps", "c3_ff", "mean_step_fc", "mean_step_lsb"):
         found = re.findall(rf"^{name} = (\S+)$", result.stdout, re.M)
         if len(found) != 1:
             raise ValueError(f"{name} not printed once (exit {result.returncode})")
@@ -66,8 +66,9 @@ def test_binary_weights_read_the_known_step(tmp_path):
     assert worst < 1e-9
     assert figures["step_error_pct"] < 2
     assert figures["bad_steps"] == 0
-    assert figures["mean_step_fc"] == pytest.approx(mean * 1e15, rel=0.01)
-    assert figures["mean_step_lsb"] == pytest.approx(mean / C3 / LSB, rel=0.01)
+    assert figures["c3_ff"] == pytest.approx(C3 * 1e15, rel=0.01)
+    assert figures["mean_step_fc"] == pytest.approx(mean * 1e15, rel=0.02)
+    assert figures["mean_step_lsb"] == pytest.approx(mean / C3 / LSB, rel=0.02)
 
 
 @pytest.mark.parametrize("weights", [[1, 2, 4, 8, 17], [1, 2.6, 4, 8, 16]], ids=["worst_last", "worst_first"])

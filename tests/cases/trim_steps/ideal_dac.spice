@@ -5,6 +5,11 @@
 ex x vgnd a vgnd 1
 .ends
 
+* MIM units at 2 fF/um2, as the kit's model at tt
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1 mf=1
+c1 c0 c1 {2e-15 * w * l}
+.ends
+
 .subckt timarc_trim vdda vssa vrefp vrefn xp xn tie b4 b3 b2 b1 b0
 * Plate levels, vrefn on a set bit for the p side and vrefp for the n side, following the
 * bits through their edges at 1.8 V
