@@ -63,7 +63,8 @@ proc unit_nets {side unit} {
     return [list [side_net $side tp] [side_net $side dp$unit]]
 }
 
-# Generate the devices
+# Generate the devices. The kit's generator draws no MIM under 2 um a side, so the units and
+# bridges are 2 um in the schematic too.
 set unit [kit_cell sky130_fd_pr__cap_mim_m3_1 w 2 l 2 nx 1 ny 1]
 set nfet [kit_cell sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0]
 set pfet [kit_cell sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1 topc 1 botc 0]
@@ -79,7 +80,6 @@ set py2 [tcl::mathfunc::max {*}[lmap r $m3 {lindex $r 3}]]
 lassign [lindex [mag_rects $unit mimcapcontact] 0] tx1 ty1 tx2 ty2
 set strip [lindex [lsort -real -index 0 [mag_rects $unit metal4]] end]
 set sx1 [lindex $strip 0]
-set sx2 [lindex $strip 2]
 set unit_width [expr {$px2 - $px1}]
 
 # Gather each gap's tracks, gap c lying outside column c of a half
@@ -187,7 +187,7 @@ proc dummy {side c r} {
 
 # Draw one half of the array with its fingers and tracks
 proc draw_half {side} {
-    global unit half_units columns rows column_x row_y track_x gap_nets tx1 tx2 sx1 sx2
+    global unit half_units columns rows column_x row_y track_x gap_nets tx1 tx2 sx1
     global bus_y array_top
     set s [expr {$side eq "p" ? 1 : -1}]
 
