@@ -40,4 +40,10 @@ cw_en en vssa 10f
 * Comparators at +Vref/4 and -Vref/4
 xhigh vdda vssa strobe outp outn vrefp vrefn high high_b timarc_comparator
 xlow vdda vssa strobe outp outn vrefn vrefp low low_b timarc_comparator
+
+* Estimated wiring from the comparators to the phase driver, until the analog top is drawn
+cw_high high vssa 5f
+cw_high_b high_b vssa 5f
+cw_low low vssa 5f
+cw_low_b low_b vssa 5f
 .ends
