@@ -119,15 +119,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2
 C {devices/lab_pin.sym} 0 1670 0 1 {name=l69 lab=drive}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l70 lab=vssa}
 T {slows drive for the same reason} 30 1690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 1300 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 1270 0 1 {name=l71 lab=gate}
-C {devices/lab_pin.sym} 700 1330 0 1 {name=l72 lab=vssa}
-T {estimated wire load of gate} 730 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 1300 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 1270 0 1 {name=l73 lab=top}
-C {devices/lab_pin.sym} 1100 1330 0 1 {name=l74 lab=vssa}
-T {estimated wire load of top} 1130 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1300 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 1270 0 1 {name=l75 lab=bottom}
-C {devices/lab_pin.sym} 1500 1330 0 1 {name=l76 lab=vssa}
-T {estimated wire load of bottom} 1530 1290 0 0 0.2 0.2 {}
