@@ -249,9 +249,11 @@ def run(raw, netlists, cells, start=0.0, out=sys.stdout):
         netmap = dict(zip(ports, nets))
         for inner in {n for _, _, *ns in devices_of(subckts, cell) for n in ns} - set(ports):
             netmap[inner] = f"{instance}.{inner}"
-        worst = judge(vectors, devices_of(subckts, cell), netmap, start)
+        devices = devices_of(subckts, cell)
+        worst = judge(vectors, devices, netmap, start)
         device = max(worst, key=lambda k: worst[k][0])
         value, pair, when = worst[device]
+        print(f"{instance} ({cell}): {len(devices)} transistors judged", file=out)
         print(f"{instance} ({cell}): worst {value:.4f} V, {device} {PAIRS[pair]} at {when * 1e6:.4f} us", file=out)
         for name, (v, p, t) in sorted(worst.items(), key=lambda item: -item[1][0]):
             print(f"  {name:6s} {v:.4f} V {PAIRS[p]} at {t * 1e6:.4f} us", file=out)

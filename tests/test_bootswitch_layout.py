@@ -1,4 +1,4 @@
-"""Tests of the output-side switch's p-wells in the drawn core."""
+"""Tests of the bootstrapped switches' p-wells, in the drawn core and in the input-side leaf."""
 
 from pathlib import Path
 
@@ -6,7 +6,10 @@ import klayout.db as klayout
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "layout" / "timarc_mdac_core.gds"
+LAYOUTS = {
+    "timarc_bootswitch_out": ROOT / "build" / "layout" / "timarc_mdac_core.gds",
+    "timarc_bootswitch": ROOT / "build" / "layout" / "timarc_bootswitch" / "timarc_bootswitch.gds",
+}
 DNWELL, NWELL, DIFF, POLY = (64, 18), (64, 20), (65, 20), (66, 20)
 
 
@@ -14,12 +17,14 @@ def region(layout, cell, layer):
     return klayout.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
-@pytest.fixture(scope="module")
-def boot():
-    assert GDS.exists(), "run make all first"
+@pytest.fixture(scope="module", params=sorted(LAYOUTS))
+def boot(request):
+    gds = LAYOUTS[request.param]
+    assert gds.exists(), f"{gds.relative_to(ROOT)} is missing: run make first"
+    print("reading", request.param, "from", gds.relative_to(ROOT))
     layout = klayout.Layout()
-    layout.read(str(GDS))
-    cell = layout.cell("timarc_bootswitch_out")
+    layout.read(str(gds))
+    cell = layout.cell(request.param)
     assert cell is not None
     return layout, cell
 

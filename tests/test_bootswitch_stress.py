@@ -125,3 +125,23 @@ def test_command_prints_figures(tmp_path):
     result = run_command(write_raw(tmp_path / "case.raw", POINTS), "cells.spice")
     assert result.returncode == 0
     assert "pair_max_v = 2.6000" in result.stdout
+
+
+def test_extracted_netlist_reads_as_the_schematic(tmp_path):
+    print("flat extracted pair: renamed devices, parasitic capacitors, the MIM skipped")
+    raw = write_raw(tmp_path / "case.raw", POINTS)
+    overall, per_cell = stress.run(raw, [CASES / "deck.sp", CASES / "extracted.spice"], ["pair"],
+                                   out=open(tmp_path / "log", "w"))
+    assert overall == pytest.approx(2.6)
+    log = (tmp_path / "log").read_text()
+    print(log)
+    assert "2 transistors judged" in log
+    assert "X2     2.6000 V body junction" in log
+    assert "X0 " in log
+
+
+def test_extracted_diode_fails(tmp_path):
+    print("a diode in the extracted cell is a device the reader cannot judge")
+    raw = write_raw(tmp_path / "case.raw", POINTS)
+    with pytest.raises(stress.StressError, match="D0"):
+        stress.run(raw, [CASES / "deck.sp", CASES / "extracted_diode.spice"], ["pair"])
