@@ -20,7 +20,8 @@ file delete {*}[glob -nocomplain *.mag *.gds]
 
 cellname create scratch
 
-# Make a device and note its pins: source strip left, drain strip right, tap at the ring's corner
+# Make a device and note its pins, the source strip left, the drain strip right and the tap at the
+# ring's lower corner, all mirrored with the device
 proc mos {name model w l x y flip nets} {
     global pin place
     set c [kit_cell sky130_fd_pr__$model w $w l $l nf 1 guard 1 topc 1 botc 0]
@@ -42,7 +43,7 @@ proc mos {name model w l x y flip nets} {
     foreach which {s d g b} net $nets { set pin($name.$which) [linsert $pin($name.$which) 0 $net] }
 }
 
-# Set a pin's stub towards a track, ending on a via1 pad
+# Run a pin's stub to a track, ending on a via1 pad
 proc drop {p ty} {
     global pin
     lassign $pin($p) net x y
@@ -172,7 +173,8 @@ mos M3 pfet_01v8 0.42 0.5 8.25 [expr {$y2 + 1.13}] 0 {vdda top gate top}
 mos M5 pfet_01v8 0.42 0.15 11.935 [expr {$y2 + 1.13}] 0 {top pass_gate gate top}
 mos M4 pfet_01v8 0.42 0.3 15.52 [expr {$y2 + 1.13}] 1 {top gate pass_gate top}
 
-# Put the boot capacitor beside M4, its top plate leaving on the left at the top track
+# Put the boot capacitor beside M4, its top plate leaving on the left at the top track.
+# The gate spine keeps 1.34 um from the capacitor metal (capm.11).
 mim C1 14 14 26.5 34.3
 
 # Place everything in the top cell
