@@ -13,7 +13,7 @@ file delete {*}[glob -nocomplain *.mag *.gds]
 #   channel 1   ctl vssa drive vdda bottom pass_mid pass_gate gate
 #   row 1       M6 M7 M16 in the bottom-plate p-well, M8 in the drive p-well, each on deep n-well
 #   channel 2   ctl pass_gate vdda top bottom vssa out in
-#   row 2       M2 M1 M3 M5 M4, then C1 beside M4
+#   row 2       M2 M1 M3 M5 M4, then C1 beside M4, above the drive p-well
 #   channel 3   top (M4 to C1) and the boosted gate
 # Metal3 spines join a net's tracks across channels. M12, M11, M15 and M4 are mirrored top to
 # bottom, so that their nets meet the channel where the rest of each net lies.
@@ -173,9 +173,9 @@ mos M3 pfet_01v8 0.42 0.5 8.25 [expr {$y2 + 1.13}] 0 {vdda top gate top}
 mos M5 pfet_01v8 0.42 0.15 11.935 [expr {$y2 + 1.13}] 0 {top pass_gate gate top}
 mos M4 pfet_01v8 0.42 0.3 15.52 [expr {$y2 + 1.13}] 1 {top gate pass_gate top}
 
-# Put the boot capacitor beside M4, its top plate leaving on the left at the top track.
-# The gate spine keeps 1.34 um from the capacitor metal (capm.11).
-mim C1 14 14 26.5 34.3
+# Put the boot capacitor beside M4, its top plate leaving on the left at the top track and its
+# bottom plate dropping straight onto the bottom spine
+mim C1 18 18 28.5 33.4
 
 # Place everything in the top cell
 cellname create timarc_bootswitch
