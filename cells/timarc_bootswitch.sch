@@ -110,7 +110,7 @@ T {takes the gate down with the bottom plate once the M4 gate has risen} 70 990 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l65 lab=top}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l66 lab=bottom}
-T {bootstrap capacitor, about 660 fF. It is 18 um square, not 14 um, because the drawn cell's gate and top-plate wiring and wells load it with fixed capacitance that no floorplan removes, and at 14 um the extracted gate drive fell more than 10% below vdda at ff} 30 1290 0 0 0.2 0.2 {}
+T {bootstrap capacitor, about 660 fF. It is 18 um square rather than 14 um because the drawn cell's wells and wiring load the gate and top plate: at 14 um the extracted gate drive stayed 9.5% below vdda at ff even with the wiring capacitance of gate and top to fixed nets taken out} 30 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l67 lab=ctl_n}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l68 lab=vssa}

@@ -10,13 +10,16 @@ file delete {*}[glob -nocomplain *.mag *.gds]
 # Floorplan, bottom to top, with metal2 channels of tracks between the rows
 #   channel 0   vssa vdda ctl_n reset
 #   row 0       M10 M9 M12 M11 M14 M13 M15 on the substrate, then C2 and C3
-#   channel 1   ctl vssa drive vdda bottom pass_mid pass_gate gate
-#   row 1       M6 M7 M16 in the bottom-plate p-well, M8 in the drive p-well, each on deep n-well
-#   channel 2   ctl pass_gate vdda top bottom vssa out in
-#   row 2       M2 M1 M3 M5 M4, then C1 beside M4, above the drive p-well
-#   channel 3   top (M4 to C1) and the boosted gate
-# Metal3 spines join a net's tracks across channels. M12, M11, M15 and M4 are mirrored top to
-# bottom, so that their nets meet the channel where the rest of each net lies.
+#   channel 1   ctl vssa drive vdda bottom pass_mid pass_gate
+#   row 1       M6 M7 M16 in the bottom-plate p-well, M2 M1 on the substrate between the two
+#               deep n-wells over a short channel of in, out, bottom and vssa, M8 in the drive p-well
+#   channel G   ctl vdda bottom top gate drive, the boosted gate on one track
+#   row 2       M3 M5 M4 in their top-plate n-wells, above the bottom-plate p-well
+#   channel 3   vdda pass_gate top
+#   C1          above row 2, its top plate dropping onto the top track and its bottom plate on the
+#               bottom spine
+# Metal3 spines join a net's tracks across channels. Every device on the gate net faces channel G,
+# so M16, M8, M3 and M5 are mirrored top to bottom, as are M12, M11 and M15 below.
 
 cellname create scratch
 
@@ -158,24 +161,24 @@ mos M15 nfet_01v8 2 0.15 22.465 [expr {$y0 + 1.895}] 1 {vssa bottom reset vssa}
 mim C2 2 2 26.85 [expr {$y0 + 1.2}]
 mim C3 2 2 32.11 [expr {$y0 + 1.2}]
 
-# Row 1: the bottom-plate p-well and the drive p-well, 6.4 um apart for the deep n-well spacing
+# Row 1: the bottom-plate p-well and the drive p-well, 6.8 um apart, with M2 and M1 between them
 set y1 13.4
 mos M6 nfet_01v8 0.42 0.15 4.88 [expr {$y1 + 1.105}] 0 {bottom pass_mid ctl bottom}
 mos M7 nfet_01v8 1 0.15 8.39 [expr {$y1 + 1.395}] 0 {pass_mid pass_gate vdda bottom}
-mos M16 nfet_01v8 0.42 0.15 11.9 [expr {$y1 + 1.105}] 0 {bottom gate pass_gate bottom}
-mos M8 nfet_01v8 4 0.15 24.61 [expr {$y1 + 2.895}] 0 {drive gate vdda drive}
+mos M16 nfet_01v8 0.42 0.15 11.9 [expr {$y1 + 1.105}] 1 {bottom gate pass_gate bottom}
+mos M2 nfet_01v8 0.42 0.15 16.51 18.6 0 {bottom in gate vssa}
+mos M1 nfet_01v8 2 0.15 19.12 17.81 0 {out in gate vssa}
+mos M8 nfet_01v8 4 0.15 24.0 18.1 1 {drive gate vdda drive}
 
-# Row 2: the switches and the top-plate devices, each p-fet in an n-well of its own on top
-set y2 25.4
-mos M2 nfet_01v8 0.42 0.15 1.055 [expr {$y2 + 1.105}] 0 {bottom in gate vssa}
-mos M1 nfet_01v8 2 0.15 4.565 [expr {$y2 + 1.895}] 0 {out in gate vssa}
-mos M3 pfet_01v8 0.42 0.5 8.25 [expr {$y2 + 1.13}] 0 {vdda top gate top}
-mos M5 pfet_01v8 0.42 0.15 11.935 [expr {$y2 + 1.13}] 0 {top pass_gate gate top}
-mos M4 pfet_01v8 0.42 0.3 15.52 [expr {$y2 + 1.13}] 1 {top gate pass_gate top}
+# Row 2: the top-plate devices, 4.5 um clear of both deep n-wells
+set y2 22.4
+mos M3 pfet_01v8 0.42 0.5 8.5 [expr {$y2 + 1.13}] 1 {vdda top gate top}
+mos M5 pfet_01v8 0.42 0.15 12.085 [expr {$y2 + 1.13}] 1 {top pass_gate gate top}
+mos M4 pfet_01v8 0.42 0.3 15.57 [expr {$y2 + 1.13}] 0 {top gate pass_gate top}
 
-# Put the boot capacitor beside M4, its top plate leaving on the left at the top track and its
-# bottom plate dropping straight onto the bottom spine
-mim C1 18 18 28.5 33.4
+# Put the boot capacitor over row 2, its top plate dropping onto the top track. It is 18 um square,
+# as in the schematic, since at 14 um the wells and wiring of gate and top cost too much gate drive.
+mim C1 18 18 12.0 37.2
 
 # Place everything in the top cell
 cellname create timarc_bootswitch
@@ -195,13 +198,13 @@ foreach p [array names pin *.b] {
     tap_contact $x $y
 }
 deep_well ring_bottom 3.825 $y1 12.955 16.19
-deep_well ring_drive 23.555 $y1 25.665 19.19
+deep_well ring_drive 22.945 15.205 25.055 20.995
 
-# Join the capacitors: C1's bottom plate drops on the bottom spine, C2 leaves downwards, C3 upwards
+# Join the capacitors: C1's bottom plate sits on the bottom spine, C2 leaves downwards, C3 upwards
 lassign $mimcap(C1.plate) px1 py1
-spine 19.0 {10.0 22.8}
-vwire metal3 19.0 22.8 [expr {$py1 + 0.3}] 0.4
-set c1_top [top_plate C1 left 28.3]
+spine 15.2 {10.0 14.2 20.2}
+vwire metal3 15.2 20.2 [expr {$py1 + 0.3}] 0.4
+set c1_top [top_plate C1 down 26.4]
 set c2_top [top_plate C2 down 1.8]
 lassign $mimcap(C2.plate) px1 py1 px2 py2
 vwire metal3 27.85 0.4 [expr {$py1 + 0.3}] 0.4
@@ -219,45 +222,50 @@ track reset 2.4 {M14.d M13.d M15.g}
 
 # Channel 1
 track ctl 7.6 {M10.g M9.g} {3.0}
-track vssa 8.2 {M12.s M12.b M15.s M15.b} {0.5 33.11}
-track drive 8.8 {M12.d M11.d M14.g M13.g M8.s M8.b} [list $c3_top]
-track vdda 9.4 {M11.s M11.b ring_bottom ring_drive} {6.3}
-track bottom 10.0 {M15.d M6.s M6.b M7.b M16.s M16.b} {19.0}
+track vssa 8.2 {M12.s M12.b M15.s M15.b} {0.5 20.4 33.11}
+track drive 8.8 {M12.d M11.d M14.g M13.g} [list 26.4 $c3_top]
+track vdda 9.4 {M11.s M11.b ring_bottom ring_drive M8.g} {6.3}
+track bottom 10.0 {M15.d M6.s M6.b M7.b} {15.2}
 track pass_mid 10.6 {M6.d M7.s}
-track pass_gate 11.2 {M7.d} {10.0}
-track gate 11.8 {M16.d M8.d} {16.2}
+track pass_gate 11.2 {M7.d M16.g} {10.0}
 
-# Channel 2
-track ctl 20.4 {M6.g} {3.0}
-track pass_gate 21.0 {M16.g M5.d M4.g} {10.0}
-track vdda 21.6 {M7.g M8.g M3.s} {6.3}
-track top 22.2 {M3.d M3.b M5.s M5.b} {13.7}
-track bottom 22.8 {M2.s} {19.0}
-track vssa 23.4 {M2.b M1.b} {0.5}
-track out 24.0 {M1.s} {5.3}
-track in 24.6 {M2.d M1.d} {2.6}
+# Channel under M2 and M1
+track vssa 13.6 {M2.b M1.b} {20.4}
+track bottom 14.2 {M2.s} {15.2}
+track out 14.8 {M1.s} {19.2}
+track in 15.4 {M2.d M1.d} {17.3}
+
+# Channel G
+track ctl 19.0 {M6.g} {3.0}
+track vdda 19.0 {M7.g} {6.3}
+track bottom 20.2 {M16.s M16.b} {15.2}
+track top 20.8 {M4.s M4.b} {13.9}
+track gate 21.4 {M16.d M2.g M1.g M8.d M3.g M5.g M4.d}
+track drive 22.0 {M8.s M8.b} {26.4}
 
 # Channel 3
-track top 28.3 {M4.s M4.b} [list 13.7 $c1_top]
-track gate 29.7 {M2.g M1.g M3.g M5.g M4.d} {16.2}
+track vdda 25.2 {M3.s} {6.3}
+track pass_gate 25.8 {M5.d M4.g} {10.0}
+track top 26.4 {M3.d M3.b M5.s M5.b} [list $c1_top 13.9]
 
 # Spines
-spine 0.5 {0.6 8.2 23.4}
-spine 3.0 {7.6 20.4}
-spine 6.3 {1.2 9.4 21.6}
-spine 10.0 {11.2 21.0}
-spine 13.7 {22.2 28.3}
-spine 16.2 {11.8 29.7}
-via2 5.3 24.0
-via2 2.6 24.6
+spine 0.5 {0.6 8.2}
+spine 3.0 {7.6 19.0}
+spine 6.3 {1.2 9.4 19.0 25.2}
+spine 10.0 {11.2 25.8}
+spine 13.9 {20.8 26.4}
+spine 20.4 {8.2 13.6}
+spine 26.4 {8.8 22.0}
+via2 19.2 14.8
+via2 17.3 15.4
 
 # Label the ports on metal3, and the probed inner nets on their tracks
-foreach {net x y} {vssa 0.5 12.0 vdda 6.3 15.0 ctl 3.0 14.0 out 5.3 24.0 in 2.6 24.6} {
+foreach {net x y} {vssa 0.5 4.0 vdda 6.3 15.0 ctl 3.0 14.0 out 19.2 14.8 in 17.3 15.4} {
     box values [grid5 [expr {$x - 0.2}]]um [grid5 [expr {$y - 0.2}]]um [grid5 [expr {$x + 0.2}]]um [grid5 [expr {$y + 0.2}]]um
     label $net c metal3
     port make
 }
-foreach {net x y} {gate 10.0 29.7 top 14.5 28.3 bottom 17.0 10.0 pass_gate 9.5 11.2 pass_mid 6.0 10.6
+foreach {net x y} {gate 18.0 21.4 top 9.5 26.4 bottom 13.0 20.2 pass_gate 9.5 11.2 pass_mid 6.0 10.6
     drive 20.0 8.8 reset 16.0 2.4 ctl_n 6.0 1.8} {
     box values [grid5 [expr {$x - 0.2}]]um [grid5 [expr {$y - 0.2}]]um [grid5 [expr {$x + 0.2}]]um [grid5 [expr {$y + 0.2}]]um
     label $net c metal2
