@@ -107,10 +107,10 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l62 lab=pass_gate}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l63 lab=bottom}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l64 lab=bottom}
 T {takes the gate down with the bottom plate once the M4 gate has risen} 70 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l65 lab=top}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l66 lab=bottom}
-T {bootstrap capacitor, about 400 fF} 30 1290 0 0 0.2 0.2 {}
+T {bootstrap capacitor, about 660 fF. It is 18 um square rather than 14 um because the drawn cell's wells and wiring load the gate and top plate: at 14 um the extracted gate drive stayed 9.5% below vdda at ff even with the wiring capacitance of gate and top to fixed nets taken out} 30 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l67 lab=ctl_n}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l68 lab=vssa}
@@ -119,15 +119,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2
 C {devices/lab_pin.sym} 0 1670 0 1 {name=l69 lab=drive}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l70 lab=vssa}
 T {slows drive for the same reason} 30 1690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 1300 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 1270 0 1 {name=l71 lab=gate}
-C {devices/lab_pin.sym} 700 1330 0 1 {name=l72 lab=vssa}
-T {estimated wire load of gate} 730 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 1300 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 1270 0 1 {name=l73 lab=top}
-C {devices/lab_pin.sym} 1100 1330 0 1 {name=l74 lab=vssa}
-T {estimated wire load of top} 1130 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1300 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 1270 0 1 {name=l75 lab=bottom}
-C {devices/lab_pin.sym} 1500 1330 0 1 {name=l76 lab=vssa}
-T {estimated wire load of bottom} 1530 1290 0 0 0.2 0.2 {}
