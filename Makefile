@@ -34,6 +34,12 @@ build/layout/timarc_mdac_core.gds: layout/timarc_mdac_core.tcl layout/timarc_dra
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/timarc_mdac_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep -q '^wrote ' build/layout.log || { tail -20 build/layout.log; echo "layout script did not finish"; exit 1; }
 
+# Draw the comparator layout
+build/layout/timarc_comparator/timarc_comparator.gds: layout/timarc_comparator.tcl layout/timarc_draw.tcl
+	@mkdir -p build/layout/timarc_comparator
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/timarc_comparator.tcl < /dev/null > build/layout/timarc_comparator.log 2>&1 || { tail -20 build/layout/timarc_comparator.log; exit 1; }
+	@grep -q '^wrote ' build/layout/timarc_comparator.log || { tail -20 build/layout/timarc_comparator.log; echo "layout script did not finish"; exit 1; }
+
 # Plot the drawn core for the documents, with KLayout's Python
 PYTHON_EXE ?= python3
 

@@ -103,11 +103,15 @@ end
 let threshold_pos = ($low_pos + $high_pos)/2
 let threshold_neg = ($low_neg + $high_neg)/2
 
-echo "figures from the schematic netlist of timarc_comparator"
+echo "figures from the timarc_comparator netlist that signoff supplies, the extracted layout where the configuration draws it"
 let threshold_mv = threshold_pos*1000
 let threshold_neg_mv = threshold_neg*1000
 echo "threshold_mv = $&threshold_mv"
 echo "threshold_neg_mv = $&threshold_neg_mv"
+
+* Take the worse threshold's distance from a quarter of the 0.8 V reference
+let threshold_error_mv = max(abs(threshold_mv - 200), abs(threshold_neg_mv + 200))
+echo "threshold_error_mv = $&threshold_error_mv"
 
 * Decision time, static current and kickback, which the model does not need
 if $timing_wanted > 0

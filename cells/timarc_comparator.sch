@@ -164,26 +164,6 @@ C {devices/lab_pin.sym} 5580 0 0 0 {name=l98 lab=q}
 C {devices/lab_pin.sym} 5620 30 0 1 {name=l99 lab=vssa}
 C {devices/lab_pin.sym} 5620 0 0 1 {name=l100 lab=vssa}
 T {NOR pull-down, mirror of M21} 5660 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l101 lab=latch_p}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l102 lab=vssa}
-T {estimated wire load} 1230 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 0 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 -30 0 1 {name=l103 lab=latch_n}
-C {devices/lab_pin.sym} 1600 30 0 1 {name=l104 lab=vssa}
-T {estimated wire load} 1630 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 0 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 -30 0 1 {name=l105 lab=tail}
-C {devices/lab_pin.sym} 2000 30 0 1 {name=l106 lab=vssa}
-T {estimated wire load} 2030 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3800 400 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3800 370 0 1 {name=l107 lab=q}
-C {devices/lab_pin.sym} 3800 430 0 1 {name=l108 lab=vssa}
-T {estimated wire load} 3830 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5000 400 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 5000 370 0 1 {name=l109 lab=qb}
-C {devices/lab_pin.sym} 5000 430 0 1 {name=l110 lab=vssa}
-T {estimated wire load} 5030 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M26 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l111 lab=captured_b}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l112 lab=set}
@@ -328,7 +308,3 @@ C {devices/lab_pin.sym} 6580 1200 0 0 {name=l204 lab=clk_b}
 C {devices/lab_pin.sym} 6620 1230 0 1 {name=l205 lab=clk}
 C {devices/lab_pin.sym} 6620 1200 0 1 {name=l206 lab=vdda}
 T {clock driver pull-up, turns the tail on, L 0.25 as it leaks in power-down} 6660 1190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 7200 1200 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 7200 1170 0 1 {name=l207 lab=clk}
-C {devices/lab_pin.sym} 7200 1230 0 1 {name=l208 lab=vssa}
-T {estimated wire load} 7230 1190 0 0 0.2 0.2 {}
