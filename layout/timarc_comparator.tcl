@@ -15,11 +15,11 @@ file delete {*}[glob -nocomplain *.mag *.gds]
 #   4  p  precharge and latch pull-ups M9 M7 M5 | M6 M8 M10
 #   5  n  set-reset latch pull-downs, set side left, reset side right
 #   6  p  set-reset latch pull-ups
-#   7  n  capture, done latch and clock gate
-#   8  p  the same, with the clock driver
+#   7  n  done latch, check gate at the centre, capture inverter, clock gate
+#   8  p  the same, with the clock driver beside the check gate
 # Sources, drains and taps drop on metal1 to metal2 tracks below their row, gates rise to
-# tracks above it, and metal3 spines join a net's tracks across rows. The spines of tail, the
-# drains and the latch nodes run over the devices they serve, the rest 9 um or more out.
+# tracks above it, and metal3 spines join a net's tracks across rows, over the devices they
+# serve where they can, to keep the tracks short.
 
 set track_pitch 0.6
 
@@ -81,34 +81,34 @@ set rows {
         {M16 1 0.25 1 reset latch_n vdda 6.525 1}
     }}
     {n {
-        {M26 1 0.25 1 captured_b set stack_set -14.355 0}
-        {M27 1 0.25 1 stack_set q vssa -11.745 0}
-        {M28 1 0.25 1 captured_b reset stack_reset -9.135 0}
-        {M29 1 0.25 1 stack_reset qb vssa -6.525 0}
-        {M34 0.5 0.25 1 captured captured_b vssa -3.915 0}
-        {M36 1 0.25 1 done_b strobe stack_done -1.305 0}
-        {M37 1 0.25 1 stack_done captured vssa 1.305 0}
-        {M38 1 0.25 1 stack_done done vssa 3.915 0}
-        {M42 0.5 0.25 1 done done_b vssa 6.525 0}
-        {M44 1 0.25 1 clk_b strobe stack_clk 9.135 0}
-        {M45 1 0.25 1 stack_clk done_b vssa 11.745 0}
-        {M48 1 0.15 1 clk clk_b vssa 14.355 0}
+        {M38 1 0.25 1 stack_done done vssa -14.355 0}
+        {M37 1 0.25 1 stack_done captured vssa -11.745 0}
+        {M36 1 0.25 1 done_b strobe stack_done -9.135 0}
+        {M42 0.5 0.25 1 done done_b vssa -6.525 0}
+        {M26 1 0.25 1 captured_b set stack_set -3.915 0}
+        {M27 1 0.25 1 stack_set q vssa -1.305 0}
+        {M29 1 0.25 1 stack_reset qb vssa 1.305 0}
+        {M28 1 0.25 1 captured_b reset stack_reset 3.915 0}
+        {M34 0.5 0.25 1 captured captured_b vssa 6.525 0}
+        {M48 1 0.15 1 clk clk_b vssa 9.135 0}
+        {M44 1 0.25 1 clk_b strobe stack_clk 11.745 0}
+        {M45 1 0.25 1 stack_clk done_b vssa 14.355 0}
     }}
     {p {
-        {M30 2 0.25 1 stack_check set vdda -16.965 0}
-        {M31 2 0.25 1 stack_check q vdda -14.355 0}
-        {M32 2 0.25 1 captured_b reset stack_check -11.745 0}
-        {M33 2 0.25 1 captured_b qb stack_check -9.135 0}
+        {M43 1 0.25 1 done done_b vdda -16.965 0}
+        {M41 2 0.25 1 done_b done stack_hold -14.355 0}
+        {M40 2 0.25 1 stack_hold captured vdda -11.745 0}
+        {M39 1 0.25 1 done_b strobe vdda -9.135 0}
         {M35 1 0.25 1 captured captured_b vdda -6.525 0}
-        {M39 1 0.25 1 done_b strobe vdda -3.915 0}
-        {M40 2 0.25 1 stack_hold captured vdda -1.305 0}
-        {M41 2 0.25 1 done_b done stack_hold 1.305 0}
-        {M43 1 0.25 1 done done_b vdda 3.915 0}
-        {M46 1 0.25 1 clk_b strobe vdda 6.525 0}
-        {M47 1 0.25 1 clk_b done_b vdda 9.135 0}
-        {M49a 1 0.25 1 clk clk_b vdda 11.745 0}
-        {M49b 1 0.25 1 clk clk_b vdda 14.355 0}
-        {M49c 1 0.25 1 clk clk_b vdda 16.965 0}
+        {M30 2 0.25 1 stack_check set vdda -3.915 0}
+        {M31 2 0.25 1 stack_check q vdda -1.305 0}
+        {M33 2 0.25 1 captured_b qb stack_check 1.305 0}
+        {M32 2 0.25 1 captured_b reset stack_check 3.915 0}
+        {M49a 1 0.25 1 clk clk_b vdda 6.525 0}
+        {M49b 1 0.25 1 clk clk_b vdda 9.135 0}
+        {M49c 1 0.25 1 clk clk_b vdda 11.745 0}
+        {M46 1 0.25 1 clk_b strobe vdda 14.355 0}
+        {M47 1 0.25 1 clk_b done_b vdda 16.965 0}
     }}
 }
 
@@ -118,7 +118,7 @@ set rows {
 # femtofarads more on one of them moved the extracted threshold by 10 mV. The pair rows
 # exchange the order of their tracks for the same reason.
 set below(0) {{drain_p drain_n} tail vssa}
-set above(0) {vssa refn refp clk}
+set above(0) {vssa refn vssa refp vssa clk}
 set below(1) {drain_p tail drain_n vssa}
 set above(1) {inp inn vssa}
 set below(2) {drain_n tail drain_p vssa}
@@ -137,28 +137,30 @@ set below(8) {stack_check captured_b captured done_b stack_hold done clk_b clk v
 set above(8) {set q reset qb captured_b strobe captured done done_b clk_b}
 
 # Place the spines, mirrored pairs at the same distance from the centre line
-set spine_x(tail) 0
+set spine_x(clk) 0
+set spine_x(tail) {-0.8 0.8}
 set spine_x(latch_p) -3.0
 set spine_x(latch_n) 3.0
 set spine_x(drain_p) -5.2
 set spine_x(drain_n) 5.2
-set spine_x(clk) {-9.0 9.0}
+set spine_x(set) -6.0
+set spine_x(reset) 6.0
+set spine_x(qb) -6.8
+set spine_x(q) 6.8
 set spine_x(inp) -9.8
 set spine_x(inn) 9.8
 set spine_x(refn) -10.6
 set spine_x(refp) 10.6
-set spine_x(set) -11.4
-set spine_x(reset) 11.4
-set spine_x(qb) -12.2
-set spine_x(q) 12.2
 set spine_x(vssa) {-13.0 13.0}
 set spine_x(vdda) {-13.8 13.8}
-set spine_x(strobe) -14.6
-set spine_x(clk_b) 14.6
-set spine_x(captured_b) -15.4
-set spine_x(captured) 15.4
-set spine_x(done_b) -16.2
-set spine_x(done) 16.2
+
+# Join the capture, done and clock gate nets over rows 7 and 8 only
+set spine_x(captured_b) -2.0
+set spine_x(strobe) -9.6
+set spine_x(captured) -10.4
+set spine_x(done) -11.2
+set spine_x(done_b) -12.0
+set spine_x(clk_b) 10.4
 set ports {vdda vssa strobe inp inn refp refn q qb clk}
 
 # Generate one kit cell for each device size, guard ring included
