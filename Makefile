@@ -8,10 +8,12 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 BENCH_PHASES := build/benches/mdac_phases.spice build/benches/offset_phases.spice build/benches/static_phases.spice
+LEAVES := timarc_bootswitch timarc_comparator timarc_bias timarc_trim
+LEAF_LAYOUTS := $(foreach cell,$(LEAVES),build/layout/$(cell)/$(cell).gds)
 
 .PHONY: all netlists clean test sim signoff
 
-all: netlists build/cells/timarc_mdac_core.spice build/layout/timarc_mdac_core.gds build/rtl/timarc_sequencer.vvp build/rtl/timarc_harness.vvp $(BENCH_PHASES) build/synth/timarc_sequencer.spice
+all: netlists build/cells/timarc_mdac_core.spice build/layout/timarc_mdac_core.gds $(LEAF_LAYOUTS) build/rtl/timarc_sequencer.vvp build/rtl/timarc_harness.vvp $(BENCH_PHASES) build/synth/timarc_sequencer.spice
 
 netlists: $(NETLISTS)
 
@@ -35,8 +37,6 @@ build/layout/timarc_mdac_core.gds: layout/timarc_mdac_core.tcl layout/timarc_dra
 	@grep -q '^wrote ' build/layout.log || { tail -20 build/layout.log; echo "layout script did not finish"; exit 1; }
 
 # Draw each analog leaf into a folder of its own, since the core's script clears build/layout
-LEAVES := timarc_bootswitch timarc_comparator timarc_bias timarc_trim
-LEAF_LAYOUTS := $(foreach cell,$(LEAVES),build/layout/$(cell)/$(cell).gds)
 
 .SECONDEXPANSION:
 $(LEAF_LAYOUTS): build/layout/%.gds: layout/$$(notdir $$*).tcl layout/timarc_draw.tcl
