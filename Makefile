@@ -44,11 +44,14 @@ $(LEAF_LAYOUTS): build/layout/%.gds: layout/$$(notdir $$*).tcl layout/timarc_dra
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(notdir $*).tcl < /dev/null > build/layout/$(notdir $*).log 2>&1 || { tail -20 build/layout/$(notdir $*).log; exit 1; }
 	@grep -q '^wrote ' build/layout/$(notdir $*).log || { tail -20 build/layout/$(notdir $*).log; echo "$(notdir $*) layout script did not finish"; exit 1; }
 
-# Plot the drawn core for the documents, with KLayout's Python
+# Plot the drawn core and leaves for the documents, with KLayout's Python
 PYTHON_EXE ?= python3
 
 doc/timarc_mdac_core_layout.png: build/layout/timarc_mdac_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+doc/timarc_leaves_layout.png: $(LEAF_LAYOUTS) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(LEAF_LAYOUTS) $@
 
 # Plot the datasheet's curves from the last sign-off run (needs matplotlib and numpy)
 SIGNOFF_RUN ?= build/signoff/timarc

@@ -90,7 +90,7 @@ save v(vdda) v(vssa) v(src1) v(src2) i(vdut) i(vin4)
 + v(x5.gate) v(x5.top) v(x5.bottom) v(x5.pass_gate) v(x5.pass_mid) v(x5.drive) v(x5.reset) v(x5.ctl_n)
 + v(x6.gate) v(x6.top) v(x6.bottom) v(x6.pass_gate) v(x6.pass_mid) v(x6.drive) v(x6.reset) v(x6.ctl_n)
 tran 0.1n 8u 0 2n
-echo "figures from the schematic netlists of timarc_bootswitch and timarc_bootswitch_out"
+echo "figures from timarc_bootswitch as signoff supplies it and the schematic of timarc_bootswitch_out"
 let supply = v(vdda)[0]
 let late = supply * 0.95
 

@@ -192,7 +192,7 @@ while step < 14
   resume
 end
 
-echo "phases: figures from the schematic, at the gates of the switch devices"
+echo "phases: figures at the gates of the switch devices, with the output-side switch from its schematic"
 let threshold_high_mv = threshold_high*1000
 let threshold_low_mv = threshold_low*1000
 echo "thresholds found on the copies: $&threshold_high_mv mV and $&threshold_low_mv mV"

@@ -150,13 +150,22 @@ def figures(text):
     return found
 
 
+ANALOG_BLOCKS = ("timarc_mdac_core", "timarc_bootswitch", "timarc_comparator", "timarc_bias", "timarc_trim")
+
+
 def source(netlist):
-    """Where the MDAC core of a run comes from, for the figures' label."""
-    if "timarc_mdac_core" not in subcircuits(Path(netlist).read_text()):
+    """Which analog blocks of a run are extracted and which are schematics, for the figures' label."""
+    text = Path(netlist).read_text()
+    if "timarc_mdac_core" not in subcircuits(text):
         raise DeckError(f"{netlist} holds no timarc_mdac_core")
-    if extracted(netlist):
-        return "the extracted MDAC core and the other blocks' schematics"
-    return "the schematics, MDAC core included"
+    drawn = [name for name in ANALOG_BLOCKS
+             if re.search(rf"^\* {name}, extracted by ", text, re.MULTILINE)]
+    if not drawn:
+        return "the schematics, MDAC core included"
+    if len(drawn) == len(ANALOG_BLOCKS):
+        return "every analog block extracted, the phase driver's kit cells from their netlist"
+    rest = [name for name in ANALOG_BLOCKS if name not in drawn]
+    return f"{', '.join(drawn)} extracted and the schematics of {', '.join(rest)}"
 
 
 def extracted(netlist):

@@ -58,8 +58,21 @@ def test_run_fails_on_ngspice_error(tmp_path):
 
 
 def test_source_tells_extracted_from_schematic():
-    assert "extracted" in spice_deck.source(CASES / "core_extracted.spice")
+    assert spice_deck.source(CASES / "core_extracted.spice").startswith("timarc_mdac_core extracted")
     assert "schematics" in spice_deck.source(CASES / "core_schematic.spice")
+
+
+def test_source_names_every_extracted_block(tmp_path):
+    core = (CASES / "core_extracted.spice").read_text()
+    leaves = "".join(f"* {name}, extracted by Magic\n.subckt {name} a b\n.ends\n"
+                     for name in ("timarc_bootswitch", "timarc_comparator", "timarc_bias", "timarc_trim"))
+    every = tmp_path / "every.spice"
+    every.write_text(core + leaves)
+    assert spice_deck.source(every).startswith("every analog block extracted")
+    some = tmp_path / "some.spice"
+    some.write_text(core + leaves.split("* timarc_bias")[0])
+    label = spice_deck.source(some)
+    assert "timarc_comparator extracted" in label and label.endswith("timarc_bias, timarc_trim")
 
 
 def test_source_without_core_fails():

@@ -19,27 +19,27 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
 | convert_typ | at most 2 LSB at tt | 0 LSB (codes 1008, 15, 641, 382 for 1008, 15, 641, 382, trim code 15) | met |
-| convert_all | at most 4 LSB at every corner | 0, 0, 0 LSB (trim codes 15, 15, 16 from the production search on the model at 27 C and 1.8 V with the corner's process; forced zero 511, 512, 512) | met |
-| mdac_gain | within 0.15% of two, 8 seeds | 0.034, 0.063, 0.025 % (worst of 8 seeds) | met |
-| offset_trimmed | at most 2 LSB, 8 seeds | 0.21, 0.26, 0.42 LSB (worst of 8 seeds) | met |
-| offset_untrimmed | reported, 8 seeds | 0.21, 0.26, 1.30 LSB (worst of 8 seeds; the OTA's own offset inside the core -4.6 to +2.4, -4.9 to +2.6 and -4.2 to +2.1 mV) | reported |
-| ota_pm | at least 55 degrees in every phase | 76.4, 63.1, 77.0 degrees (every phase at the balanced point and both swing ends) | met |
-| ota_pm_swing (own row) | at least 55 degrees at the swing ends | 76.4, 77.0, 77.3 degrees | met |
-| ota_cm_pm | at least 55 degrees | 84.9, 81.4, 86.8 degrees | met |
+| convert_all | at most 4 LSB at every corner | 0, 0, 0 LSB (trim codes 15, 15, 16 from the production search on the model at 27 C and 1.8 V with the corner's process; forced zero 511, 511, 512) | met |
+| mdac_gain | within 0.15% of two, 8 seeds | 0.048, 0.102, 0.029 % (worst of 8 seeds) | met |
+| offset_trimmed | at most 2 LSB, 8 seeds | 0.23, 0.28, 0.33 LSB (worst of 8 seeds) | met |
+| offset_untrimmed | reported, 8 seeds | 0.23, 0.28, 0.33 LSB (worst of 8 seeds, each of which holds trim code 16; the OTA's own offset inside the core -4.6 to +2.4, -4.9 to +2.6 and -4.2 to +2.1 mV) | reported |
+| ota_pm | at least 55 degrees in every phase | 76.7, 63.1, 77.3 degrees (every phase at the balanced point and both swing ends) | met |
+| ota_pm_swing (own row) | at least 55 degrees at the swing ends | 76.7, 77.1, 77.7 degrees | met |
+| ota_cm_pm | at least 55 degrees | 85.0, 81.5, 87.1 degrees | met |
 | booster_pm (own row) | at least 55 degrees, OTA schematic | 66.2, 67.6, 65.1 degrees (balanced point and both swing ends) | met |
 | first_code | at most 2 LSB from the settled code | 0, 0, 0 LSB (first and settled code 1008 at each corner) | met |
-| bias_startup | at most 2 us | 1.00, 1.00, 1.00 us (the 1 us supply ramp itself) | met |
-| bias_logic_supply, bias_logic_off (own rows) | at most 1% per 100 mV of vddd; at most 0.1 uA on vdda with vddd off | 4.9e-11, 1.6e-11, 9.9e-12 %; 0.00019, 0.00018, 0.0017 uA | met |
-| bootswitch_stress (own row) | at most 1.95 V on any device pair or body junction | 1.877, 1.929, 1.946 V (schematic) | met |
-| strobe_clearance (own row) | at least 20 ns from a comparator's reset to the next clock edge | 43.2, 43.5, 44.8 ns | met |
+| bias_startup | at most 2 us | 1.00, 1.01, 1.01 us (the 1 us supply ramp itself) | met |
+| bias_logic_supply, bias_logic_off (own rows) | at most 1% per 100 mV of vddd; at most 0.1 uA on vdda with vddd off | 9.4e-12, 2.1e-12, 8.3e-12 %; 0.00026, 0.00017, 0.0017 uA | met |
+| bootswitch_stress (own row) | at most 1.95 V on any device pair or body junction | 1.878, 1.930, 1.946 V (input side extracted 1.834, 1.826, 1.924 V; output side on its schematic 1.878, 1.930, 1.946 V) | met |
+| strobe_clearance (own row) | at least 20 ns from a comparator's reset to the next clock edge | 41.1, 39.9, 43.0 ns | met |
 | strobe_count, comparator_evaluations, comparator_decisions_held (own rows) | 0 | 0, 0, 0 at every corner | met |
-| blank_early_min (own row) | at least 2.8 ns, the SDC's bound | 4.20, 2.93, 3.27 ns | met |
-| active_power | at most 2 mW at tt | 0.664 mW (analog 0.621, references 0.002, phase driver 0.023, synthesized sequencer 0.019 mW) | met |
+| blank_early_min (own row) | at least 2.8 ns, the SDC's bound | 4.20, 2.91, 3.26 ns | met |
+| active_power | at most 2 mW at tt | 0.696 mW (analog 0.653, references 0.002, phase driver 0.023, synthesized sequencer 0.019 mW) | met |
 | pd_current | at most 1 uA at ff | 0.036 uA | met |
 | pd_logic_leakage | reported at ff | 0.037 uA in ngspice; the kit's ff_100C_1v95 Liberty gives the same 295-cell netlist 1.832 uA, which is the figure to budget with | reported |
-| model_match | within 1 LSB of the transistors on the four DC codes | 0, 0, 0 LSB (model and transistors give the same four codes at every corner) | met |
-| model_sndr | at least 56 dB at 50 kHz (stretch) | 59.5, 59.8, 59.2 dB (model) | met |
-| model_dnl | within 0.9 LSB (stretch) | 0.031, 0.032, 0.031 LSB (model; INL 0.032, 0.070, 0.045 LSB) | met |
+| model_match | within 1 LSB of the transistors on the four DC codes | 1, 1, 0 LSB (the model reads 14 for the transistors' 15 at tt and ss, and the same four codes at ff) | met |
+| model_sndr | at least 56 dB at 50 kHz (stretch) | 59.5, 59.9, 59.2 dB (model) | met |
+| model_dnl | within 0.9 LSB (stretch) | 0.031, 0.031, 0.031 LSB (model; INL 0.026, 0.056, 0.031 LSB) | met |
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 failures over 40 conversions in Icarus and in Verilator, 0 unknown output bits at 164 points | met |
 | seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 0.062 ns (every output against the early blank of 2.8 ns), hold 0.169 ns, 5% derate | met |
 
