@@ -14,7 +14,7 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 17132da on a clean clone, 2026-12-25), in which the MDAC core (the OTA, C1 to C3 and their switches) is its drawn layout, extracted by Magic with wiring capacitance, and every other block is its schematic. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
+Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit FINALCOMMIT on a clean clone, 2026-12-25), in which the MDAC core (the OTA, C1 to C3 and their switches) and the four analog leaves (the input-side bootstrapped switches, the comparators, the bias and the trim DAC) are their drawn layouts, extracted by Magic with wiring capacitance, and the phase driver is the SPICE netlist of its kit cells. Rows judged on a schematic say so. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
@@ -43,13 +43,28 @@ Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 failures over 40 conversions in Icarus and in Verilator, 0 unknown output bits at 164 points | met |
 | seq_route, seq_setup_slack, seq_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 0.062 ns (every output against the early blank of 2.8 ns), hold 0.169 ns, 5% derate | met |
 
-Four planted faults are caught in the same run: pd_buffers_exchanged (the outputs of the bias cell's power-down stage exchanged, pd_current fails), seq_sync_bypassed (the start-up count taken from the synchronizer's first flop, seq_bench fails), comparator_reference_pair (each comparator's reference pair placed as a copy of the main pair, which moves the thresholds to the top of the residue range and the model's DNL from 0 to 250.52 LSB) and, in signoff/timarc_mdac_core.toml, array_unit_side (a sampling unit's plates exchanged in the layout script, lvs fails). signoff judges no stretch row in a fault run (the first try, with fails = "spec:model_dnl", ended in "the check judged nothing"), and model_match, the one binding row of the model, is judged by the convert bench, which would cost about 80 CPU-minutes more as a fault. The comparator fault is therefore caught by an own check, scripts/model_dnl_check.py, which runs the model_comparator bench (the comparator bench's thresholds, every other model parameter ideal, a ramp of 32 samples a code in Verilator) and fails where the model's DNL exceeds model_dnl's limit.
+Five planted faults are caught in the same run: pd_buffers_exchanged (the outputs of the bias's power-down stage exchanged in its layout script, pd_current fails), seq_sync_bypassed (the start-up count taken from the synchronizer's first flop, seq_bench fails), comparator_reference_pair (each comparator's reference pair drawn at the width of the whole main pair, one 5 um finger instead of 1 um, which moves the thresholds to the top of the residue range and the model's DNL from 0 to 250.52 LSB), and two that the match catches in the drawn blocks' own configurations: array_unit_side in signoff/timarc_mdac_core.toml (a sampling unit's plates exchanged) and comparator_reference_gates in signoff/timarc_comparator.toml (the reference pair's gates exchanged). The bias and comparator faults were slips in the schematics until those blocks were drawn; since the converter now simulates their extracted layouts, the same slips are made in the layout scripts. signoff judges no stretch row in a fault run (the first try, with fails = "spec:model_dnl", ended in "the check judged nothing"), and model_match, the one binding row of the model, is judged by the convert bench, which would cost about 80 CPU-minutes more as a fault. The comparator fault is therefore caught by an own check, scripts/model_dnl_check.py, which runs the model_comparator bench (the comparator bench's thresholds, every other model parameter ideal, a ramp of 32 samples a code in Verilator) and fails where the model's DNL exceeds model_dnl's limit.
 
 The drawn core alone is signed off by `signoff run signoff/timarc_mdac_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the OTA's worst differential margin over every phase at the balanced point on the extracted core (row core_ota_pm, 76.8, 63.1 and 77.0 degrees at tt, ss and ff, same .ci/run). The core is 317.0 um by 543.1 um (signoff's area figure 1.785e5 um2).
 
 ![MDAC core layout](doc/timarc_mdac_core_layout.png)
 
 The layout is drawn by layout/timarc_mdac_core.tcl from the kit's device generators in Magic, in rows with metal2 channels and metal3 spines. The 24 sampling units of both sides sit in one common-centroid array inside a ring of dummies tied to vrefn (top of the picture's middle), the OTA rows and its hold and common-mode capacitors lie below it, and the reference taps and the ten bootstrapped switches onto out lie above it. Each of those switches puts the devices on its boosted nodes in two p-wells on deep n-well, keeps its boosted gate in one channel, and has a 19 um by 27 um boot capacitor. The summing-plate and hold tracks, the input pair's drains, the x tie's gate, the common-mode control node and the nets of its reference capacitors keep two empty tracks from any other wire, in the channels and among the spines; the pair's drains lie nearest their row so that the summing-side gates cross both alike, the hold and reference-capacitor nets are joined left of the rows where their tracks stay short, and off copies of the offset-storage switches cancel their coupling onto the hold nodes (doc/design_notes.md).
+
+### Drawn leaves
+
+![Analog leaves](doc/timarc_leaves_layout.png)
+
+The four analog leaves, from left to right in the picture: the input-side bootstrapped switch, the comparator, the bias and the trim DAC. Each is drawn by its own script in layout/ from the kit's device generators, with every device and wire at a stated place and no track assigned from a netlist, and each is signed off on its own by a configuration of kind analog: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and one row on the extracted leaf at tt, ss and ff (same .ci/run).
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF) | Matching and placement | Row | Figure (tt, ss, ff) |
+|---|---|---|---|---|---|---|
+| timarc_bootswitch | 34.1 x 46.1 | 1569 | 127 | the devices on the boot capacitor's bottom plate and on drive in two p-wells on deep n-well, every device on the boosted gate facing one channel, the 18 um boot capacitor directly above it | bootswitch_in_stress: at most 1.95 V on any device pair or body junction | 1.834, 1.822, 1.923 V |
+| timarc_comparator | 36.2 x 89.0 | 3218 | 293 | the input pair as a checkerboard of one-finger units with dummies, the reference pair about the centre line between dummies, both latches mirrored about it | comparator_threshold: within 60 mV of Vref/4 | 27.7, 7.4, 38.7 mV |
+| timarc_bias | 57.2 x 41.1 | 2188 | 177 | the multiplier and its mirror interdigitated between dummies (M5 M2 M2 M1 M2 M2 M5), the pfet mirror as M3 M4 M4 M3 | leaf_bias_startup: at most 2 us | 1.005, 1.009, 1.006 us |
+| timarc_trim | 111.0 x 64.3 | 7096 | 350 | both sides' units and bridge capacitors in one 10 x 10 MIM array with a ring of dummies tied to vrefn, each bit facing a unit of the same bit through its half's centre, the two halves mirrored | trim_step_error: every step of the charge into a held x within 20% of the mean step, monotonic | 7.4, 6.1, 8.3 % |
+
+The drawn comparator's thresholds lie about 20 mV nearer zero than the schematic's (173 mV against 193 mV at tt) and it decides in 2.8 ns against 1.4 ns at 1 mV of overdrive, from the wiring on its drains, tail and latch nodes. The trim DAC's units are the kit generator's smallest MIM, 2 um square, so each step moves the input by 0.650, 0.681 and 0.619 LSB at tt, ss and ff instead of 0.5 LSB (signoff/pending, trim_step_size). The layout fault comparator_reference_gates, the reference pair's gates exchanged in the comparator's script, is caught by the match in signoff/timarc_comparator.toml. Each leaf's layout failures and their fixes are in doc/design_notes.md.
 
 Block figures from the block benches, run once with `signoff sim` on the schematic (signoff run does not run benches that no row uses): the gain-boosted OTA draws 316 uA and has 102.0 dB (tt), 102.7 dB (ss) and 97.4 dB (ff) of DC gain at the swing ends (ota_dc), the bootstrapped switches hold their gate-source voltage within 8.7% (input side) and 4.6% (output side) of vdda in the cell bench, and on the extracted core the output-side switches reach 93.7%, 94.7% and 92.7% of vdda at tt, ss and ff (ota_stb), the output-side switch has at most 271 ohm (bootswitch, ss), the comparators decide within 2.1 ns at 1 mV of overdrive with thresholds of 190, 208 and 179 mV (comparator), and the phase driver opens the summing side at least 1.66 ns before the output side with at least 1.11 ns of non-overlap at every corner (phases, same .ci/run).
 
@@ -64,7 +79,7 @@ Block figures from the block benches, run once with `signoff sim` on the schemat
 | clk | digital in | 10 MHz |
 | rst_n | digital in | asynchronous reset |
 | en | digital in | enable; low powers the analog down and clears the sequencer at once, clock or not |
-| trim[4:0] | digital in | offset trim, offset binary, code 16 adds nothing, 0.5 LSB a step |
+| trim[4:0] | digital in | offset trim, offset binary, code 16 adds nothing, 0.62 to 0.68 LSB a step against the specification's 0.5 LSB (signoff/pending) |
 | code[9:0] | digital out | result, held until the next valid |
 | valid | digital out | high for one period when a code is new |
 

@@ -13,7 +13,7 @@ Timarc is a 10-bit, 250 kS/s cyclic analog-to-digital converter, delivered as a 
 | clk | digital in | 10 MHz |
 | rst_n | digital in | asynchronous reset of the sequencer, active low |
 | en | digital in | enable, at vddd levels and taken onto vdda inside the macro; low powers the analog down and clears the sequencer at once, clock or not, and the analog also stays down while vddd is off |
-| trim[4:0] | digital in | offset trim, offset binary, code 16 adds nothing, about 0.5 LSB a step |
+| trim[4:0] | digital in | offset trim, offset binary, code 16 adds nothing, 0.62 to 0.68 LSB a step (0.5 LSB in the specification, see Performance) |
 | code[9:0] | digital out | result, held until the next valid |
 | valid | digital out | high for one clock period when a new code is on code[9:0] |
 
@@ -54,31 +54,33 @@ The tester forces a differential zero (both inputs at 0.9 V), averages 32 codes,
 
 ## Performance
 
-Each figure names its source: transistors with the MDAC core extracted from its drawn layout and the other blocks as schematics with estimated wire loads, or the real-number model with parameters from block benches on those netlists at the same corner. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 17132da on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
+Each figure names its source: transistors with the MDAC core, the input-side bootstrapped switches, the comparators, the bias and the trim DAC extracted from their drawn layouts and the phase driver as the netlist of its kit cells, or the real-number model with parameters from block benches on those netlists at the same corner. A figure marked schematic comes from a block that the run simulates from its schematic. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit FINALCOMMIT on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
 
 | Quantity | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | DC error after trim, worst of four inputs | codes 15, 382, 641, 1008 | 0 LSB | 0 LSB | 0 LSB | 2 LSB at tt, 4 LSB | transistors, nominal |
 | First code after en against the settled code | clock started with en | 0 LSB | 0 LSB | 0 LSB | 2 LSB | transistors, nominal |
 | Trim code found by the production search | 27 C, 1.8 V, the corner's process | 15 | 15 | 16 | | model search, confirmed on transistors |
-| Forced-zero code at that trim code | at the corner | 511 | 512 | 512 | 511 or 512 | transistors, nominal |
-| Model against transistors, four DC codes | | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and transistors |
-| Residue gain error, worst of 8 seeds | one cycle, +-0.39 V | 0.034% | 0.063% | 0.025% | 0.15% | transistors |
-| Offset after trim, worst of 8 seeds | code found at 27 C and held | 0.21 LSB | 0.26 LSB | 0.42 LSB | 2 LSB | transistors |
-| Offset before trim, worst of 8 seeds | trim code 16 | 0.21 LSB | 0.26 LSB | 1.30 LSB | reported | transistors |
-| OTA phase margin, worst feedback phase | loop broken at the pins, balanced and at the +-0.8 V swing ends | 76.4 deg | 63.1 deg | 77.0 deg | 55 deg | transistors |
-| OTA common-mode phase margin | | 84.9 deg | 81.4 deg | 86.8 deg | 55 deg | transistors |
-| Bias settling after en and after a supply ramp | | 1.00 us | 1.00 us | 1.00 us | 2 us | transistors (schematic) |
-| SNDR | 49.96 kHz, -0.22 dBFS, 8192 samples | 59.5 dB | 59.8 dB | 59.2 dB | 56 dB (goal) | model, noise estimated from .noise |
-| Peak DNL | ramp, 32 samples a code | 0.031 LSB | 0.032 LSB | 0.031 LSB | 0.9 LSB (goal) | model, noise draws off |
-| Peak INL, end-point line | same ramp | 0.032 LSB | 0.070 LSB | 0.045 LSB | | model, noise draws off |
-| Active power | one conversion, sequencer included | 0.664 mW | | | 2 mW | transistors |
+| Forced-zero code at that trim code | at the corner | 511 | 511 | 512 | 511 or 512 | transistors, nominal |
+| Model against transistors, four DC codes | | 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors |
+| Residue gain error, worst of 8 seeds | one cycle, +-0.39 V | 0.048% | 0.102% | 0.029% | 0.15% | transistors |
+| Offset after trim, worst of 8 seeds | code found at 27 C and held | 0.23 LSB | 0.28 LSB | 0.33 LSB | 2 LSB | transistors |
+| Offset before trim, worst of 8 seeds | trim code 16 | 0.23 LSB | 0.28 LSB | 0.33 LSB | reported | transistors |
+| OTA phase margin, worst feedback phase | loop broken at the pins, balanced and at the +-0.8 V swing ends | 76.7 deg | 63.1 deg | 77.3 deg | 55 deg | transistors |
+| OTA common-mode phase margin | | 85.0 deg | 81.5 deg | 87.1 deg | 55 deg | transistors |
+| Bias settling after en and after a supply ramp | | 1.00 us | 1.01 us | 1.01 us | 2 us | transistors |
+| SNDR | 49.96 kHz, -0.22 dBFS, 8192 samples | 59.5 dB | 59.9 dB | 59.2 dB | 56 dB (goal) | model, noise estimated from .noise |
+| Peak DNL | ramp, 32 samples a code | 0.031 LSB | 0.031 LSB | 0.031 LSB | 0.9 LSB (goal) | model, noise draws off |
+| Peak INL, end-point line | same ramp | 0.026 LSB | 0.056 LSB | 0.031 LSB | | model, noise draws off |
+| Active power | one conversion, sequencer included | 0.696 mW | | | 2 mW | transistors |
 | Analog supply current in power-down | en low, clock stopped | | | 0.036 uA | 1 uA | transistors |
 | Logic supply leakage in power-down | en low, clock stopped | | | 0.037 uA | reported | transistors; budget with the kit Liberty's 1.832 uA (below) |
-| Worst device voltage of the bootstrapped switches | every pair and body junction | 1.877 V | 1.929 V | 1.946 V | 1.95 V (kit) | transistors (schematic) |
-| Bias current change against vddd | per 100 mV | 4.9e-11% | 1.6e-11% | 9.9e-12% | | transistors (schematic) |
+| Worst device voltage of the bootstrapped switches | every pair and body junction | 1.878 V | 1.930 V | 1.946 V | 1.95 V (kit) | transistors (output side from its schematic, input side extracted: 1.834, 1.826, 1.924 V) |
+| Bias current change against vddd | per 100 mV | 9.4e-12% | 2.1e-12% | 8.3e-12% | | transistors |
+| Trim step at the input | charge into a held x | 0.650 LSB | 0.681 LSB | 0.619 LSB | 0.5 LSB (specification) | transistors, trim DAC alone |
+| Comparator threshold against Vref/4 | 8-step bisection | 27.7 mV | 7.4 mV | 38.7 mV | 60 mV (plan) | transistors, comparator alone |
 
-Active power at tt splits into 0.621 mW of analog supply (the OTA, bias, comparators and switches), 0.002 mW from the references, 0.023 mW in the phase driver and 0.019 mW in the synthesized sequencer. The MDAC core measures 317.0 um by 543.1 um.
+Active power at tt splits into 0.653 mW of analog supply (the OTA, bias, comparators and switches), 0.002 mW from the references, 0.023 mW in the phase driver and 0.019 mW in the synthesized sequencer. The MDAC core measures 317.0 um by 543.1 um, the input-side bootstrapped switch 34.1 um by 46.1 um, the comparator 36.2 um by 89.0 um, the bias 57.2 um by 41.1 um and the trim DAC 111.0 um by 64.3 um.
 
 Budget the logic supply's power-down leakage with the kit Liberty's figure, 1.832 uA at ff, 1.95 V and 100 C for the synthesized sequencer, not with ngspice's 0.037 uA. The two differ because the kit's hot Liberty corners grow with temperature far faster than the kit's ngspice models do (an inv_1 leaks 0.80 nA in ngspice and 7.5 nA in the Liberty with its input high), not because the cells' netlists lack junction areas: adding them changes the ngspice figure by under 1% (doc/design_notes.md). The analog power-down figure stands on the same ngspice models, so treat it with the same caution.
 
@@ -108,10 +110,14 @@ One cycle of the residue on the transistors at tt (seed 1, extracted core): hold
 
 The drawn MDAC core, 317.0 um by 543.1 um.
 
+![Analog leaves](timarc_leaves_layout.png)
+
+The drawn analog leaves, from left to right: the input-side bootstrapped switch, the comparator, the bias and the trim DAC.
+
 ## What was not run
 
 - SNDR, DNL and INL come from the model only. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model's noise is an estimate from .noise runs of the core at the track and D phases' operating points, and no transistor run shows noise.
-- Only the MDAC core is drawn and extracted. The bootstrapped input switches, comparators, bias, trim DAC and phase driver are schematics with estimated wire loads, and there is no layout of the whole macro.
+- The MDAC core and the four analog leaves are drawn and extracted one by one. The phase driver is the SPICE netlist of its kit cells, the wiring between blocks is an estimated load in the analog top, and there is no layout of the analog top or of the whole macro.
 - The converter runs on transistors at the nominal circuit only. Mismatch is run on the mdac and offset benches (8 seeds at each corner), not on the whole converter.
 - The gain boosters' loops are judged on the OTA's schematic, because the extracted core holds them flat.
 - The reference level (half the residue step between Dk = +1 and -1) spreads to 0.27% over the mismatch seeds, past the design's 0.05% budget, and reads 0.64% high at ss, 1.7 V and 85 C, where the full-swing D phases settle slowly (signoff/pending). The residue gain rows are met.
