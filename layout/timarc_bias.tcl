@@ -90,11 +90,6 @@ proc device_pins {cell model} {
         source [list [expr {($sx1 + $sx2) / 2.0}] $sy1] drain [list [expr {($dx1 + $dx2) / 2.0}] $dy1] tap [list $bx $by]]
 }
 
-proc center {r} {
-    lassign $r x1 y1 x2 y2
-    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
-}
-
 # Size each row and channel
 set spine_count [llength $spines]
 set left [expr {$spine_count * $spine_pitch + 1.0}]

@@ -172,11 +172,6 @@ foreach row $rows {
     }
 }
 
-proc center {r} {
-    lassign $r x1 y1 x2 y2
-    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
-}
-
 # Stack the rows, each band a track deeper than its list
 set y [expr {$track_pitch * ([llength $below(0)] + 1)}]
 set r 0

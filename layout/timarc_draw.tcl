@@ -85,3 +85,15 @@ proc kit_cell {device args} {
     set kit_cells($key) $cell
     return $cell
 }
+
+# Find the centre of a rectangle and the bounds of a cell's shapes on one layer
+proc center {r} {
+    lassign $r x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+proc layer_bbox {cell layer} {
+    set rects [mag_rects $cell $layer]
+    list [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]] [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]] \
+        [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]] [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]]
+}

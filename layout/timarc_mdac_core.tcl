@@ -153,11 +153,6 @@ proc stub_width {layer} { expr {$layer eq "metal1" ? 0.26 : 0.4} }
 
 # Make items: a cell with pins {net x y side layer} and wires, relative to its origin
 
-proc center {r} {
-    lassign $r x1 y1 x2 y2
-    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
-}
-
 proc mos_item {dev piece pieces} {
     set model [dict get $dev model]
     set values [dict get $dev values]
@@ -677,11 +672,7 @@ proc cap_array {name units} {
     set size [dict get $device(xsp_xc1a0) values]
     set unit [kit_cell sky130_fd_pr__cap_mim_m3_1 w [dict get $size w] l [dict get $size l] nx 1 ny 1]
     load $name
-    set m3 [mag_rects $unit metal3]
-    set px1 [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 0}]]
-    set py1 [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 1}]]
-    set px2 [tcl::mathfunc::max {*}[lmap r $m3 {lindex $r 2}]]
-    set py2 [tcl::mathfunc::max {*}[lmap r $m3 {lindex $r 3}]]
+    lassign [layer_bbox $unit metal3] px1 py1 px2 py2
     lassign [lindex [mag_rects $unit mimcapcontact] 0] tx1 ty1 tx2 ty2
     set strip [lindex [lsort -real -index 0 [mag_rects $unit metal4]] end]
     set sx1 [lindex $strip 0]

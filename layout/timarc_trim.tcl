@@ -72,11 +72,7 @@ cellname create timarc_trim
 load timarc_trim
 
 # Read the unit's plate and contacts
-set m3 [mag_rects $unit metal3]
-set px1 [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 0}]]
-set py1 [tcl::mathfunc::min {*}[lmap r $m3 {lindex $r 1}]]
-set px2 [tcl::mathfunc::max {*}[lmap r $m3 {lindex $r 2}]]
-set py2 [tcl::mathfunc::max {*}[lmap r $m3 {lindex $r 3}]]
+lassign [layer_bbox $unit metal3] px1 py1 px2 py2
 lassign [lindex [mag_rects $unit mimcapcontact] 0] tx1 ty1 tx2 ty2
 set strip [lindex [lsort -real -index 0 [mag_rects $unit metal4]] end]
 set sx1 [lindex $strip 0]
