@@ -143,7 +143,7 @@ Third review
      - convert, power, the extracted core and the faults would need well over 120 minutes on a 2-core machine.
      - High
      - Power is two parts summed; convert searches its code on short MDAC runs and now on the model; the faults aim at short benches or own checks.
-     - .ci/run of commit 17132da: 148.8 CPU-minutes over the whole run and 25.5 minutes of wall time on 8 cores, within the budget of 180, of which convert 65.0 and power 11.8; runs of the same work on this machine differ by 12 to 36% a bench (184.6 CPU-minutes for commit 062ed4d, which lacked only the phases bench's truncation tolerance and the model's coarse comparator step cap, README). Earlier, .ci/run of commit 694a45a: 206.9 CPU-minutes over the whole run, over the 200 of the budget, and 179.9 for the same work in the run of commit ec4a612 (signoff/pending, cpu_budget), of which convert 89.3 (six conversions and the model's block runs at each corner) and power 26.9; the run of commit 429cd23, the same work less one own check, took 191.4, with every long bench about 9% quicker. The run of commit d794f5c, before the model, took 162.6. On the way: step caps raised to 5 ns, KLU in the long benches, the offset bench's trimmed run reused at code 16, the stand-alone OTA's operating point with the converter's sources at 0 V, and for the model a comparator bisection of 6 steps without the decision-time runs, a quarter of the sine in Icarus, and no corner offset or comparator run in convert (doc/design_notes.md).
+     - .ci/run of commit 9454a5c, with the four analog leaves drawn and extracted and their own four configurations: 145.9 CPU-minutes and 26.1 minutes of wall time on 8 cores, within the budget of 180 (183.7 for the same circuits in the run of commit 295d592). .ci/run of commit 17132da: 148.8 CPU-minutes over the whole run and 25.5 minutes of wall time on 8 cores, within the budget of 180, of which convert 65.0 and power 11.8; runs of the same work on this machine differ by 12 to 36% a bench (184.6 CPU-minutes for commit 062ed4d, which lacked only the phases bench's truncation tolerance and the model's coarse comparator step cap, README). Earlier, .ci/run of commit 694a45a: 206.9 CPU-minutes over the whole run, over the 200 of the budget, and 179.9 for the same work in the run of commit ec4a612 (signoff/pending, cpu_budget), of which convert 89.3 (six conversions and the model's block runs at each corner) and power 26.9; the run of commit 429cd23, the same work less one own check, took 191.4, with every long bench about 9% quicker. The run of commit d794f5c, before the model, took 162.6. On the way: step caps raised to 5 ns, KLU in the long benches, the offset bench's trimmed run reused at code 16, the stand-alone OTA's operating point with the converter's sources at 0 V, and for the model a comparator bisection of 6 steps without the decision-time runs, a quarter of the sine in Icarus, and no corner offset or comparator run in convert (doc/design_notes.md).
    * - R12
      - A layout fault such as a unit without its via moves the ratio-free gain by far less than 0.01%, so a fault entry on mdac_gain is never caught.
      - Medium
@@ -198,7 +198,7 @@ Every row of the specification was met when this review read the drawn core, so 
      - The core's layout script reads the netlist and gives every net a track, and the two halves are not mirrored.
      - Medium
      - The core is redrawn as two mirrored halves when the macro is assembled. The four analog leaves are drawn by scripts of their own that place every device and wire at stated coordinates from hand-written tables, share only the rectangle, wire and device helpers of layout/timarc_draw.tcl with the core, and mirror their differential halves.
-     - The core: none yet (signoff/pending, review_r19_core_router). The leaves: layout/timarc_bootswitch.tcl, timarc_comparator.tcl, timarc_bias.tcl and timarc_trim.tcl, each signed off by its own configuration (.ci/run of commit FINALCOMMIT: SIGNOFF PASS for all four, with zero DRC errors and an LVS match).
+     - The core: none yet (signoff/pending, review_r19_core_router). The leaves: layout/timarc_bootswitch.tcl, timarc_comparator.tcl, timarc_bias.tcl and timarc_trim.tcl, each signed off by its own configuration (.ci/run of commit 9454a5c: SIGNOFF PASS for all four, with zero DRC errors and an LVS match).
    * - R20
      - The 50-fold gap between ngspice's and the kit Liberty's logic leakage was put down to missing junction areas.
      - Low

@@ -14,7 +14,7 @@ Timarc is a 10-bit, 250 kS/s cyclic ADC hard macro for SKY130 (sky130A, 1.8 V de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit FINALCOMMIT on a clean clone, 2026-12-25), in which the MDAC core (the OTA, C1 to C3 and their switches) and the four analog leaves (the input-side bootstrapped switches, the comparators, the bias and the trim DAC) are their drawn layouts, extracted by Magic with wiring capacitance, and the phase driver is the SPICE netlist of its kit cells. Rows judged on a schematic say so. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
+Every figure below comes from one whole `signoff run signoff/timarc.toml` (the .ci/run of commit 9454a5c on a clean clone, 2026-12-25), in which the MDAC core (the OTA, C1 to C3 and their switches) and the four analog leaves (the input-side bootstrapped switches, the comparators, the bias and the trim DAC) are their drawn layouts, extracted by Magic with wiring capacitance, and the phase driver is the SPICE netlist of its kit cells. Rows judged on a schematic say so. Rows from the model say so; the model's parameters come from block benches on the same netlists at the same corner. Open items stand in signoff/pending, which CI prints. "8 seeds" are fixed-seed mismatch samples. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with curves.
 
 | Row | Limit | Figure (tt, ss, ff) | Status |
 |---|---|---|---|
@@ -151,9 +151,11 @@ The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands
 
 ## CPU time of CI
 
-The .ci/run of commit 17132da on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 25.5 minutes of wall time and 148.8 CPU-minutes summed over every process it ran (147.8 minutes user and 1.0 minute system, from `times` at the end of the log), within the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 1450 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 70 s. The benches summed from the run folders' file times: convert 65.0, offset 20.9, phases 14.8, power 11.8 (analog part 328.7 s, the replay 379.1 s), mdac 11.5, ota_stb 7.5, model 5.2, seq_flow 3.5 and pdown 1.7 minutes; the convert deck took 1260.1, 1241.9 and 1119.2 CPU seconds at tt, ss and ff. Against the run of commit 062ed4d below, the phases bench now sets the XSPICE truncation tolerance to 2 and the model's coarse comparator bisection runs at a 0.2 ns step cap (42 s to about 7 s a run), which together save about 10 CPU-minutes; the rest of the difference is the machine's own spread, since mdac and offset, unchanged, took 11.5 and 20.9 minutes here against 17.5 and 25.9 there (doc/design_notes.md, CPU attempt 11). Run alone, an mdac seed takes about 29 CPU seconds against about 48 s when eight simulations share the machine, so a machine with fewer cores spends fewer CPU-minutes on the same work.
+The .ci/run of commit 9454a5c on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for each of the six configurations (signoff/timarc.toml, signoff/timarc_mdac_core.toml and the four leaves' signoff/timarc_bootswitch.toml, timarc_comparator.toml, timarc_bias.toml and timarc_trim.toml), and exited 0. It took 26.1 minutes of wall time and 145.9 CPU-minutes summed over every process it ran (144.9 minutes user and 1.0 minute system, from `times` at the end of the log), within the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 1447 s of wall time, signoff/timarc_mdac_core.toml 71 s, and the four leaves 4 to 14 s each. The benches summed from the run folders' file times: convert 63.8, offset 20.9, phases 13.5, power 11.6 (analog part 310.5 s, the replay 382.9 s), mdac 10.9, ota_stb 7.4, model 4.5, seq_flow 3.1 and pdown 1.6 minutes; the convert deck took 1226.5, 1231.8 and 1077.7 CPU seconds at tt, ss and ff. The .ci/run of commit 295d592, with the same circuits and benches (it failed the two faults that still patched schematics, doc/design_notes.md), took 183.7 CPU-minutes, with convert at 77.0, offset at 29.3 and mdac at 17.5 minutes, so two runs of the same work on this machine still differ by about 25%. A hand run of one mdac seed with every leaf extracted took 24.8 CPU seconds, and one before the leaves were drawn 29.5 s under a heavier load, so the drawn leaves add little to the mdac and offset benches.
 
 Earlier runs, for comparison:
+
+The .ci/run of commit 17132da on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 25.5 minutes of wall time and 148.8 CPU-minutes summed over every process it ran (147.8 minutes user and 1.0 minute system, from `times` at the end of the log), within the budget of 180 CPU-minutes. `signoff run signoff/timarc.toml` took 1450 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 70 s. The benches summed from the run folders' file times: convert 65.0, offset 20.9, phases 14.8, power 11.8 (analog part 328.7 s, the replay 379.1 s), mdac 11.5, ota_stb 7.5, model 5.2, seq_flow 3.5 and pdown 1.7 minutes; the convert deck took 1260.1, 1241.9 and 1119.2 CPU seconds at tt, ss and ff. Against the run of commit 062ed4d below, the phases bench now sets the XSPICE truncation tolerance to 2 and the model's coarse comparator bisection runs at a 0.2 ns step cap (42 s to about 7 s a run), which together save about 10 CPU-minutes; the rest of the difference is the machine's own spread, since mdac and offset, unchanged, took 11.5 and 20.9 minutes here against 17.5 and 25.9 there (doc/design_notes.md, CPU attempt 11). Run alone, an mdac seed takes about 29 CPU seconds against about 48 s when eight simulations share the machine, so a machine with fewer cores spends fewer CPU-minutes on the same work.
 
 The .ci/run of commit 062ed4d on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for signoff/timarc.toml and SIGNOFF PASS for signoff/timarc_mdac_core.toml, and exited 0. It took 30.8 minutes of wall time and 184.6 CPU-minutes summed over every process it ran (183.4 minutes user and 1.2 minutes system, from `times` at the end of the log), over the budget of 180 CPU-minutes. `signoff run signoff/timarc.toml` took 1746 s of wall time and `signoff run signoff/timarc_mdac_core.toml` 83 s. The convert deck now shunts every node by 1 Tohm, which holds the nodes that only leakage held while the converter is powered down, and took 1391.7, 1408.8 and 1223.1 CPU seconds at tt, ss and ff against 3573.6, 2832.5 and 3174.9 s for the whole bench before; the phases bench carries the same shunt and KLU. The benches summed from the run folders' file times: convert 76.0, offset 25.9, phases 20.4, mdac 17.5, power 13.0 (analog part 382.9 s, the replay 397.5 s), ota_stb 8.4, model 7.9, seq_flow 3.9 and pdown 2.0 minutes. Runs of the same benches on this machine differ by 12 to 36% a bench from one run to the next: the .ci/run of commit 6e8b7a9, the same work but for the phases bench's rounding (strobe_count failed there at tt), took 221.6 CPU-minutes, and that of commit 5052163, with the shunt in convert only, 197.8 (doc/design_notes.md, CPU attempts 9 and 10).
 

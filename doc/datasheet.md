@@ -54,7 +54,7 @@ The tester forces a differential zero (both inputs at 0.9 V), averages 32 codes,
 
 ## Performance
 
-Each figure names its source: transistors with the MDAC core, the input-side bootstrapped switches, the comparators, the bias and the trim DAC extracted from their drawn layouts and the phase driver as the netlist of its kit cells, or the real-number model with parameters from block benches on those netlists at the same corner. A figure marked schematic comes from a block that the run simulates from its schematic. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit FINALCOMMIT on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
+Each figure names its source: transistors with the MDAC core, the input-side bootstrapped switches, the comparators, the bias and the trim DAC extracted from their drawn layouts and the phase driver as the netlist of its kit cells, or the real-number model with parameters from block benches on those netlists at the same corner. A figure marked schematic comes from a block that the run simulates from its schematic. Every figure comes from one `signoff run signoff/timarc.toml`, the .ci/run of commit 9454a5c on a clean clone. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, slow resistors and capacitors) and ff (1.9 V, 85 C, fast resistors and capacitors), and "8 seeds" are fixed-seed mismatch samples at each corner.
 
 | Quantity | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -100,11 +100,11 @@ Spectrum of 8192 codes of the model at tt with a 49.96 kHz input, with the seede
 
 ![Residue gain](timarc_residue_gain.png)
 
-Residue gain error of the MDAC, 8 mismatch seeds at each corner, on the extracted core. The multiply-by-two does not depend on a capacitor ratio, so the seeds spread by a few hundredths of a percent.
+Residue gain error of the MDAC, 8 mismatch seeds at each corner, with the core and the leaves extracted. The multiply-by-two does not depend on a capacitor ratio, so the seeds spread by at most a tenth of a percent, the widest at ss.
 
 ![Settling](timarc_settling.png)
 
-One cycle of the residue on the transistors at tt (seed 1, extracted core): hold, then A, B, C and D with Vk = 0 and Dk = +1, which drive the residue to -0.8 V. The comparators strobe at mid-period of hold and D.
+One cycle of the residue on the transistors at tt (seed 1, core and leaves extracted): hold, then A, B, C and D with Vk = 0 and Dk = +1, which drive the residue to -0.8 V. The comparators strobe at mid-period of hold and D.
 
 ![MDAC core layout](timarc_mdac_core_layout.png)
 

@@ -80,6 +80,22 @@ The first extracted core missed mdac_gain at tt by a wide margin (0.19%, against
 
 **Larger output-side boot capacitor.** Wiring alone left ff short of 92%, so the boot capacitor is now 19 um by 27 um (about 1.05 pF), drawn taller so that the cell keeps its width. It reaches 1.687 to 1.694 V at tt (93.7 to 94.1% of vdda), 1.610 to 1.621 V at ss (94.7 to 95.3%) and 1.762 to 1.763 V at ff (92.7 to 92.8%), with the worst margin 76.8 degrees at tt, 63.1 degrees at ss and 77.0 degrees at ff (ota_stb, extracted, signoff run). The stress print reads 1.877 V at tt, 1.929 V at ss and 1.946 V at ff (bootswitch, schematic), so the capacitor cannot grow much further. A 19 um by 29 um capacitor reached 1.770 V at ff but read 1.950 V of stress there, and its hold phase at ff found an operating point with no loop gain (ota_stb, extracted). The core is 317.0 x 543.1 um.
 
+## Leaf layouts
+
+Each analog leaf is drawn by its own script in layout/, from the kit's device generators, with its devices in rows, metal2 tracks in the channels and metal3 spines. The figures below are from each leaf's own configuration (`signoff run signoff/timarc_LEAF.toml`) or from `signoff sim` runs of its bench on the extracted leaf.
+
+**Bias.** The first run of the script created the top cell before the devices were generated. The device generator leaves its own cell loaded, so the wiring went into the last device and the top cell could not be saved; the top cell is now created after every device. The schematic's wire loads on ibias, pd, pdb (run to the OTA) and en (from the pin) belong to the wiring between blocks, which a leaf's extraction does not hold, so they moved to cells/timarc_analog.spice and to the bias bench, and the loads on the internal nets n1 and pg were dropped. The comparators' output loads moved to the analog top the same way.
+
+**Bootstrapped input switch.** The first floorplan met DRC and LVS but lost gate drive: benches/bootswitch.sp on the extracted cell read vgs_err_pct 10.65, 9.31 and 12.45% at tt, ss and ff, against 5.57% on the schematic at tt, and a run with the extracted wiring capacitance deleted came back to the schematic's figure. The gate net had about 46 um of track and spine. Deleting only the gate and top wiring left 9.52% at ff, so the layout alone could not reach the 10% budget with margin. The cell was redrawn with every device on gate facing one channel (16.5 um of gate track, no spine) and the boot capacitor directly above the top track, and the boot capacitor grew from 14 um to 18 um square: 6.38, 5.54 and 7.52% extracted. With the larger capacitor the schematic, which lacks the drawn gate's wiring, boosts harder and reaches 1.984 V on XM1's gate-source voltage at ff against 1.9235 V for the extracted cell, so the converter simulates the extracted cell. On the way, a via2 on the boot capacitor's own via3 pad over the vssa track shorted drive to vssa, lone 0.4 um via2 pads broke the metal3 area rule (now 0.5 um), the gate wire sat 0.77 um from the boot capacitor's edge (capm.11, now 2.1 um), and moving M8 to the minimum deep n-well spacing put its tap drop on M15's drain pad (drive shorted to bottom).
+
+**Comparator.** One wiring left drain_n with 2.6 fF more than drain_p, which read as 11 mV of systematic offset (163.7 and -185.6 mV at tt, extracted). The two drains now share one track where their pins fall on opposite halves, the track order is swapped between the two rows of the input pair, and the latch tracks are shielded by supply tracks: 175.4 and -173.8 mV. refp and refn first shared one track across the centre line, so that the planted fault (their gates exchanged) became a short, and clk coupled twice as much onto refp as onto refn; each now has its own track between vssa shields. The done logic first spread over the whole row, which gave clk 46 fF, q 31 fF and a decision time of 3.30 ns at tt; with the check gate and clock driver at the centre and the clk spine on the centre line, 31 fF, 20 fF and 2.78 ns. The drawn comparator still decides in 2.78 ns against 1.42 ns on the schematic and reads its thresholds about 20 mV nearer zero (173.4 mV against 193.4 mV at tt, 162.6 mV against 182.4 mV at ff), from the wiring on the drains (16 fF each), tail (24 fF) and latch nodes (13 fF each); the threshold row and the phases rows are met.
+
+**Comparator reference pair.** The reference pair is one finger of the main pair's unit on each side (W 1 um, L 0.4 um), so that the ratio of the two pairs, which sets the threshold at Vref/4, holds by construction. The two fingers sit side by side about the centre line between dummies, and are not common-centroid: splitting each into two half-width fingers would make them so, but half-width fingers no longer match the main pair's unit. Their centres lie 2.76 um apart.
+
+**Faults in drawn blocks.** Once the bias and the comparator were extracted in the converter's configuration, the faults pd_buffers_exchanged and comparator_reference_pair, which patched their schematics, no longer reached the simulated netlist: the .ci/run of commit 295d592 met every row and failed both faults. The same slips are now made in the layout scripts (the power-down stage's outputs exchanged in the bias's device table, the reference pair drawn as one 5 um finger), and the .ci/run of commit 9454a5c catches both (pd_current 291.7 uA at ff, model DNL 250.52 LSB).
+
+**Trim DAC.** The kit's MIM generator draws no side under 2 um, so the 1.2 um units and 1.9 um bridges of the schematic became 2 um, and the step grew to 0.650, 0.681 and 0.619 LSB at tt, ss and ff (signoff/pending, trim_step_size); about 0.60 LSB of it comes from the sizes and the rest from 1.4 fF between tp and xp that adds to the bridge. A plate reaches x through the bridge at about 1/32, so a femtofarad from a plate track straight onto x swings a step by hundreds of percent: the bridge's xp track beside the dp0 track (2.3 fF) did that until the bridge moved to the outer column, and plate tracks beside and across the tp tracks made the code-16 step 49% large until tp was kept three empty slots from every other track, with its bus at the foot of the band (19%, then 7%). Metal4 missed its via3 enclosure at the finger ends (now a 0.6 um pad), and the dp4 and dn4 via pads sat 0.2 um apart on the centre line (widened by 0.3 um). At ngspice's default reltol the array's floating nodes scattered the steps by up to 50%, so the trim_steps bench runs at 1e-4, within 1% of a run at 1e-5 on the extracted netlist.
+
 ## Benches
 
 **ngspice control language.** `option temp` given before `reset` is lost, so the offset bench sets the temperature after each reset. `meas ... find` of an expression fails, so the residue is a `let` vector first. Values kept across `destroy all` are held in `set` variables.
