@@ -107,19 +107,19 @@ Build everything and run the tests:
     make all
     make test
 
-`make sim BENCH=NAME CORNER=tt|ss|ff` runs any bench at one corner, and `make signoff` runs the sign-off of signoff/timarc.toml; .ci/run runs `signoff run` on every configuration in signoff/ as CI does. `make doc/timarc_mdac_core_layout.png` redraws the layout picture from the GDS with KLayout's Python, and `make datasheet-plots` redraws the datasheet's curves (doc/timarc_*.png) with doc/plots.py from the run folders of the last `signoff run` (SIGNOFF_RUN=build/signoff/timarc). Two make targets run outside CI, from review/timarc_review.toml, and their results are recorded in doc/design_notes.md: `make review-r2` converts a forced zero at trim 0, 16 and 31 and alternates -0.95 FS and +0.95 FS at ff, and `make crossings` runs each block's shortest bench at ss 85 C, ff -20 C, ff 1.7 V 85 C and tt with slow and with fast passives. The same file holds the cell_leakage bench, which compares the leakage of kit cells in ngspice with the kit's Liberty at the Liberty's own corners (`signoff sim review/timarc_review.toml cell_leakage --corner ff_lib_hot`, results in doc/design_notes.md).
+`make sim BENCH=NAME CORNER=tt|ss|ff` runs any bench at one corner, and `make signoff` runs the sign-off of signoff/timarc.toml; .ci/run runs `signoff run` on every configuration in signoff/ as CI does. `make doc/timarc_mdac_core_layout.png` and `make doc/timarc_leaves_layout.png` redraw the layout pictures from the GDS with KLayout's Python, and `make datasheet-plots` redraws the datasheet's curves (doc/timarc_*.png) with doc/plots.py from the run folders of the last `signoff run` (SIGNOFF_RUN=build/signoff/timarc). Two make targets run outside CI, from review/timarc_review.toml, and their results are recorded in doc/design_notes.md: `make review-r2` converts a forced zero at trim 0, 16 and 31 and alternates -0.95 FS and +0.95 FS at ff, and `make crossings` runs each block's shortest bench at ss 85 C, ff -20 C, ff 1.7 V 85 C and tt with slow and with fast passives. The same file holds the cell_leakage bench, which compares the leakage of kit cells in ngspice with the kit's Liberty at the Liberty's own corners (`signoff sim review/timarc_review.toml cell_leakage --corner ff_lib_hot`, results in doc/design_notes.md).
 
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf schematics and the SPICE levels above them (MDAC core, phase driver, analog wiring, top) |
-| layout/ | the Magic script that draws the MDAC core, and the picture writer |
+| layout/ | the Magic scripts that draw the MDAC core and the four analog leaves, their shared rectangle, wire and device helpers, and the picture writer |
 | rtl/ | the sequencer |
 | model/ | the real-number model of the MDAC, comparators and trim DAC, with the sequencer at its top |
 | benches/ | ngspice testbenches, the d_cosim wrapper of the sequencer, the convert bench's tester, and the sequencer's own benches (switch-level log, reset test, bench around the model) |
 | scripts/ | the command benches (convert, model, power, seq_reset, seq_bench), their deck helpers, the model's parameters and runs, the code-log reader, the model's DNL check of the comparator fault, the R2 runs and the switch-gate stimulus of the MDAC benches |
 | synth/ | the Yosys synthesis script, the script that writes its result as kit cells with write_spice, and the pin wrapper of that netlist |
 | flow/ | the sequencer's configuration and SDC for the stock OpenROAD flow, and the script that runs and judges it |
-| signoff/ | the sign-off configurations (the converter, and the drawn MDAC core), the specification's limits (a locked copy) and the pending list |
+| signoff/ | the sign-off configurations (the converter, the drawn MDAC core and each drawn leaf), the specification's limits (a locked copy) and the pending list |
 | review/ | the configuration of the runs outside CI (crossing corners, R2) |
 | doc/ | the datasheet, design notes, the design review, the plots and their generator |
 
