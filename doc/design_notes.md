@@ -155,6 +155,22 @@ Every row and block budget holds except two. bias_startup misses at ff_low_hot: 
 
 Every row and block budget holds but three, each listed in signoff/pending. The bootstrapped cells' worst device reaches 1.957 V at ff and -20 C (bootswitch_stress_ff_cold), the reference level reads 0.64% high at ss and 85 C (full_swing_recovery), and it is 0.001% to 0.002% past the 0.05% budget at ff -20 C and at tt with slow passives (mdac_reference_level). The bias now settles in 1.00 us at ff, 1.7 V and 85 C, where it read 3.33 us (Supply domains, above).
 
+**Runs outside CI: crossings with the leaves drawn.** `make crossings CROSSING_JOBS=5` on commit 8a29334 (nominal circuit, the MDAC core and the four analog leaves extracted, the output-side switch on its schematic in the bootswitch and phases benches) read:
+
+| Bench | ss_hot | ff_cold | ff_low_hot | tt slow passives | tt fast passives |
+|---|---|---|---|---|---|
+| bias, settle_us (at most 2) | 1.03 | 0.99 | 1.00 | 1.00 | 1.00 |
+| bootswitch, stress_max_v (at most 1.95; in, out) | 1.753, 1.861 | 1.931, 1.958, missed | 1.726, 1.803 | 1.835, 1.877 | 1.834, 1.878 |
+| bootswitch, gate-source error % (in, out) | 6.0, 2.5 | 7.0, 2.9 | 7.7, 3.2 | 5.9, 2.5 | 6.9, 2.8 |
+| bootswitch, worst on-resistance ohm (in, out) | 697, 347 | 337, 196 | 526, 281 | 474, 258 | 481, 259 |
+| ota_dc, gain at the swing ends dB | 91.6 | 103.6 | 91.9 | 102.0 | 102.0 |
+| comparator, threshold mV / decision ns | 168.3 / 3.58 | 176.8 / 2.14 | 164.2 / 2.61 | 173.4 / 2.77 | 173.4 / 2.77 |
+| offset, trimmed LSB (trim code) | 0.11 (16) | 0.08 (16) | 0.09 (16) | 0.04 (16) | 0.04 (16) |
+| phases, summing side first / non-overlap / strobe clearance / early blank, ns | 2.16 / 1.39 / 40.0 / 3.34 | 1.43 / 1.60 / 43.3 / 3.06 | 2.58 / 2.13 / 42.2 / 4.04 | 2.85 / 2.13 / 41.9 / 4.21 | 2.76 / 2.19 / 41.9 / 4.22 |
+| mdac, gain error % / reference level % | 0.029 / +0.700 | 0.015 / +0.049 | 0.013 / +0.002 | 0.007 / -0.042 | 0.000 / -0.012 |
+
+The same two items as before stay open: the output-side cell's 1.958 V at ff and -20 C (bootswitch_stress_ff_cold) and the reference level 0.70% high at ss and 85 C (full_swing_recovery). The reference level now stays inside its 0.05% budget at ff -20 C and at tt with slow passives. The drawn comparator decides in 2.1 to 3.6 ns at 1 mV of overdrive, within the plan's 10 ns, and `make crossings` exits with an error because of the stress row at ff_cold.
+
 **Runs outside CI: R2.** `make review-r2` on the same tree: a forced zero converts to 504, 512 and 519 at trim 0, 16 and 31 (tt), shifts of -8 and +7 LSB against -8 and +7.5 LSB. The alternating +0.95 FS and -0.95 FS conversions at ff keep both summing nodes at 0.106 V or above at every hold edge, but read code 991 for +0.76 V (ideal 998) in both orders and 25 for -0.76 V (ideal 25). After the common-mode wiring fix the alternating part was run again (`signoff sim` of review_r2_alternate at ff on the working tree, extracted core): codes 998, 25, 998 and 25, each the ideal code, and the lowest summing node 0.157 V. The forced-zero part was not run again.
 
 **First code at ff: the comparator decided on a sagging common mode.** In the .ci/run of commit 34de27f the first conversion after enable at ff read 991 for the centre of code 1008 and the second 1005, 14 LSB apart against 2; the R2 run read the same 991 for +0.76 V. A two-conversion copy of that run's deck with the residue, the summing nodes and the comparator outputs written out (ff, extracted core of commit 34de27f) showed why. In the fourth cycle of the first conversion the residue was +0.574 V, far above the +Vref/4 threshold, and the high comparator still decided low, so the next residue left the range and the code saturated near 991. The output common mode at that strobe was 0.684 V instead of 0.9 V, which puts outn at 0.40 V; the comparator alone, fed 0.574 V at ff, decides right at a common mode of 0.64 V and above and wrong at 0.62 V and below (a sweep of the comparator's schematic at ff, one strobe at each common mode). The output common mode sagged by 0.1 to 0.2 V whenever the residue was large and positive (0.81 to 0.86 V at rest, 0.67 to 0.72 V at the D strobes), while the core's schematic holds it at 0.905 V within 3 mV over every residue (mdac, tt, schematic). The cause was in the layout (MDAC core layout above, the common-mode loop's own wiring). With it mended, the first code reads 1008 and the settled code 1008 at ff (convert, extracted core, nominal, `signoff sim` of the working tree).
