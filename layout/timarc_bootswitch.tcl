@@ -51,8 +51,7 @@ proc drop {p ty} {
     global pin
     lassign $pin($p) net x y
     vwire metal1 $x $y [expr {$ty > $y ? $ty + 0.19 : $ty - 0.19}] 0.26
-    rect metal1 [expr {$x - 0.13}] [expr {$ty - 0.19}] [expr {$x + 0.13}] [expr {$ty + 0.19}]
-    square via1 $x $ty 0.26
+    via1_pad $x $ty
     return $x
 }
 

@@ -205,8 +205,7 @@ proc stub {r band net x y} {
     set t $track($r,$band,$net)
     set end [expr {$band eq "above" ? $t + 0.2 : $t - 0.2}]
     vwire metal1 $x $y $end 0.26
-    rect metal1 [expr {$x - 0.13}] [expr {$t - 0.19}] [expr {$x + 0.13}] [expr {$t + 0.19}]
-    square via1 $x $t 0.26
+    via1_pad $x $t
     lappend reach($r,$band,$net) $x
 }
 

@@ -16,6 +16,12 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Drop a via1 on a metal1 pad
+proc via1_pad {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    square via1 $x $y 0.26
+}
+
 # Draw wires along one axis
 proc vwire {layer x y1 y2 width} {
     set h [expr {$width / 2.0}]

@@ -141,8 +141,7 @@ source $root/layout/timarc_draw.tcl
 # Drop a stub onto a metal2 track
 proc track_via {layer x y} {
     if {$layer eq "metal1"} {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-        square via1 $x $y 0.26
+        via1_pad $x $y
     } else {
         square metal3 $x $y 0.4
         square via2 $x $y 0.28
@@ -447,8 +446,7 @@ proc build_cell {name rows ports {export 0} {order {}} {merged {}} {ring {}} {in
             set t $track($c,$net)
             if {$t < $y1 || $t > $y2} continue
             square mcon $x2 $t 0.17
-            rect metal1 [expr {$x2 - 0.13}] [expr {$t - 0.19}] [expr {$x2 + 0.13}] [expr {$t + 0.19}]
-            square via1 $x2 $t 0.26
+            via1_pad $x2 $t
         }
     }
 
