@@ -158,8 +158,7 @@ def source(netlist):
     text = Path(netlist).read_text()
     if "timarc_mdac_core" not in subcircuits(text):
         raise DeckError(f"{netlist} holds no timarc_mdac_core")
-    drawn = [name for name in ANALOG_BLOCKS
-             if re.search(rf"^\* {name}, extracted by ", text, re.MULTILINE)]
+    drawn = extracted_blocks(text)
     if not drawn:
         return "the schematics, MDAC core included"
     if len(drawn) == len(ANALOG_BLOCKS):
@@ -168,9 +167,14 @@ def source(netlist):
     return f"{', '.join(drawn)} extracted and the schematics of {', '.join(rest)}"
 
 
+def extracted_blocks(text):
+    """The analog blocks that a cell netlist's text holds as Magic extracted them."""
+    return [name for name in ANALOG_BLOCKS if re.search(rf"^\* {name}, extracted by ", text, re.MULTILINE)]
+
+
 def extracted(netlist):
     """Whether the MDAC core of a cell netlist is the extracted one."""
-    return bool(re.search(r"^\* timarc_mdac_core, extracted by ", Path(netlist).read_text(), re.MULTILINE))
+    return "timarc_mdac_core" in extracted_blocks(Path(netlist).read_text())
 
 
 OTA_STATE_NODES = ("cmfb", "hp", "hn", "crpa", "crpb", "crna", "crnb")
