@@ -34,7 +34,7 @@ First review
      - A sequencer that samples en on clk never idles when clk stops first.
      - High
      - en clears the sequencer at once, its rise passes a two-flop synchronizer, idle values are defined.
-     - tests/sequencer/tb_restart.sv stops clk, lowers en, restarts clk and raises en on one edge: first valid after 2 + 20 + 40 periods, idle levels checked, pass. The convert bench starts from a stopped clock. seq_bench around the real-number model, in Icarus and in Verilator: restart_stopped_clock stops the clock low in the middle of a conversion, lowers en, checks the idle levels, and restarts the clock and en on one edge (en 1 ns ahead), and en_low_mid_conversion lowers en in the middle of a conversion with the clock running. In both the first valid comes 62 periods after en rises, no valid comes from the interrupted conversion, and the first code is the ideal code. seq_reset clears the sequencer by rst_n and by en, with the clock running and stopped, and finds no unknown output. Both ran with 0 failures and 0 unknown outputs (`signoff sim` at tt, model of commit e7e0a66). The fault seq_sync_bypassed, which starts the count from the synchronizer's first flop, makes seq_bench report the first valid at 61 periods.
+     - tests/sequencer/tb_restart.sv stops clk, lowers en, restarts clk and raises en on one edge: first valid on the 62nd rising clock edge that finds en high, idle levels checked, pass. The convert bench starts from a stopped clock. seq_bench around the real-number model, in Icarus and in Verilator: restart_stopped_clock stops the clock low in the middle of a conversion, lowers en, checks the idle levels, and restarts the clock and en on one edge (en 1 ns ahead), and en_low_mid_conversion lowers en in the middle of a conversion with the clock running. In both the first valid comes on the 62nd rising clock edge that finds en high, no valid comes from the interrupted conversion, and the first code is the ideal code. seq_reset clears the sequencer by rst_n and by en, with the clock running and stopped, and finds no unknown output. Both ran with 0 failures and 0 unknown outputs (`signoff sim` at tt, model of commit e7e0a66). The fault seq_sync_bypassed, which starts the count from the synchronizer's first flop, makes seq_bench report the first valid at 61 periods.
    * - R5
      - A plain folded cascode at 66 dB gives 0.18% gain error at the swing ends.
      - High
@@ -209,3 +209,8 @@ Every row of the specification was met when this review read the drawn core, so 
      - High
      - Each case first closes the switches in a 60 ns transient of the same deck and sets the operating point's gate levels from the gate-source voltages reached. That floor then failed on the drawn core (89.8% at tt and 88.1% at ff with the old cell, 82% with the first layout of the repaired cell), so the output-side cell's boosted gate was redrawn into one channel and its boot capacitor enlarged to 19 um by 27 um.
      - ota_stb on the extracted core: the output-side cells reach 93.7% of vdda at tt, 94.7% at ss and 92.7% at ff, the input cells about 93% (schematic). A copy with a smaller boot capacitor is the first layout of the repaired cell above, which failed the floor in every phase that closes an output-side switch.
+   * - R22
+     - Documents said 22 periods from the first edge with en high to the first track phase; the RTL takes 21.
+     - Low
+     - Documents corrected; RTL unchanged.
+     - seq_bench: idle levels through edge 21, first valid on edge 62.

@@ -57,8 +57,9 @@ module tb_restart;
     clk = 1'b1;
     repeat (70) @(posedge clk);
 
-    // Synchronizer (2) and start-up (20) ahead of a full 40-period conversion
-    check(first_valid == 2 + 20 + 40, $sformatf("first valid at edge %0d, expected 62", first_valid));
+    // Edges 1 and 2 fill the synchronizer, 3 to 21 step the start-up count, 22 starts the first
+    // track period, and 62 ends that 40-period conversion
+    check(first_valid == 62, $sformatf("first valid at edge %0d, expected 62", first_valid));
     check(code == 10'd1023, $sformatf("all-high decisions give code %0d, expected 1023", code));
     $display("%0d failures", failures);
     $display("%s", failures == 0 ? "PASS" : "FAIL");

@@ -83,7 +83,7 @@ Block figures from the block benches, run once with `signoff sim` on the schemat
 | code[9:0] | digital out | result, held until the next valid |
 | valid | digital out | high for one period when a code is new |
 
-The first track phase starts 22 periods after en rises (two synchronizer periods and 20 start-up periods), and conversions then follow back to back. Periods 0 to 2 track the input, period 3 holds it and takes the first decision, and periods 4 to 39 are nine cycles of four phases. The code is (sum of Dk·2^(10-k) + 1024) >> 1, and it is ideal when the differential input is -Vref + (code + 0.5)·LSB with LSB = 1.5625 mV. The trim code is sampled at the start of every conversion.
+The first track phase starts 21 to 22 periods after en rises (on the 22nd rising clock edge that finds en high), and conversions then follow back to back. Periods 0 to 2 track the input, period 3 holds it and takes the first decision, and periods 4 to 39 are nine cycles of four phases. The code is (sum of Dk·2^(10-k) + 1024) >> 1, and it is ideal when the differential input is -Vref + (code + 0.5)·LSB with LSB = 1.5625 mV. The trim code is sampled at the start of every conversion.
 
 The table gives the switch states of one side; the other side is its mirror with refp and refn exchanged. Each capacitor has an output-side plate (o, the MIM bottom plate) and a summing-side plate (s, the top plate), x is the summing node and out the OTA output. C1 and C2 are each two halves of two 125 fF units, and taps 2:2 put one half on refp and one on refn.
 
@@ -137,15 +137,15 @@ The mdac, offset and ota_stb benches drive the MDAC core's switch gates from the
 
 The seq_reset bench (scripts/seq_reset.py) compiles the sequencer RTL with benches/timarc_seq_reset.sv in Icarus. Four copies of the sequencer start from power-up with every register unknown. Each is cleared by rst_n low or by en low, with its clock running or stopped, released, and then cleared again in the middle of a conversion. The 36 output bits (level, cm_clock, strobe_en, trim_dac, code and valid) are read at 40 or 42 points of each copy, while the clear is held and up to 110 periods after its release, and the bench prints the number of bits that are x or z as unknown_outputs.
 
-The seq_bench bench (scripts/seq_bench.py) runs benches/timarc_seq_bench.sv around the real-number model (model/timarc_model.sv with its ideal default parameters, which holds the sequencer RTL) in Icarus and in Verilator, and prints the sum of both simulators' failures. Each failure is printed with its case, what was seen and the time. A monitor checks every period: valid is high for one period, 40 periods after the one before and 62 periods (2 synchronizer, 20 start-up and 40 conversion periods) after en rises, the code holds between valids, the switch levels are idle through the start-up wait, and the trim DAC holds the trim pins registered at the last track start from hold to the last D phase and rests at 16 otherwise. With ideal parameters code c spans -0.8 V + (c - 0.25) LSB to -0.8 V + (c + 0.75) LSB, because the last 1.5-bit decision rounds, and each trim step adds 0.5 LSB at the input.
+The seq_bench bench (scripts/seq_bench.py) runs benches/timarc_seq_bench.sv around the real-number model (model/timarc_model.sv with its ideal default parameters, which holds the sequencer RTL) in Icarus and in Verilator, and prints the sum of both simulators' failures. Each failure is printed with its case, what was seen and the time. A monitor checks every period: valid is high for one period, 40 periods after the one before and, the first time, on the 62nd rising clock edge that finds en high, the code holds between valids, the switch levels are idle through the start-up wait, and the trim DAC holds the trim pins registered at the last track start from hold to the last D phase and rests at 16 otherwise. With ideal parameters code c spans -0.8 V + (c - 0.25) LSB to -0.8 V + (c + 0.75) LSB, because the last 1.5-bit decision rounds, and each trim step adds 0.5 LSB at the input.
 
 | Case | What it checks |
 |---|---|
 | dc_codes | 20 DC inputs back to back: beyond and near both ends of the range, at and 0.1 mV and 1 mV either side of both comparator thresholds, and around zero |
 | back_to_back | 12 conversions of changing inputs, each at the middle of a code drawn from a fixed seed |
 | trim_register | trim pins moved mid-conversion (16 to 31, 31 to 0) and one period after a track start (0 to 16): each code and the DAC follow the pins registered at the track start |
-| en_low_mid_conversion | en low 25 periods into a conversion with the clock running: idle outputs at once and for 30 periods, no valid from that conversion, and a correct first code 62 periods after en rises again |
-| restart_stopped_clock | clock stopped low mid-conversion, then en low: idle outputs; then the clock and en back on one edge (en 1 ns ahead of it), the first valid after 62 periods and its code correct |
+| en_low_mid_conversion | en low 25 periods into a conversion with the clock running: idle outputs at once and for 30 periods, no valid from that conversion, and a correct first code on the 62nd rising clock edge that finds en high again |
+| restart_stopped_clock | clock stopped low mid-conversion, then en low: idle outputs; then the clock and en back on one edge (en 1 ns ahead of it), the first valid on the 62nd rising clock edge that finds en high and its code correct |
 
 The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands through the stock OpenROAD-flow-scripts of $FLOW_HOME on sky130hd, from synthesis to finish, on one thread. The flow's own folders go under the run folder (or build/flow by hand), so nothing is written into $FLOW_HOME. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.2 ns. On the routed design with its SPEF, OpenSTA then reads each of those two Liberty files alone with a 5% early and late derate, and the bench prints the worst setup and hold slack over both, with routing violations as the detailed router's DRC count plus the nets that check_antennas flags. It also synthesizes the sequencer as synth/timarc_sequencer.ys does and prints the kit Liberty's leakage of that netlist in power-down (liberty_leakage_ua at ff_100C_1v95, liberty_leakage_cold_na at ff_n40C_1v95). The flow's `make lvs` fails as installed, so it is left out, and the routed sequencer gets no LVS or DRC of its own. A run takes about 200 CPU seconds, more than half of it in the router's pin access, which runs once in global and once in detailed routing.
 

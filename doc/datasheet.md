@@ -33,16 +33,17 @@ Timarc is a 10-bit, 250 kS/s cyclic analog-to-digital converter, delivered as a 
 A conversion is 40 clock periods (4 us). Periods 0 to 2 track the input, period 3 holds it and takes the first decision, and periods 4 to 39 are nine cycles of four phases. Conversions follow back to back while en is high.
 
 ```
-clk        _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_ ...
-en         __|‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ...
-period       | sync 2 | start-up 20 | T T T H | A B C D | ... | A B C D | T T T H ...
-             |        |             |<------------- conversion n (40) ---->|
-valid      __________________________________________________________|‾|_____
-code[9:0]  =====================================================X== code n ==
+clk        _|‾|_|‾|_|‾|_|‾|_ ... |‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ... |‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
+en         ____|‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+edge            1       3            22                                                   62
+period          |sync 2 |start-up 19 |T   T   T   H   A   B   C   D   ...  A   B   C   D  |T   T
+                                     |<------------ conversion 1, 40 periods ------------>|
+valid      _________________ ... ____________________________________ ... ________________|‾‾‾|___
+code[9:0]  ================= ... ==================================== ... ================X code 1 ====
 trim[4:0]  sampled at the start of each track (T) phase
 ```
 
-en is taken through a two-flop synchronizer, then a start-up count of 20 periods (2 us) lets the bias and the OTA settle, so the first track phase starts 22 periods after the first clock edge with en high. valid rises for one period at the start of the next conversion's first track period, and code[9:0] holds that result until the next valid. Lowering en clears the sequencer at once, with or without the clock, and a conversion during which en fell never raises valid. The trim pins are registered at the start of each track phase, so a change on them reaches the trim DAC only in the next conversion.
+The edge numbers count the rising clock edges that find en high. en is taken through a two-flop synchronizer, which fills on edges 1 and 2, and a start-up count then steps on edges 3 to 21 while the bias and the OTA settle, so the first track phase starts on the 22nd rising clock edge that finds en high, 21 periods after the first such edge (21 to 22 periods after en rises). valid rises for one period at the start of the next conversion's first track period, on edge 62 for the first conversion, and code[9:0] holds that result until the next valid. Lowering en clears the sequencer at once, with or without the clock, and a conversion during which en fell never raises valid. The trim pins are registered at the start of each track phase, so a change on them reaches the trim DAC only in the next conversion.
 
 ## Transfer function
 
