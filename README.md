@@ -151,7 +151,7 @@ The seq_flow bench (flow/seq_flow.py) takes rtl/timarc_sequencer.sv as it stands
 
 ## CPU time of CI
 
-The .ci/run of commit 9454a5c on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for each of the six configurations (signoff/timarc.toml, signoff/timarc_mdac_core.toml and the four leaves' signoff/timarc_bootswitch.toml, timarc_comparator.toml, timarc_bias.toml and timarc_trim.toml), and exited 0. It took 26.1 minutes of wall time and 145.9 CPU-minutes summed over every process it ran (144.9 minutes user and 1.0 minute system, from `times` at the end of the log), within the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 1447 s of wall time, signoff/timarc_mdac_core.toml 71 s, and the four leaves 4 to 14 s each. The benches summed from the run folders' file times: convert 63.8, offset 20.9, phases 13.5, power 11.6 (analog part 310.5 s, the replay 382.9 s), mdac 10.9, ota_stb 7.4, model 4.5, seq_flow 3.1 and pdown 1.6 minutes; the convert deck took 1226.5, 1231.8 and 1077.7 CPU seconds at tt, ss and ff. The .ci/run of commit 295d592, with the same circuits and benches (it failed the two faults that still patched schematics, doc/design_notes.md), took 183.7 CPU-minutes, with convert at 77.0, offset at 29.3 and mdac at 17.5 minutes, so two runs of the same work on this machine still differ by about 25%. A hand run of one mdac seed with every leaf extracted took 24.8 CPU seconds, and one before the leaves were drawn 29.5 s under a heavier load, so the drawn leaves add little to the mdac and offset benches. The .ci/run of commit 444239e, whose only changes to 9454a5c are a shared via helper (the same GDS) and a shared search for extracted blocks, gave the same figures in every row, ended with SIGNOFF PASS for all six configurations and exit 0, and took 31.1 minutes of wall time and 178.6 CPU-minutes (177.4 user and 1.2 system) with `signoff run signoff/timarc.toml` at 1746 s, so the budget holds with under 1% to spare in a slow run of this machine. The .ci/run of commit 3fb1914, whose changes to 444239e are to the documents and one test comment only, gave the same figures in every row, ended with SIGNOFF PASS for all six configurations and exit 0 (8 cores, 2026-12-26, the machine otherwise idle), and took 37.9 minutes of wall time and 222.2 CPU-minutes (219.8 user and 2.3 system, from `time` around .ci/run), over the budget of 180, with `signoff run signoff/timarc.toml` at 2137 s and each convert deck about 32 minutes of wall time from its folder's file times; the budget is therefore open again in signoff/pending (cpu_budget).
+The .ci/run of commit 9454a5c on a clean clone (8 cores, 2026-12-25, the machine otherwise idle) ended with SIGNOFF PASS for each of the six configurations (signoff/timarc.toml, signoff/timarc_mdac_core.toml and the four leaves' signoff/timarc_bootswitch.toml, timarc_comparator.toml, timarc_bias.toml and timarc_trim.toml), and exited 0. It took 26.1 minutes of wall time and 145.9 CPU-minutes summed over every process it ran (144.9 minutes user and 1.0 minute system, from `times` at the end of the log), within the budget of 180 CPU-minutes that keeps a 2-core machine inside 120 minutes. `signoff run signoff/timarc.toml` took 1447 s of wall time, signoff/timarc_mdac_core.toml 71 s, and the four leaves 4 to 14 s each. The benches summed from the run folders' file times: convert 63.8, offset 20.9, phases 13.5, power 11.6 (analog part 310.5 s, the replay 382.9 s), mdac 10.9, ota_stb 7.4, model 4.5, seq_flow 3.1 and pdown 1.6 minutes; the convert deck took 1226.5, 1231.8 and 1077.7 CPU seconds at tt, ss and ff. The .ci/run of commit 295d592, with the same circuits and benches (it failed the two faults that still patched schematics, doc/design_notes.md), took 183.7 CPU-minutes, with convert at 77.0, offset at 29.3 and mdac at 17.5 minutes, so two runs of the same work on this machine still differ by about 25%. A hand run of one mdac seed with every leaf extracted took 24.8 CPU seconds, and one before the leaves were drawn 29.5 s under a heavier load, so the drawn leaves add little to the mdac and offset benches. The .ci/run of commit 444239e, whose only changes to 9454a5c are a shared via helper (the same GDS) and a shared search for extracted blocks, gave the same figures in every row, ended with SIGNOFF PASS for all six configurations and exit 0, and took 31.1 minutes of wall time and 178.6 CPU-minutes (177.4 user and 1.2 system) with `signoff run signoff/timarc.toml` at 1746 s, so the budget holds with under 1% to spare in a slow run of this machine. The .ci/run of commit 3fb1914, whose changes to 444239e are to the documents and one test comment only, gave the same figures as the datasheet's in each of its rows from signoff/timarc.toml, ended with SIGNOFF PASS for all six configurations and exit 0 (8 cores, 2026-12-26, the machine otherwise idle), and took 37.9 minutes of wall time and 222.2 CPU-minutes (219.8 user and 2.3 system, from `time` around .ci/run), over the budget of 180, with `signoff run signoff/timarc.toml` at 2137 s and convert at 96.0 minutes summed from its three run folders' file times (first file to last), against 63.8 in the run of 9454a5c; the budget is therefore open again in signoff/pending (cpu_budget).
 
 Earlier runs, for comparison:
 
